@@ -1,0 +1,6 @@
+.subckt pod_leg_pu on c0 c1 c2 c3 c4 pad vddq vss
+.model sa_leg sw(vt={vddq/2} vh=0.01 ron=1 roff=1e9)
+sleg vddq mid on vss sa_leg
+rleg mid pad 239
+cpad pad vss 10f
+.ends pod_leg_pu
