@@ -167,3 +167,28 @@ dqs_dly
     A buffer chain with thermometer-switched capacitive loads. The code
     ``c`` adds delay from ``in`` to ``out``, and ``outb`` is the
     complement of ``out`` with the same delay.
+
+Bench models
+------------
+
+The channel and the DRAM model are board parts in ``benches/``. Their
+elements do not follow rscale or cscale.
+
+============== ===================================================================
+Model          Ports
+============== ===================================================================
+channel        near far vss
+dram           dq dqs_t dqs_c d s_t s_c oe odt vddq_dram vddqs_dram vss
+============== ===================================================================
+
+channel
+    One DQ or DQS line from the controller pad (``near``) to the DRAM pad
+    (``far``), with 200 fF at each end. Its loss is 5.0 dB at 4 GHz
+    between 50 ohm ports and its delay about 210 ps.
+
+dram
+    Three identical lines. A high CMOS level on ``d``, ``s_t`` or ``s_c``
+    drives its pad high through a 34 ohm leg while ``oe`` is high (reads),
+    and ``odt`` switches a 60 ohm termination on each pad (writes). The DQ
+    line hangs on ``vddq_dram`` and the strobe lines on ``vddqs_dram``, so
+    that the strobe share is charged apart. Each pad edge is about 30 ps.
