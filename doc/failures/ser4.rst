@@ -1,0 +1,24 @@
+ser4 failures
+=============
+
+- The first cut sampled the even and odd streams on the falling edge of ck,
+  a quarter of a txclk cycle after the 4:2 select switched to d0 and d1. The
+  divider, the capture registers and the select together took longer than
+  that, so the ``ser4`` bench at typical found 13 errors in 64 bits. Both
+  streams are now sampled on the rising edge of ck. The even stream is held
+  through ck high by a latch and the odd stream passes a second register.
+
+- The phase splitter was built from inverters of equal p and n fins, with a
+  weak cross-coupled pair on its first stage fighting the pass gate. The mux
+  clocks stayed high 4 to 5 ps longer than ck, and the ``ser4`` bench at
+  typical measured 7.2 ps of duty-cycle distortion at dout. Every inverter of
+  the clock path is now sized 5:4, the first cross-coupled pair is gone and
+  the pass gate has a wider p side. The distortion is below 0.6 ps at every
+  corner.
+
+- With the wire loads doubled, the ``ser4`` bench at the slow corner found 4
+  errors in 64 bits. The divider, the capture registers and the 4:2 select
+  had to settle within one ck cycle of the capture edge, and only about
+  30 ps was left. d2 and d3 now wait in latches, and d0 and d1 are selected
+  only in the half txclk cycle after their capture. The setup margin at that
+  corner grew to about 130 ps, at the cost of one more ck cycle of latency.
