@@ -1,0 +1,239 @@
+dqs_dly delay against code at both strobe edges
+
+.param lead=60p settle=80p pitch=1u period=250p fine=0 b4=0 b5=0 b6=0
+
+vsupply vdds 0 {vdd}
+
+* strobe pads, 100 mV either side of 0.45 V on each pad behind 200 ohm
+vstrobe_cm strobe_cm 0 0.45
+vstrobe_t strobe_t_src strobe_cm pulse(-100m 100m {lead} 18p 18p 107p {period})
+vstrobe_c strobe_cm strobe_c_src pulse(-100m 100m {lead} 18p 18p 107p {period})
+rstrobe_t strobe_t_src dqs_t 200
+rstrobe_c strobe_c_src dqs_c 200
+venable enable 0 {vdd}
+xrx dqs_t dqs_c enable in vdds 0 dqs_rx
+
+* code, c0 to c3 step once a pitch and c4 to c6 hold the coarse rows of a run
+vcode0 code0 0 pulse({vdd*fine} {vdd} {lead+pitch-settle} 20p 20p {pitch-20p} {2*pitch})
+vcode1 code1 0 pulse({vdd*fine} {vdd} {lead+2*pitch-settle} 20p 20p {2*pitch-20p} {4*pitch})
+vcode2 code2 0 pulse({vdd*fine} {vdd} {lead+4*pitch-settle} 20p 20p {4*pitch-20p} {8*pitch})
+vcode3 code3 0 pulse({vdd*fine} {vdd} {lead+8*pitch-settle} 20p 20p {8*pitch-20p} {16*pitch})
+vcode4 code4 0 {vdd*b4}
+vcode5 code5 0 {vdd*b5}
+vcode6 code6 0 {vdd*b6}
+rcode0 code0 c0 1k
+rcode1 code1 c1 1k
+rcode2 code2 c2 1k
+rcode3 code3 c3 1k
+rcode4 code4 c4 1k
+rcode5 code5 c5 1k
+rcode6 code6 c6 1k
+
+xdly in c0 c1 c2 c3 c4 c5 c6 out outb vdds 0 dqs_dly
+
+* even and odd slicers with the clock inputs of their des4
+vslice_p slice_p 0 0.45
+vslice_n slice_n 0 0.40
+xslice_even slice_p slice_n out q_even q_even_b vdds 0 slicer
+xslice_odd slice_p slice_n outb q_odd q_odd_b vdds 0 slicer
+ndes_even_n clock_even out 0 0 nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)}
+ndes_even_p clock_even out vdds vdds pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)}
+ndes_odd_n clock_odd outb 0 0 nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)}
+ndes_odd_p clock_odd outb vdds vdds pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)}
+cdes_even clock_even 0 {1f*cscale}
+cdes_odd clock_odd 0 {1f*cscale}
+
+* The operating point of the long inverter chain does not converge from zero,
+* so every tap, foot and latch starts at its level with the strobe low, and
+* the receiver output is held low until the operating point is found.
+.ic v(in)=0
+.nodeset v(xdly.line0)={vdd} v(xdly.line1)=0 v(xdly.line2)={vdd} v(xdly.line3)=0 v(xdly.line4)={vdd}
++ v(xdly.line5)=0 v(xdly.line6)={vdd} v(xdly.line7)=0 v(xdly.line8)={vdd} v(xdly.line9)=0
++ v(xdly.line10)={vdd} v(xdly.line11)=0 v(xdly.line12)={vdd} v(xdly.line13)=0 v(xdly.line14)={vdd}
++ v(xdly.line15)=0 v(xdly.line16)={vdd} v(xdly.line17)=0 v(xdly.line18)={vdd} v(xdly.line19)=0
++ v(xdly.line20)={vdd} v(xdly.line21)=0 v(xdly.line22)={vdd} v(xdly.line23)=0 v(xdly.line24)={vdd}
++ v(xdly.line25)=0 v(xdly.line26)={vdd} v(xdly.line27)=0 v(xdly.line28)={vdd} v(xdly.line29)=0
++ v(xdly.line30)={vdd} v(xdly.line31)=0 v(xdly.line32)={vdd} v(xdly.line33)=0 v(xdly.line34)={vdd}
++ v(xdly.line35)=0 v(xdly.line36)={vdd} v(xdly.line37)=0 v(xdly.line38)={vdd} v(xdly.line39)=0
++ v(xdly.line40)={vdd} v(xdly.line41)=0 v(xdly.line42)={vdd} v(xdly.line43)=0 v(xdly.line44)={vdd}
++ v(xdly.line45)=0 v(xdly.line46)={vdd} v(xdly.line47)=0 v(xdly.line48)={vdd} v(xdly.line49)=0
++ v(xdly.line50)={vdd} v(xdly.line51)=0 v(xdly.line52)={vdd} v(xdly.line53)=0 v(xdly.line54)={vdd}
++ v(xdly.line55)=0 v(xdly.line56)={vdd} v(xdly.line57)=0 v(xdly.line58)={vdd} v(xdly.line59)=0
++ v(xdly.line60)={vdd} v(xdly.line61)=0 v(xdly.line62)={vdd} v(xdly.line63)=0 v(xdly.line64)={vdd}
++ v(xdly.split)=0 v(xdly.true_mid)={vdd} v(xdly.comp_mid)=0 v(out)=0 v(outb)={vdd}
++ v(xdly.foot_row3_0)=0 v(xdly.foot_fine0)=0 v(xdly.foot_row3_1)={vdd} v(xdly.foot_fine1)={vdd}
++ v(xdly.foot_row3_2)=0 v(xdly.foot_fine2)=0 v(xdly.foot_row3_3)={vdd} v(xdly.foot_fine3)={vdd}
++ v(xdly.foot_row3_4)=0 v(xdly.foot_fine4)=0 v(xdly.foot_row3_5)={vdd} v(xdly.foot_fine5)={vdd}
++ v(xdly.foot_row3_6)=0 v(xdly.foot_fine6)=0 v(xdly.foot_row3_7)={vdd} v(xdly.foot_fine7)={vdd}
++ v(xdly.foot_row3_8)=0 v(xdly.foot_fine8)=0 v(xdly.foot_row3_9)={vdd} v(xdly.foot_fine9)={vdd}
++ v(xdly.foot_row3_10)=0 v(xdly.foot_fine10)=0 v(xdly.foot_row3_11)={vdd} v(xdly.foot_fine11)={vdd}
++ v(xdly.foot_row3_12)=0 v(xdly.foot_fine12)=0 v(xdly.foot_row3_13)={vdd} v(xdly.foot_fine13)={vdd}
++ v(xdly.foot_row3_14)=0 v(xdly.foot_fine14)=0 v(xdly.foot_row3_15)={vdd} v(xdly.foot_row0_0)=0
++ v(xdly.foot_row4_0)=0 v(xdly.foot_row0_1)={vdd} v(xdly.foot_row4_1)={vdd} v(xdly.foot_row0_2)=0
++ v(xdly.foot_row4_2)=0 v(xdly.foot_row0_3)={vdd} v(xdly.foot_row4_3)={vdd} v(xdly.foot_row0_4)=0
++ v(xdly.foot_row4_4)=0 v(xdly.foot_row0_5)={vdd} v(xdly.foot_row4_5)={vdd} v(xdly.foot_row0_6)=0
++ v(xdly.foot_row4_6)=0 v(xdly.foot_row0_7)={vdd} v(xdly.foot_row4_7)={vdd} v(xdly.foot_row0_8)=0
++ v(xdly.foot_row4_8)=0 v(xdly.foot_row0_9)={vdd} v(xdly.foot_row4_9)={vdd} v(xdly.foot_row0_10)=0
++ v(xdly.foot_row4_10)=0 v(xdly.foot_row0_11)={vdd} v(xdly.foot_row4_11)={vdd}
++ v(xdly.foot_row0_12)=0 v(xdly.foot_row4_12)=0 v(xdly.foot_row0_13)={vdd}
++ v(xdly.foot_row4_13)={vdd} v(xdly.foot_row0_14)=0 v(xdly.foot_row4_14)=0
++ v(xdly.foot_row0_15)={vdd} v(xdly.foot_row4_15)={vdd} v(xdly.foot_row1_0)=0 v(xdly.foot_row5_0)=0
++ v(xdly.foot_row1_1)={vdd} v(xdly.foot_row5_1)={vdd} v(xdly.foot_row1_2)=0 v(xdly.foot_row5_2)=0
++ v(xdly.foot_row1_3)={vdd} v(xdly.foot_row5_3)={vdd} v(xdly.foot_row1_4)=0 v(xdly.foot_row5_4)=0
++ v(xdly.foot_row1_5)={vdd} v(xdly.foot_row5_5)={vdd} v(xdly.foot_row1_6)=0 v(xdly.foot_row5_6)=0
++ v(xdly.foot_row1_7)={vdd} v(xdly.foot_row5_7)={vdd} v(xdly.foot_row1_8)=0 v(xdly.foot_row5_8)=0
++ v(xdly.foot_row1_9)={vdd} v(xdly.foot_row5_9)={vdd} v(xdly.foot_row1_10)=0 v(xdly.foot_row5_10)=0
++ v(xdly.foot_row1_11)={vdd} v(xdly.foot_row5_11)={vdd} v(xdly.foot_row1_12)=0
++ v(xdly.foot_row5_12)=0 v(xdly.foot_row1_13)={vdd} v(xdly.foot_row5_13)={vdd}
++ v(xdly.foot_row1_14)=0 v(xdly.foot_row5_14)=0 v(xdly.foot_row1_15)={vdd}
++ v(xdly.foot_row5_15)={vdd} v(xdly.foot_row2_0)=0 v(xdly.foot_row6_0)=0 v(xdly.foot_row2_1)={vdd}
++ v(xdly.foot_row6_1)={vdd} v(xdly.foot_row2_2)=0 v(xdly.foot_row6_2)=0 v(xdly.foot_row2_3)={vdd}
++ v(xdly.foot_row6_3)={vdd} v(xdly.foot_row2_4)=0 v(xdly.foot_row6_4)=0 v(xdly.foot_row2_5)={vdd}
++ v(xdly.foot_row6_5)={vdd} v(xdly.foot_row2_6)=0 v(xdly.foot_row6_6)=0 v(xdly.foot_row2_7)={vdd}
++ v(xdly.foot_row6_7)={vdd} v(xdly.foot_row2_8)=0 v(xdly.foot_row6_8)=0 v(xdly.foot_row2_9)={vdd}
++ v(xdly.foot_row6_9)={vdd} v(xdly.foot_row2_10)=0 v(xdly.foot_row6_10)=0 v(xdly.foot_row2_11)={vdd}
++ v(xdly.foot_row6_11)={vdd} v(xdly.foot_row2_12)=0 v(xdly.foot_row6_12)=0
++ v(xdly.foot_row2_13)={vdd} v(xdly.foot_row6_13)={vdd} v(xdly.foot_row2_14)=0
++ v(xdly.foot_row6_14)=0 v(xdly.foot_row2_15)={vdd} v(xdly.foot_row6_15)={vdd} v(q_even)={vdd}
++ v(q_even_b)=0 v(q_odd)={vdd} v(q_odd_b)=0
+
+.control
+let rise_ps = vector(128)*0
+let fall_ps = vector(128)*0
+let worst_skew = 0
+let worst_duty = 0
+let delay_first = 0
+let delay_last = 0
+let reach = 0
+let worst_drift = 0
+let rise_one = 0
+let fall_one = 0
+let time_step = 2p
+
+* bursts of four strobe cycles at code 0 and 127
+foreach code 0 127
+  setplot const
+  let full = $code/127
+  alterparam fine = $&full
+  alterparam b4 = $&full
+  alterparam b5 = $&full
+  alterparam b6 = $&full
+  alterparam pitch = 1u
+  alterparam period = 250p
+  let span = 1.9n*(1 - full) + (1.1n + 2.6*delay_first)*full
+  reset
+  tran 1p $&span 0 $&time_step
+  set plotname = $curplot
+  let half = v(vdds)[0]/2
+  meas tran pad_r when v(dqs_t)=v(dqs_c) rise=1 > /dev/null
+  meas tran tap_r when v(xdly.line15)=$&half rise=1 > /dev/null
+  foreach pulse 1 4
+    setplot $plotname
+    meas tran in_r when v(in)=$&half rise=$pulse > /dev/null
+    meas tran in_f when v(in)=$&half fall=$pulse > /dev/null
+    meas tran out_r when v(out)=$&half rise=$pulse > /dev/null
+    meas tran out_f when v(out)=$&half fall=$pulse > /dev/null
+    meas tran outb_r when v(outb)=$&half rise=$pulse > /dev/null
+    meas tran outb_f when v(outb)=$&half fall=$pulse > /dev/null
+    let skew_now = abs(outb_f - out_r)
+    let skew_now = (abs(outb_r - out_f) gt skew_now)*abs(outb_r - out_f) + (abs(outb_r - out_f) le skew_now)*skew_now
+    let duty_now = abs((out_f - out_r) - (in_f - in_r))
+    let rise_now = out_r - in_r
+    let fall_now = out_f - in_f
+    let reach_now = tap_r - pad_r
+    setplot const
+    let worst_skew = ({$plotname}.skew_now gt worst_skew)*{$plotname}.skew_now + ({$plotname}.skew_now le worst_skew)*worst_skew
+    let worst_duty = ({$plotname}.duty_now gt worst_duty)*{$plotname}.duty_now + ({$plotname}.duty_now le worst_duty)*worst_duty
+    if $pulse = 1
+      let rise_one = {$plotname}.rise_now
+      let fall_one = {$plotname}.fall_now
+      let delay_last = (fall_one gt rise_one)*fall_one + (fall_one le rise_one)*rise_one
+      let reach = {$plotname}.reach_now
+    else
+      let drift = abs({$plotname}.rise_now - rise_one)
+      let drift = (abs({$plotname}.fall_now - fall_one) gt drift)*abs({$plotname}.fall_now - fall_one) + (abs({$plotname}.fall_now - fall_one) le drift)*drift
+      let worst_drift = (drift gt worst_drift)*drift + (drift le worst_drift)*worst_drift
+    end
+  end
+  * The time step scales with the code 0 delay, because a fixed 3 ps step misreads
+  * the fast corner steps by up to 1 ps.
+  if $code = 0
+    let delay_first = delay_last
+    let time_step = delay_first/150
+    let time_step = (time_step gt 3p)*3p + (time_step le 3p)*time_step
+  end
+  destroy $plotname
+end
+
+* One run for each coarse row, since a load that turns off keeps its charge for nanoseconds.
+* The fine loads sit on taps 1 to 15, so the code steps as soon as a pulse has left tap 15
+* and the next pulse enters the line, with several pulses in flight.
+alterparam fine = 0
+foreach row 0 1 2 3 4 5 6 7
+  setplot const
+  let bit = $row - 2*floor($row/2)
+  alterparam b4 = $&bit
+  let bit = floor($row/2) - 2*floor($row/4)
+  alterparam b5 = $&bit
+  let bit = floor($row/4)
+  alterparam b6 = $&bit
+  let step_pitch = 245p + reach
+  let span = 245p + 15*step_pitch + delay_first + (delay_last - delay_first)*(16*$row + 21)/127
+  alterparam pitch = $&step_pitch
+  alterparam period = $&step_pitch
+  reset
+  tran 1p $&span 0 $&time_step
+  set plotname = $curplot
+  let half = v(vdds)[0]/2
+  foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    setplot $plotname
+    meas tran in_r when v(in)=$&half rise=$n > /dev/null
+    meas tran in_f when v(in)=$&half fall=$n > /dev/null
+    meas tran out_r when v(out)=$&half rise=$n > /dev/null
+    meas tran out_f when v(out)=$&half fall=$n > /dev/null
+    meas tran outb_r when v(outb)=$&half rise=$n > /dev/null
+    meas tran outb_f when v(outb)=$&half fall=$n > /dev/null
+    meas tran tap_f when v(xdly.line15)=$&half fall=$n > /dev/null
+    if tap_f gt 60p + $n*const.step_pitch - 90p
+      echo "Error: a pulse of coarse row $row was still on the fine taps when the code stepped"
+    end
+    let skew_now = abs(outb_f - out_r)
+    let skew_now = (abs(outb_r - out_f) gt skew_now)*abs(outb_r - out_f) + (abs(outb_r - out_f) le skew_now)*skew_now
+    let duty_now = abs((out_f - out_r) - (in_f - in_r))
+    let rise_now = (out_r - in_r)*1e12
+    let fall_now = (out_f - in_f)*1e12
+    setplot const
+    let index = 16*$row + $n - 1
+    let rise_ps[index] = {$plotname}.rise_now
+    let fall_ps[index] = {$plotname}.fall_now
+    let worst_skew = ({$plotname}.skew_now gt worst_skew)*{$plotname}.skew_now + ({$plotname}.skew_now le worst_skew)*worst_skew
+    let worst_duty = ({$plotname}.duty_now gt worst_duty)*{$plotname}.duty_now + ({$plotname}.duty_now le worst_duty)*worst_duty
+    let rise_now = {$plotname}.rise_now
+    let fall_now = {$plotname}.fall_now
+    echo "code $&index rise $&rise_now ps fall $&fall_now ps"
+  end
+  destroy $plotname
+end
+
+* figures, each the worse of the two strobe edges
+setplot const
+let rise_steps = rise_ps[1,127] - rise_ps[0,126]
+let fall_steps = fall_ps[1,127] - fall_ps[0,126]
+let range_min = rise_ps[127] - rise_ps[0]
+let range_min = (fall_ps[127] - fall_ps[0] lt range_min)*(fall_ps[127] - fall_ps[0]) + (fall_ps[127] - fall_ps[0] ge range_min)*range_min
+let step_max = (vecmax(fall_steps) gt vecmax(rise_steps))*vecmax(fall_steps) + (vecmax(fall_steps) le vecmax(rise_steps))*vecmax(rise_steps)
+let backward = mean(rise_steps lt 0)*127 + mean(fall_steps lt 0)*127
+let delay_zero = (fall_ps[0] gt rise_ps[0])*fall_ps[0] + (fall_ps[0] le rise_ps[0])*rise_ps[0]
+let skew_ps = worst_skew*1e12
+let duty_pct = worst_duty/250p*100
+let drift_ps = worst_drift*1e12
+echo "dly0_ps = $&delay_zero"
+echo "range_ps = $&range_min"
+echo "step_ps = $&step_max"
+echo "reversals = $&backward"
+echo "skew_ps = $&skew_ps"
+echo "duty_error_pct = $&duty_pct"
+echo "idle_shift_ps = $&drift_ps"
+rusage time
+.endc
+.end
