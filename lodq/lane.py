@@ -5,14 +5,17 @@ import sys
 import numpy as np
 
 from lodq import measure
-from lodq.spice import ROOT, SpiceError, Environment, bit_source, cpu_seconds, level_source, run
+from lodq.spice import ROOT, SpiceError, Environment, bit_source, cpu_seconds, level_source, pwl, run, run_many
 
 UI = 125e-12
 CLOCK = 2 * UI
 WORD = 4 * UI
 COMPARED = 127
-LEAD = 24
-TAIL = 16
+LEAD = 16
+TAIL = 8
+HELD_HIGH = 32
+STEP = "5p"
+DAC_SETTLE = 150e-9
 EDGE = 20e-12
 DRAM_EDGE = 10e-12
 CLOCK_START = 100e-12
@@ -119,21 +122,23 @@ class Lane:
             codes["pu"], codes["pd"] = found["pu"], found["pd"]
         self.figures["zq_pu_code"], self.figures["zq_pd_code"] = codes["pu"], codes["pd"]
         self.first_txclk = self.txclk_phase()
+        self.dac_points()
         if "vref" not in codes or "dly" not in codes:
             codes = self.read_codes(codes)
         self.figures["vref_code"], self.figures["dly_code"] = codes["vref"], codes["dly"]
         return codes
 
     def txclk_phase(self):
-        """Time of the first txclk rise after the reset release, from a run of the write path alone."""
-        codes = {"pu": 16, "pd": 16, "vref": 64, "dly": 0}
-        stimulus = {"rst_b": bit_source("rst_b", "rst_b", [0, 1], RESET_AT - UI, UI, 0, self.vdd, EDGE)}
+        """Time of the first txclk rise after the reset release, from the DQ serialiser alone."""
+        lines = ["vvdd vdd 0 dc {vdd}", f'.include "{ROOT / "benches" / "loads.sp"}"']
+        lines += [f"vck ck_source 0 pulse(0 {self.vdd} {CLOCK_START - EDGE / 2:.6g} {EDGE} {EDGE} {UI - EDGE:.6g} {CLOCK:.6g})",
+                  "rck ck_source ck 200"]
+        lines += bit_source("rst_b", "rst_b", [0, 1], RESET_AT - UI, UI, 0, self.vdd, EDGE)
         for bit in range(4):
-            stimulus[f"txd{bit}"] = level_source(f"txd{bit}", f"txd{bit}", 0)
-        stimulus.update(self.dram_inputs(None))
-        deck = self.slice_deck(self.code_controls(codes), stimulus)
-        deck.append(".tran 1p 2n")
-        data = run(self.environment, "txclk", "\n".join(deck), ["v(txclk)"])
+            lines += level_source(f"d{bit}", f"d{bit}", 0)
+        lines += ["xser ck rst_b d0 d1 d2 d3 txclk dout vdd 0 ser4", "xload_txclk txclk vdd 0 rtl_load",
+                  "xload_dout dout vdd 0 rtl_load", f".tran {STEP} 2n"]
+        data = run(self.environment, "txclk", "\n".join(lines), ["v(txclk)"])
         rises = measure.crossings(data["time"], data["v(txclk)"], self.vdd / 2, "rise")
         rises = rises[rises > RESET_AT]
         if rises.size < 2 or abs(rises[1] - rises[0] - 2 * CLOCK) > 5e-12:
@@ -151,15 +156,21 @@ class Lane:
                 "dram_s_t": bit_source("dram_s_t", "dram_s_t", strobe, start, UI, 0, high, DRAM_EDGE),
                 "dram_s_c": bit_source("dram_s_c", "dram_s_c", [1 - bit for bit in strobe], start, UI, 0, high, DRAM_EDGE)}
 
-    def read_run(self, name, codes, bits, start, stop, save):
+    def read_deck(self, codes, bits, start, stop):
         controls = self.code_controls(codes, odt_en=1, rx_en=1, dram_oe=1)
         stimulus = self.dram_inputs(bits, start)
         stimulus["rst_b"] = bit_source("rst_b", "rst_b", [0, 1], start + 6 * UI - UI, UI, 0, self.vdd, EDGE)
         for bit in range(4):
             stimulus[f"txd{bit}"] = level_source(f"txd{bit}", f"txd{bit}", 0)
         deck = self.slice_deck(controls, stimulus)
-        deck.append(f".tran 1p {stop:.6g}")
-        return run(self.environment, name, "\n".join(deck), save)
+
+        # the pump takes a hundred nanoseconds to charge its reservoir, so the run starts it at its settled level
+        top = np.mean([point["top"] for point in self.dac.values()])
+        reservoir = np.mean([point["xboost.pump"] for point in self.dac.values()])
+        deck.append(f".ic v(xslice.vref_top)={top:.6g} v(xslice.xboost.pump)={reservoir:.6g} "
+                    f"v(xslice.vref)={self.vref_of(codes['vref']):.6g}")
+        deck.append(f".tran {STEP} {stop:.6g} uic")
+        return "\n".join(deck)
 
     def read_codes(self, codes):
         """VrefDQ from the middle of the pad levels, and the delay code that centres the strobe in the data eye.
@@ -169,10 +180,13 @@ class Lane:
         pattern = [0] * 8 + [1] * 8 + [0] * 8 + [1, 0] * 8
         start = 300e-12
         stop = start + len(pattern) * UI
-        save = ["v(dq)", "v(xslice.vref)", "v(xslice.rx_p)", "v(xslice.rx_n)", "v(xslice.strobe)"]
+        save = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.rx_p)", "v(xslice.rx_n)"]
         codes = dict(codes)
-        first = dict(codes, vref=codes.get("vref", 64), dly=codes.get("dly", 0))
-        data = self.read_run("levels", first, pattern, start, stop, save)
+        # a first VrefDQ near the middle of the POD levels into 60 ohm, so that rx_amp toggles
+        step = (self.vref_of(127) - self.vref_of(0)) / 127
+        guess = int(np.clip(round((0.68 * self.vddq - self.vref_of(0)) / step), 0, 127))
+        first = dict(codes, vref=codes.get("vref", guess), dly=codes.get("dly", 0))
+        data = run(self.environment, "levels", self.read_deck(first, pattern, start, stop), save)
         time = data["time"]
         flight = self.flight(time, data["v(dq)"], start)
         high = measure.sample(time, data["v(dq)"], [start + flight + 15.5 * UI])[0]
@@ -180,58 +194,87 @@ class Lane:
         target = (high + low) / 2
         self.figures["read_high_v"], self.figures["read_low_v"] = high, low
         if "vref" not in codes:
-            dac = self.dac_points([0, 127])
-            step = (dac[127] - dac[0]) / 127
-            codes["vref"] = int(np.clip(round((target - dac[0]) / step), 0, 127))
+            codes["vref"] = int(np.clip(round((target - self.vref_of(0)) / step), 0, 127))
         if "dly" in codes:
             return codes
 
-        # strobe delay against code, from the delay line in the read path itself
+        # strobe delay against code, replaying the strobe pads into the strobe path alone
+        window = start + flight + 8 * UI
+        transitions = measure.crossings(time, data["v(xslice.rx_p)"] - data["v(xslice.rx_n)"], 0.0)
+        transitions = transitions[transitions > window]
+        pad = measure.crossings(time, data["v(dqs_t)"] - data["v(dqs_c)"], 0.0, "rise")
+        pad = pad[pad > start]
+        edges = self.strobe_edges(time, data["v(dqs_t)"], data["v(dqs_c)"], start + 24 * UI + flight)
+        if transitions.size < 2 or pad.size < 4:
+            raise SpiceError("the read characterisation saw too few data or strobe edges")
+
+        # the first edge out of the delay line follows the first strobe edge at the pad at every code,
+        # which fixes the delay without the ambiguity of a whole strobe period
         delays = {}
-        for code in (0, 64, 127):
-            data = self.read_run(f"strobe{code}", dict(codes, dly=code), pattern, start, stop, save)
-            time = data["time"]
-            window = start + flight + 24 * UI
-            difference = data["v(xslice.rx_p)"] - data["v(xslice.rx_n)"]
-            transitions = measure.crossings(time, difference, 0.0)
-            edges = measure.crossings(time, data["v(xslice.strobe)"], self.vdd / 2)
-            transitions = transitions[transitions > window]
-            edges = edges[edges > window + UI]
-            if transitions.size < 4 or edges.size < 4:
-                raise SpiceError(f"the strobe characterisation at code {code} saw too few edges")
-            delays[code] = measure.centring(edges, transitions)[0]
-        codes["dly"] = self.choose_delay(delays)
+        for code, found in edges.items():
+            found = found[found > pad[0]]
+            spacing = np.diff(found[:8])
+            if found.size < 8 or np.any(np.abs(spacing - 2 * UI) > 10e-12):
+                raise SpiceError(f"the delay line at code {code} does not pass every strobe edge")
+            delays[code] = found[0] - pad[0]
+        late = edges[0][edges[0] > window]
+        offsets = {code: measure.centring(late, transitions)[0] + delays[code] - delays[0] for code in edges}
+        self.figures["read_offset_code0_ps"] = offsets[0] * 1e12
+        self.figures["strobe_insertion_ps"] = delays[0] * 1e12
+        self.figures["strobe_range_ps"] = (delays[127] - delays[0]) * 1e12
+        codes["dly"] = self.choose_delay(offsets)
         return codes
+
+    def strobe_edges(self, time, strobe_t, strobe_c, stop, codes=(0, 32, 64, 96, 127)):
+        """Rising slicer clock edges of dqs_rx and dqs_dly at a few codes, driven by recorded strobe pad waveforms.
+
+        The slicers and deserialisers stay on the delay line as its load.
+        """
+        grid = np.arange(0, stop, 2e-12)
+        jobs = []
+        for code in codes:
+            lines = ["vvdd vdd 0 dc {vdd}", "vvdds vdds 0 dc {vdd}"]
+            lines += [f"vdqs_t dqs_t 0 {pwl(grid, np.interp(grid, time, strobe_t))}",
+                      f"vdqs_c dqs_c 0 {pwl(grid, np.interp(grid, time, strobe_c))}"]
+            lines += level_source("en", "en", self.vdd)
+            for bit, value in enumerate(bits_of(code, 7)):
+                lines += level_source(f"c{bit}", f"c{bit}", self.vdd if value else 0)
+            lines += ["vdata data 0 dc {vdd/2}", "vhold hold 0 dc 0",
+                      "xdqs_rx dqs_t dqs_c en dqs_in vdds 0 dqs_rx",
+                      "xdly dqs_in c0 c1 c2 c3 c4 c5 c6 strobe strobe_b vdds 0 dqs_dly",
+                      "xslice_even data data strobe q_even q_even_b vdd 0 slicer",
+                      "xslice_odd data data strobe_b q_odd q_odd_b vdd 0 slicer",
+                      "xdes_even strobe hold hold rclk rclk e0 e1 e2 e3 vdd 0 des4",
+                      "xdes_odd strobe_b hold hold rclk wck_odd o0 o1 o2 o3 vdd 0 des4",
+                      f".tran {STEP} {stop:.6g}"]
+            jobs.append((f"strobe{code}", "\n".join(lines), ["v(strobe)"]))
+        found = {}
+        for code, data in zip(codes, run_many(self.environment, jobs)):
+            found[code] = measure.crossings(data["time"], data["v(strobe)"], self.vdd / 2, "rise")
+        return found
 
     @staticmethod
     def choose_delay(offsets):
         """The lowest code whose strobe sits in the middle of a bit, from offsets measured at a few codes.
 
-        The offset from the middle of the bit grows with the code and wraps every unit interval, so the
-        measured offsets are unwrapped before the line between them is solved for zero.
+        The offsets grow with the code and are taken modulo one unit interval between the measured codes.
         """
         codes = sorted(offsets)
-        unwrapped = [offsets[codes[0]]]
-        for code in codes[1:]:
-            turn = offsets[code] - unwrapped[-1]
-            unwrapped.append(unwrapped[-1] + turn - UI * round(turn / UI))
-        slope = np.polyfit(codes, unwrapped, 1)[0]
-        if slope <= 0:
+        if any(offsets[after] <= offsets[before] for before, after in zip(codes, codes[1:])):
             raise SpiceError("the strobe delay does not grow with the delay code")
         fine = np.arange(128)
-        offset = np.interp(fine, codes, unwrapped)
-        for shift in (UI * turns for turns in range(0, 6)):
-            for code in fine:
-                here, after = offset[code] - shift, offset[min(code + 1, 127)] - shift
-                if here <= 0 < after:
-                    return int(code if -here <= after else code + 1)
+        offset = np.interp(fine, codes, [offsets[code] for code in codes])
+        wrapped = np.mod(offset + UI / 2, UI) - UI / 2
+        for code in fine[:-1]:
+            if wrapped[code] <= 0 < wrapped[code + 1]:
+                return int(code if -wrapped[code] <= wrapped[code + 1] else code + 1)
         raise SpiceError(f"no delay code centres the strobe: offsets {offsets}")
 
-    def dac_points(self, codes):
-        """VrefDQ at a few codes on the transistor pump and ladder, settled."""
-        found = {}
+    def dac_points(self, codes=(0, 127)):
+        """Settled ladder top and VrefDQ at a few codes, on the transistor pump and ladder."""
+        jobs = []
         for code in codes:
-            lines = [f"vvddq vddq 0 dc {{vddq}}", "vvdd vdd 0 dc {vdd}"]
+            lines = ["vvddq vddq 0 dc {vddq}", "vvdd vdd 0 dc {vdd}"]
             lines += level_source("en", "en", self.vddq)
             lines += [f"vclk clk_source 0 pulse(0 {self.vdd} 1n {EDGE} {EDGE} {4 * CLOCK - EDGE:.6g} {8 * CLOCK:.6g})",
                       "rclk clk_source clk 200"]
@@ -239,12 +282,23 @@ class Lane:
                 lines += level_source(f"c{bit}", f"c{bit}", self.vdd if value else 0)
             lines += ["xboost clk en top vddq 0 vref_boost",
                       "xdac top c0 c1 c2 c3 c4 c5 c6 vref vdd 0 vref_dac",
-                      "vpad pad 0 dc {vddq*0.7}", "xrx pad vref en outp outn vdd 0 rx_amp",
-                      ".tran 5p 200n"]
-            data = run(self.environment, f"dac{code}", "\n".join(lines), ["v(vref)"], step="5p")
-            time = data["time"]
-            found[code] = float(np.mean(measure.sample(time, data["v(vref)"], np.linspace(180e-9, 200e-9, 41))))
+                      "vpad pad 0 dc {vddq*0.7}", "xrx pad vref en outp outn vdd 0 rx_amp"]
+
+            # the reservoir starts at vddq rather than at its operating point, to shorten the settling
+            lines += [".ic v(top)={vddq}", f".tran {STEP} {DAC_SETTLE:.6g}"]
+            jobs.append((f"dac{code}", "\n".join(lines), ["v(top)", "v(vref)", "v(xboost.pump)"]))
+        found = {}
+        for code, data in zip(codes, run_many(self.environment, jobs)):
+            late = np.linspace(0.9 * DAC_SETTLE, DAC_SETTLE, 41)
+            found[code] = {name: float(np.mean(measure.sample(data["time"], data[f"v({name})"], late)))
+                           for name in ("top", "vref", "xboost.pump")}
+        self.dac = found
         return found
+
+    def vref_of(self, code):
+        """VrefDQ at a code, on the straight line through the characterised codes of the resistor ladder."""
+        low, high = min(self.dac), max(self.dac)
+        return self.dac[low]["vref"] + (code - low) * (self.dac[high]["vref"] - self.dac[low]["vref"]) / (high - low)
 
     def flight(self, time, pad, start):
         """Delay from the DRAM's first bit to the first crossing at the controller pad."""
@@ -258,7 +312,8 @@ class Lane:
     # runs
 
     def write(self, codes):
-        bits = self.bits
+        # the PRBS is followed by DQ held high, whose energy is a known answer: the strobe share and switching
+        bits = np.concatenate((self.bits, np.ones(HELD_HIGH, dtype=int)))
         launch = self.first_txclk + 2 * WORD
         stimulus = {"rst_b": bit_source("rst_b", "rst_b", [0, 1], RESET_AT - UI, UI, 0, self.vdd, EDGE)}
         words = len(bits) // 4
@@ -269,11 +324,10 @@ class Lane:
         stimulus.update(self.dram_inputs(None))
         controls = self.code_controls(codes, wr_en=1, dram_odt=1)
         stop = launch + (words + 3) * WORD + 1.5e-9
-        deck = self.slice_deck(controls, stimulus) + [f".tran 1p {stop:.6g}"]
+        deck = self.slice_deck(controls, stimulus) + [f".tran {STEP} {stop:.6g} uic"]
         save = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(dq_far)", "v(dqs_t_far)", "v(dqs_c_far)", "v(txclk)"]
         save += [f"i(v{name})" for name in SUPPLIES]
-        data = run(self.environment, "write", "\n".join(deck), save)
-        self.compare_write(data, launch)
+        return ("write", "\n".join(deck), save), lambda data: self.compare_write(data, launch)
 
     def read(self, codes):
         bits = self.bits
@@ -284,20 +338,27 @@ class Lane:
         save += [f"v(rxd_{half}{bit})" for half in ("even", "odd") for bit in range(4)]
         save += [f"i(v{name})" for name in SUPPLIES]
         padded = list(bits) + [int(bits[index % len(bits)]) for index in range(16)]
-        data = self.read_run("read", codes, padded, start, stop, save)
-        self.compare_read(data, start)
+        return ("read", self.read_deck(codes, padded, start, stop), save), lambda data: self.compare_read(data, start)
+
+    def run(self, codes):
+        """The write and the read run side by side, each compared with the bits sent."""
+        jobs = [self.write(codes), self.read(codes)]
+        for (job, compare), data in zip(jobs, run_many(self.environment, [job for job, compare in jobs])):
+            compare(data)
 
     # comparison
 
-    def energy(self, data, start, stop, supplies, prefix):
+    def energy(self, data, start, stop, supplies, prefix=None):
+        """Energy per bit in pJ drawn between start and stop, with one eighth of the strobe supplies."""
         total = 0.0
         for name in supplies:
             volts = self.vdd if name in ("vdd", "vdds") else self.vddq
             drawn = -measure.charge(data["time"], data[f"i(v{name})"], start, stop, name)
             share = 1 / 8 if name in STROBE_SUPPLIES else 1
             total += drawn * volts * share
-            self.figures[f"{prefix}_p_{name}_mw"] = drawn * volts / (stop - start) * 1e3
-        return total / COMPARED * 1e12
+            if prefix:
+                self.figures[f"{prefix}_p_{name}_mw"] = drawn * volts / (stop - start) * 1e3
+        return total / round((stop - start) / UI) * 1e12
 
     def compare_write(self, data, launch):
         time = data["time"]
@@ -327,6 +388,20 @@ class Lane:
         pad_delay = self.pad_delay(time, near, far, launch, vref)
         start = first - pad_delay - UI / 2
         self.figures["write_energy_pj"] = self.energy(data, start, start + COMPARED * UI, WRITE_SUPPLIES, "write")
+
+        # DQ held high: no termination current on DQ, so the energy is the strobe share and the switching
+        held = start + (len(self.bits) - LEAD + 8) * UI
+        stop = held + (HELD_HIGH - 16) * UI
+        dq_part = [name for name in WRITE_SUPPLIES if name not in STROBE_SUPPLIES]
+        strobe_part = [name for name in WRITE_SUPPLIES if name in STROBE_SUPPLIES]
+        self.figures["dq_high_energy_pj"] = self.energy(data, held, stop, WRITE_SUPPLIES)
+        self.figures["dq_high_dq_pj"] = self.energy(data, held, stop, dq_part)
+        strobe = self.energy(data, held, stop, strobe_part)
+        inside = (time > held) & (time < stop)
+        low = np.mean(np.minimum(data["v(dqs_t_far)"][inside], data["v(dqs_c_far)"][inside]))
+        expected = self.vddq * (self.vddq - low) / 60 * UI / 8 * 1e12
+        self.figures["dq_high_strobe_pj"] = strobe
+        self.figures["dq_high_strobe_termination_pj"] = expected
 
     def pad_delay(self, time, near, far, after, vref):
         near_edges = measure.crossings(time, near, (near[time > after].max() + near[time > after].min()) / 2)
@@ -409,8 +484,7 @@ def main(argv=None):
     try:
         lane = Lane(Environment(standin=standin))
         codes = lane.characterise(given)
-        lane.write(codes)
-        lane.read(codes)
+        lane.run(codes)
     except (SpiceError, measure.MeasureError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1

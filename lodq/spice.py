@@ -60,39 +60,56 @@ class Environment:
         return text + "".join(f'.include "{path}"\n' for path in includes)
 
 
-def run(environment, name, body, save, step="1p"):
+def run(environment, name, body, save):
     """Run one transient deck in the bench folder and return its saved vectors by name."""
+    return run_many(environment, [(name, body, save)])[0]
+
+
+def run_many(environment, jobs):
+    """Run several decks side by side, one ngspice process each, and return their vectors in order."""
     folder = environment.folder
-    cells = folder / f"{name}.cells.spice"
-    cells.write_text(environment.cells())
-    data = folder / f"{name}.data"
-    data.unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([
-        f"* lodq {name}",
-        f'.include "{environment.header}"',
-        f'.include "{cells}"',
-        body,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "run",
-        f"wrdata {data.name} " + " ".join(save),
-        f"echo {DONE}",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    faults = [line.strip() for line in text.split("\n") if FAULTS.search(line)]
-    if done.returncode != 0 or DONE not in text or faults or not data.is_file():
-        reason = faults[0][:160] if faults else f"exit code {done.returncode}" if done.returncode else "no finished run"
-        raise SpiceError(f"ngspice run {name} failed ({reason}); see {log}")
-    return read_data(data, save)
+    started = []
+    for name, body, save in jobs:
+        cells = folder / f"{name}.cells.spice"
+        cells.write_text(environment.cells())
+        data = folder / f"{name}.data"
+        data.unlink(missing_ok=True)
+        deck = folder / f"{name}.sp"
+        deck.write_text("\n".join([
+            f"* lodq {name}",
+            f'.include "{environment.header}"',
+            f'.include "{cells}"',
+            body,
+            ".option klu",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            "run",
+            f"wrdata {data.name} " + " ".join(save),
+            f"echo {DONE}",
+            ".endc",
+            ".end",
+            "",
+        ]))
+        log = folder / f"{name}.log"
+        handle = open(log, "w")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        started.append((name, save, data, log, handle, process))
+    results = []
+    for name, save, data, log, handle, process in started:
+        process.wait()
+        handle.close()
+        text = log.read_text(errors="replace")
+        faults = [line.strip() for line in text.split("\n") if FAULTS.search(line)]
+        if process.returncode != 0 or DONE not in text or faults or not data.is_file():
+            reason = faults[0][:160] if faults else f"exit code {process.returncode}" if process.returncode else "no finished run"
+            for other in started:
+                if other[5].poll() is None:
+                    other[5].kill()
+            raise SpiceError(f"ngspice run {name} failed ({reason}); see {log}")
+        results.append(read_data(data, save))
+    return results
 
 
 def read_data(path, save):
