@@ -15,11 +15,12 @@ LEAD = 16
 TAIL = 8
 HELD_HIGH = 32
 STEP = "5p"
-DAC_SETTLE = 150e-9
+DAC_SETTLE = 120e-9
 EDGE = 20e-12
 DRAM_EDGE = 10e-12
 CLOCK_START = 100e-12
 RESET_AT = 225e-12
+RAMP = 50e-12
 
 LEVELS = ["circuits/pod_drv.sp", "circuits/pod_odt.sp", "circuits/zq_cal.sp", "circuits/lodq_slice.sp"]
 BOARD = ["benches/channel.sp", "benches/dram.sp", "benches/loads.sp"]
@@ -64,7 +65,9 @@ class Lane:
     def slice_deck(self, controls, stimulus):
         """The slice, three channels, the DRAM model and every source, with controls {port: level 0 or 1}."""
         lines = self.includes()
-        lines += [f"v{name} {name} 0 dc {{{'vdd' if name in ('vdd', 'vdds') else 'vddq'}}}" for name in SUPPLIES]
+
+        # the full decks start from zero (uic), so the supplies ramp up before the clocks start
+        lines += [f"v{name} {name} 0 pwl(0 0 {RAMP:.6g} {{{'vdd' if name in ('vdd', 'vdds') else 'vddq'}}})" for name in SUPPLIES]
         ports = slice_ports()
         lines.append("xslice " + " ".join(ports) + " lodq_slice")
 
@@ -204,33 +207,48 @@ class Lane:
         transitions = transitions[transitions > window]
         pad = measure.crossings(time, data["v(dqs_t)"] - data["v(dqs_c)"], 0.0, "rise")
         pad = pad[pad > start]
-        edges = self.strobe_edges(time, data["v(dqs_t)"], data["v(dqs_c)"], start + 24 * UI + flight)
         if transitions.size < 2 or pad.size < 4:
             raise SpiceError("the read characterisation saw too few data or strobe edges")
+        replay = (time, data["v(dqs_t)"], data["v(dqs_c)"], start + 24 * UI + flight)
 
-        # the first edge out of the delay line follows the first strobe edge at the pad at every code,
-        # which fixes the delay without the ambiguity of a whole strobe period
-        delays = {}
-        for code, found in edges.items():
-            found = found[found > pad[0]]
-            spacing = np.diff(found[:8])
-            if found.size < 8 or np.any(np.abs(spacing - 2 * UI) > 10e-12):
-                raise SpiceError(f"the delay line at code {code} does not pass every strobe edge")
-            delays[code] = found[0] - pad[0]
-        late = edges[0][edges[0] > window]
-        offsets = {code: measure.centring(late, transitions)[0] + delays[code] - delays[0] for code in edges}
+        # a coarse pass over the whole line, then a fine one around the chosen code
+        delays = self.strobe_delays(replay, pad[0], (0, 32, 64, 96, 127))
+        late = self.late_edges
+        reference = measure.centring(late[late > window], transitions)[0] - delays[0]
+        offsets = {code: reference + delay for code, delay in delays.items()}
+        coarse = self.choose_delay(offsets)
+        fine = sorted({max(coarse - 6, 0), min(coarse + 6, 127)} - set(offsets))
+        delays.update(self.strobe_delays(replay, pad[0], fine))
+        offsets = {code: reference + delay for code, delay in delays.items()}
         self.figures["read_offset_code0_ps"] = offsets[0] * 1e12
         self.figures["strobe_insertion_ps"] = delays[0] * 1e12
         self.figures["strobe_range_ps"] = (delays[127] - delays[0]) * 1e12
         codes["dly"] = self.choose_delay(offsets)
         return codes
 
-    def strobe_edges(self, time, strobe_t, strobe_c, stop, codes=(0, 32, 64, 96, 127)):
+    def strobe_delays(self, replay, first, codes):
+        """Delay from the first strobe edge at the pad to the first slicer clock edge, at each code.
+
+        The first edge out of the delay line follows the first strobe edge at the pad at every code,
+        which fixes the delay without the ambiguity of a whole strobe period.
+        """
+        delays = {}
+        for code, found in self.strobe_edges(*replay, codes=codes).items():
+            found = found[found > first]
+            spacing = np.diff(found[:6])
+            if found.size < 6 or np.any(np.abs(spacing - 2 * UI) > 10e-12):
+                raise SpiceError(f"the delay line at code {code} does not pass every strobe edge")
+            delays[code] = found[0] - first
+            if code == 0:
+                self.late_edges = found
+        return delays
+
+    def strobe_edges(self, time, strobe_t, strobe_c, stop, codes):
         """Rising slicer clock edges of dqs_rx and dqs_dly at a few codes, driven by recorded strobe pad waveforms.
 
         The slicers and deserialisers stay on the delay line as its load.
         """
-        grid = np.arange(0, stop, 2e-12)
+        grid = np.arange(0, stop, 5e-12)
         jobs = []
         for code in codes:
             lines = ["vvdd vdd 0 dc {vdd}", "vvdds vdds 0 dc {vdd}"]
@@ -323,7 +341,7 @@ class Lane:
                                                self.vdd, EDGE)
         stimulus.update(self.dram_inputs(None))
         controls = self.code_controls(codes, wr_en=1, dram_odt=1)
-        stop = launch + (words + 3) * WORD + 1.5e-9
+        stop = launch + (words + 3) * WORD + 0.3e-9
         deck = self.slice_deck(controls, stimulus) + [f".tran {STEP} {stop:.6g} uic"]
         save = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(dq_far)", "v(dqs_t_far)", "v(dqs_c_far)", "v(txclk)"]
         save += [f"i(v{name})" for name in SUPPLIES]
@@ -332,7 +350,7 @@ class Lane:
     def read(self, codes):
         bits = self.bits
         start = 400e-12
-        stop = start + (len(bits) + 16) * UI + 1.5e-9
+        stop = start + (len(bits) + 16) * UI + 0.8e-9
         save = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.rx_p)", "v(xslice.rx_n)", "v(xslice.dqs_in)",
                 "v(xslice.strobe)", "v(xslice.vref)", "v(rclk)"]
         save += [f"v(rxd_{half}{bit})" for half in ("even", "odd") for bit in range(4)]
@@ -389,19 +407,15 @@ class Lane:
         start = first - pad_delay - UI / 2
         self.figures["write_energy_pj"] = self.energy(data, start, start + COMPARED * UI, WRITE_SUPPLIES, "write")
 
-        # DQ held high: no termination current on DQ, so the energy is the strobe share and the switching
+        # DQ held high: no termination current flows on DQ, and the DRAM's strobe termination draws what its
+        # pad voltages and 60 ohm give, so the energy holds two known answers
         held = start + (len(self.bits) - LEAD + 8) * UI
         stop = held + (HELD_HIGH - 16) * UI
-        dq_part = [name for name in WRITE_SUPPLIES if name not in STROBE_SUPPLIES]
-        strobe_part = [name for name in WRITE_SUPPLIES if name in STROBE_SUPPLIES]
+        drop = 2 * self.vddq - data["v(dqs_t_far)"] - data["v(dqs_c_far)"]
+        expected = self.vddq * measure.charge(time, drop / 60, held, stop) / (stop - held) * UI / 8 * 1e12
         self.figures["dq_high_energy_pj"] = self.energy(data, held, stop, WRITE_SUPPLIES)
-        self.figures["dq_high_dq_pj"] = self.energy(data, held, stop, dq_part)
-        strobe = self.energy(data, held, stop, strobe_part)
-        inside = (time > held) & (time < stop)
-        low = np.mean(np.minimum(data["v(dqs_t_far)"][inside], data["v(dqs_c_far)"][inside]))
-        expected = self.vddq * (self.vddq - low) / 60 * UI / 8 * 1e12
-        self.figures["dq_high_strobe_pj"] = strobe
-        self.figures["dq_high_strobe_termination_pj"] = expected
+        self.figures["dq_high_dram_dq_pj"] = self.energy(data, held, stop, ["vddq_dram"])
+        self.figures["dq_high_termination_ratio"] = self.energy(data, held, stop, ["vddqs_dram"]) / expected
 
     def pad_delay(self, time, near, far, after, vref):
         near_edges = measure.crossings(time, near, (near[time > after].max() + near[time > after].min()) / 2)
