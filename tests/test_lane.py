@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lodq.lane import UI, Lane, stream
+from lodq.lane import Lane, stream
 from lodq.measure import prbs7
 from lodq.spice import SpiceError
 
