@@ -911,15 +911,20 @@ class Lane:
             raise measure.MeasureError("no energy window to merge")
         bits = sum(part[1] for part in parts)
         seconds = sum(part[2] for part in parts)
-        total = 0.0
+        shares = {}
         for name in supplies:
             volts = self.vdd if name in ("vdd", "vdds") else self.vddq
             drawn = sum(part[0][name] for part in parts)
             share = 1 / 8 if name in STROBE_SUPPLIES else 1
-            total += drawn * volts * share
+            shares[name] = drawn * volts * share / bits * 1e12
             if prefix:
                 self.figures[f"{prefix}_p_{name}_mw"] = drawn * volts / seconds * 1e3
-        return total / bits * 1e12
+
+        # each supply's energy per bit, the strobe supplies at their eighth
+        if prefix:
+            for name, share in shares.items():
+                self.figures[f"{prefix}_energy_{name}_pj"] = share
+        return sum(shares.values())
 
     def energy(self, data, start, stop, supplies, prefix=None):
         """Energy per bit in pJ drawn between start and stop, with one eighth of the strobe supplies."""

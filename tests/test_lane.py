@@ -243,6 +243,23 @@ def test_merged_energy_adds_windows_and_charges_an_eighth_of_the_strobe():
         corner.merged_energy([({"vdd": 1e-12}, 1, UI)], names)
 
 
+def test_merged_energy_prints_each_supply_at_its_share():
+    corner = Lane(Corner())
+    names = ["vdd", "vddq", "vdds", "vddqs"]
+
+    # 2 pC a bit from vddq is 1.4 pJ, and 8 pC from vddqs is 5.6 pJ, charged at an eighth
+    parts = [({"vdd": 127e-12, "vddq": 254e-12, "vdds": 0.0, "vddqs": 1016e-12}, 127, 127 * UI)]
+    energy = corner.merged_energy(parts, names, "read")
+    assert corner.figures["read_energy_vdd_pj"] == pytest.approx(0.7)
+    assert corner.figures["read_energy_vddq_pj"] == pytest.approx(1.4)
+    assert corner.figures["read_energy_vdds_pj"] == pytest.approx(0.0)
+    assert corner.figures["read_energy_vddqs_pj"] == pytest.approx(0.7)
+    assert energy == pytest.approx(sum(corner.figures[f"read_energy_{name}_pj"] for name in names))
+    assert not any(name.startswith("write_") for name in corner.figures)
+    corner.merged_energy(parts, names)
+    assert len(corner.figures) == 8
+
+
 def test_merge_writes_needs_exactly_one_held_deck():
     part = {"errors": 0, "bits": 127, "latency": 10.4, "dram": ((np.arange(1, 9) + 0.5) * UI, np.arange(10) * UI),
             "pad": ((np.arange(1, 9) + 0.5) * UI, np.arange(10) * UI),
