@@ -21,6 +21,14 @@ bench:
 signoff:
 	signoff run $(CONFIG)
 
+# every row again with the wire load doubled, against the last sign-off run of the same state
+BASE ?= build/signoff/lodq/spec
+.PHONY: wires
+wires:
+	test -f $(BASE)/values.csv || { echo "no run at 0.15 fF in $(BASE): run make signoff first"; exit 1; }
+	signoff run $(CONFIG) --only spec -D estimates=circuits/estimates_wires.spice --out build/wires
+	$(PYTHON) -m lodq.wire_loads $(BASE) build/wires/spec --out doc/wire_loads.rst
+
 plots:
 	$(PYTHON) -m lodq.plots
 

@@ -1,0 +1,98 @@
+import pytest
+
+from lodq import wire_loads
+from lodq.wire_loads import ReportError, compare, read_limits, read_values, worst
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def values_file(tmp_path, name, body):
+    path = tmp_path / name
+    path.write_text(HEADER + body)
+    return path
+
+
+def test_read_values_keeps_every_printed_value(tmp_path):
+    path = values_file(tmp_path, "a.csv", "skew,typical,0.2,ps,schematic\nskew,typical,0.5,ps,schematic\n"
+                                          "offset,slow,,mV,schematic\nloss,typical,5.0,dB,configured\n")
+    values = read_values(path)
+    assert values[("skew", "typical")] == ([0.2, 0.5], "ps", "schematic")
+    assert ("offset", "slow") not in values
+    assert values[("loss", "typical")][2] == "configured"
+
+
+@pytest.mark.parametrize("body", ["skew,typical,abc,ps,schematic\n", "skew,typical,nan,ps,schematic\n",
+                                  "skew,typical,0.2,ps\n", "skew,typical,0.2,ps,schematic\nskew,typical,0.3,ns,schematic\n",
+                                  ""])
+def test_read_values_refuses_garbled_files(tmp_path, body):
+    with pytest.raises(ReportError):
+        read_values(values_file(tmp_path, "a.csv", body))
+
+
+def test_read_values_needs_the_header_and_the_file(tmp_path):
+    path = tmp_path / "a.csv"
+    path.write_text("row,where,value\nskew,typical,0.2\n")
+    with pytest.raises(ReportError):
+        read_values(path)
+    with pytest.raises(ReportError):
+        read_values(tmp_path / "missing.csv")
+
+
+def test_worst_takes_the_value_nearest_its_limit_in_either_order():
+    assert worst([3.0, 7.0], None, 10.0) == 7.0
+    assert worst([7.0, 3.0], None, 10.0) == 7.0
+    assert worst([3.0, 7.0], 1.0, None) == 3.0
+    assert worst([7.0, 3.0], 1.0, None) == 3.0
+    # a window: 9.5 is 0.5 from its top, 1.2 is 0.2 from its bottom
+    assert worst([9.5, 1.2], 1.0, 10.0) == 1.2
+    assert worst([1.2, 9.5], 1.0, 10.0) == 1.2
+    assert worst([12.0, 1.2], 1.0, 10.0) == 12.0
+
+
+def test_compare_gives_the_move_and_both_verdicts():
+    limits = {"step": (None, 8.0, ""), "range": (250.0, None, ""), "loss": (4.9, 5.1, "")}
+    base = {("step", "slow"): ([7.0], "ps", "schematic"), ("range", "fast"): ([260.0], "ps", "schematic"),
+            ("loss", "typical"): ([5.0], "dB", "configured")}
+    doubled = {("step", "slow"): ([8.5], "ps", "schematic"), ("range", "fast"): ([255.0], "ps", "schematic")}
+    lines, skipped, absent = compare(base, doubled, limits)
+    step, span = lines
+    assert (step["row"], step["base"], step["doubled"]) == ("step", 7.0, 8.5)
+    assert step["move"] == pytest.approx(1.5)
+    assert (step["holds_base"], step["holds_doubled"]) == (True, False)
+    assert span["move"] == pytest.approx(-5.0) and span["holds_doubled"] is True
+    assert skipped == ["loss"] and absent == []
+
+
+def test_compare_names_rows_missing_at_one_load_and_in_both():
+    limits = {"step": (None, 8.0, ""), "offset": (None, 45.0, "")}
+    lines, skipped, absent = compare({("step", "slow"): ([7.0], "ps", "schematic")}, {}, limits)
+    assert lines[0]["doubled"] is None and lines[0]["move"] is None and lines[0]["holds_doubled"] is None
+    assert absent == ["offset"]
+    text = wire_loads.report(lines, skipped, absent, "base", "doubled")
+    assert "1 were not measured" in text and "offset" in text
+
+
+def test_compare_refuses_a_row_the_configuration_does_not_hold():
+    with pytest.raises(ReportError):
+        compare({("ghost", "slow"): ([1.0], "ps", "schematic")}, {}, {"step": (None, 8.0, "")})
+
+
+def test_read_limits_follows_includes(tmp_path):
+    (tmp_path / "top.toml").write_text('include = ["part.toml"]\n[[spec]]\nname = "a"\nmax = 3\n')
+    (tmp_path / "part.toml").write_text('[[spec]]\nname = "b"\nmin = 1\nmax = 2\n')
+    assert read_limits(tmp_path / "top.toml", tmp_path) == {"b": (1, 2, ""), "a": (None, 3, "")}
+    (tmp_path / "part.toml").write_text('[[spec]]\nmin = 1\n')
+    with pytest.raises(ReportError):
+        read_limits(tmp_path / "top.toml", tmp_path)
+
+
+def test_the_wire_estimates_double_cwire_and_change_nothing_else():
+    import re
+    from lodq.spice import ROOT
+
+    base = (ROOT / "circuits" / "estimates.spice").read_text()
+    doubled = (ROOT / "circuits" / "estimates_wires.spice").read_text()
+    values = [float(re.search(r"^\.param cwire=([0-9.]+)f$", text, re.M).group(1)) for text in (base, doubled)]
+    assert values[1] == 2 * values[0]
+    strip = lambda text: [line for line in text.splitlines() if line.strip() and not line.startswith(("*", ".param cwire"))]
+    assert strip(base) == strip(doubled)
