@@ -21,12 +21,19 @@ bench:
 signoff:
 	signoff run $(CONFIG)
 
-# every row again with the wire load doubled, against the last sign-off run of the same state
+# every transistor bench again with the wire load doubled (each row at its own corners), then the
+# report against the last sign-off run of the same state; logic is left out, as no transistor bears on it
 BASE ?= build/signoff/lodq/spec
-.PHONY: wires
+WIRE_BENCHES = ser4 pod_predrv legs zq_cmp zq rx_amp dqs_rx vref_dac slicer offset des4 des4_reset \
+  dqs_delay dqs_drift channel dram lane model
+.PHONY: wires wires-report
 wires:
+	signoff sim $(CONFIG) $(WIRE_BENCHES) -D estimates=circuits/estimates_wires.spice --out build/wires
+	$(MAKE) wires-report
+
+wires-report:
 	test -f $(BASE)/values.csv || { echo "no run at 0.15 fF in $(BASE): run make signoff first"; exit 1; }
-	signoff run $(CONFIG) --only spec -D estimates=circuits/estimates_wires.spice --out build/wires
+	test -f build/wires/spec/values.csv || { echo "no run at 0.30 fF in build/wires: run make wires first"; exit 1; }
 	$(PYTHON) -m lodq.wire_loads $(BASE) build/wires/spec --out doc/wire_loads.rst
 
 plots:
