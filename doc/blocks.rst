@@ -42,7 +42,7 @@ Supply    Blocks
 ========= ===============================================================
 vdd       ser4, rx_amp, vref_dac logic, slicer, des4 (DQ path)
 vddq      pod_predrv, pod_leg_pu, pod_leg_pd, zq_cmp divider, vref_boost
-vdds      ser4, dqs_rx and dqs_dly of the strobe path
+vdds      ser4, dqs_rx, dqs_dly and dqs_gate of the strobe path
 vddqs     pod_predrv and legs of the strobe path
 vss       common ground
 ========= ===============================================================
@@ -82,6 +82,7 @@ vref_dac       top c0 c1 c2 c3 c4 c5 c6 vref vdd vss
 slicer         inp inn clk q qb vdd vss
 des4           clk din rst_b wck_in wck_out q0 q1 q2 q3 vdd vss
 dqs_dly        in c0 c1 c2 c3 c4 c5 c6 out outb vdd vss
+dqs_gate       in inb gate_en rst_b strobe strobe_b closed vdd vss
 ============== ===================================================================
 
 The levels above carry these ports.
@@ -167,6 +168,12 @@ dqs_dly
     A buffer chain with thermometer-switched capacitive loads. The code
     ``c`` adds delay from ``in`` to ``out``, and ``outb`` is the
     complement of ``out`` with the same delay.
+
+dqs_gate
+    Strobe gate between dqs_dly and the slicer clocks. It passes whole
+    bursts of eight strobe periods while ``gate_en`` is taken, and holds
+    ``strobe`` low and ``strobe_b`` high while closed. Strobe gate,
+    section Rule, gives its rule.
 
 Bench models
 ------------

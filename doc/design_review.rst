@@ -401,7 +401,8 @@ parameter sets and the dqs_delay figures, and nothing was simulated.
      - dqs_gate follows the model's rule: gate_en is taken only while the
        delayed strobe is low and the count of falling edges since opening is
        zero, and the count wraps at eight. rst_b clears the count and closes
-       the gate. Not built yet.
+       the gate. Built so, with the enable taken from the count in the high
+       phase before each falling edge.
      - dqs_gate bench with the fall of gate_en early, in the middle and late
        in the last burst, and a start with the count preset to 5: 16
        decisions a burst and the gate open at the first read (pending,

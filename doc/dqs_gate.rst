@@ -1,0 +1,176 @@
+Strobe gate
+===========
+
+``dqs_gate`` sits between the outputs of ``dqs_dly`` and the two slicer
+clocks. While it is open it passes the delayed strobe to ``strobe`` and its
+complement to ``strobe_b``. While it is closed it holds ``strobe`` low and
+``strobe_b`` high, so the released strobe between reads and the controller's
+own write strobe reach neither the slicers nor the des4 divider. The gate
+runs from the strobe supply (``vdds`` in the slice).
+
+Ports
+-----
+
+========== ========= ==================================================================
+Port       Direction Meaning
+========== ========= ==================================================================
+in         in        delayed strobe, ``out`` of dqs_dly
+inb        in        its complement, ``outb`` of dqs_dly
+gate_en    in        gate request from the logic
+rst_b      in        low clears the count and closes the gate
+strobe     out       even slicer clock and des4 clock
+strobe_b   out       odd slicer clock and odd des4 clock
+closed     out       high while the gate is closed, for an idle bias of dqs_rx
+vdd, vss   supply    strobe supply and ground
+========== ========= ==================================================================
+
+Rule
+----
+
+The gate counts the falling edges of the delayed strobe that it passes. It
+takes ``gate_en`` only while the delayed strobe is low and the count is zero,
+and the count wraps at eight, one BL16 burst. A gate that is open therefore
+runs whole bursts. After the eighth falling edge it takes ``gate_en`` again in
+the low phase that follows, stays open for a seamless burst and closes
+otherwise. The logic must hold ``gate_en`` high from before the first
+preamble reaches the gate until the first falling edge of the last burst of a
+train, and lower it before that burst's eighth falling edge.
+
+Open and closed outputs are equal while the delayed strobe is low
+(``strobe`` low, ``strobe_b`` high), and the gate changes state only then,
+so no runt clock reaches a slicer. The rule does not depend on the level at
+which the released strobe idles. A gate told to open while the strobe idles
+high opens in the preamble, and one whose strobe idles low opens at once and
+sees nothing until the first rising edge.
+
+Circuit
+-------
+
+The outputs are a NAND of ``in`` with ``open`` and a NOR of ``inb`` with
+``closed``, each followed by a driver of the size that dqs_dly used for the
+slicer and des4 clocks. The strobe inputs take the device next to each
+gate's output. The p stacks are wide enough that ``strobe`` and ``strobe_b``
+cross within 0.3 ps of each other at every corner (probe on the gate alone,
+ideal strobe pair with 15 ps edges behind 200 ohm, schematics). The gate adds
+20 ps of delay at typical, 26 ps at slow and 16 ps at fast.
+
+The count is a four-flop Johnson counter clocked by the gated ``strobe_b``,
+so it moves only on falling edges that the gate passes. One flop changes at
+each step, so its decode never passes through a false state. An ``arm``
+latch, open while the strobe is high, holds whether the next falling edge
+ends a burst (count seven) or the gate is closed. The ``open`` latch takes
+``gate_en`` while the strobe is low and ``arm`` is set. Because ``arm`` is
+frozen at the falling edge, the count's own change just after that edge
+never reaches the latch enable. An enable from the live count would read
+zero at the first falling edge of every burst, before the count moves, and
+a ``gate_en`` already low would close the gate there.
+
+``rst_b`` clears the four flops and ``open`` and sets ``arm``, so the gate
+comes out of reset closed and ready to open. It must be low once after
+power-up. In a probe of the gate alone at typical (ideal strobe pair,
+schematics) with the count preset to 5, a reset gave 16 edges in each of
+two seamless bursts at either idle level. Without it, the gate whose
+strobe idled high passed a false rising edge after the second burst. The
+``closed`` output is not used in the slice yet.
+
+Bench
+-----
+
+The ``dqs_gate`` bench (``python3 -m lodq.gate``) runs one deck a corner.
+The DRAM model's two strobe lines drive the strobe pads through their
+channels, and each pad carries the slice's pod_odt termination and its
+write driver (pod_drv), at the lane's leg codes. Three receive chains hang
+on the same pads, each one dqs_rx, dqs_dly at the lane's delay code,
+dqs_gate, two slicers and the even des4 with its divider. The odd des4 is
+present as its clock buffer, since its divider is held in the slice. The
+chains differ only in dqs_rx's input pair, which carries no shift, 36 mV on
+``na_p`` or -36 mV on ``na_p``. Those shifts make the released strobe idle at
+opposite levels, so both idle polarities are judged in one run.
+
+========= ========== ========================
+Corner    Leg codes  dqs_dly code
+========= ========== ========================
+typical   10, 9      50
+slow      24, 21     48
+fast      2, 1       64
+========= ========== ========================
+
+The codes are those that the logic found on the model in the lane runs.
+
+The sequence is:
+
+1. reset released at 0.3 ns, with the pads released under termination,
+2. a read of a lead-in burst and a judged burst, seamless, launched by the
+   DRAM at 1.5 ns with a two-UI preamble and postamble,
+3. the strobe released under termination for 4.35 ns at the DRAM's
+   input, which leaves more than 32 UI at the controller pads,
+4. one burst of write strobe from the controller's own drivers at 10.1 ns,
+   with a two-UI preamble and a one-UI postamble, the controller's
+   termination off and the DRAM's on up to the next word-clock edge
+   (13 ns),
+5. the same read again at 15.5 ns, and 1 ns more for the last edges to
+   leave the delay lines (20.75 ns in all).
+
+Word-clock edges fall every 2 ns from 1 ns. The DRAM launches each read a
+quarter word after one, and ``gate_en`` rises on that edge and falls two
+word clocks later, as the logic issues it for a strobe that arrives early
+in its word clock. That fall lies inside the judged burst at the gate for a
+strobe path from pad to gate shorter than 12 UI. The bench stops if, at the
+gate, the fall is not inside the judged burst or the rise is not ahead of
+the preamble. The second read's ``gate_en`` rises 2.5 ns after the write's
+``wr_en`` falls, which leaves the delayed write strobe time to pass the gate
+at the slow corner's longer delay.
+
+Each burst's window at the gate runs from a quarter UI before its first
+delayed rising edge to a quarter UI before the next burst's. The delayed
+edge is found from the first pad rising edge of each read (strobe pad
+differential through 0.1 V) and the first rising edge of ``in`` after it.
+Every rising edge of ``strobe`` or ``strobe_b`` and every change of the two
+divider flops of des4 outside the windows, from the reset release on, is
+counted as a false edge or a step while closed.
+
+Figures
+-------
+
+The figures below come from the schematics, from ``signoff sim
+signoff/lodq.toml dqs_gate --corner NAME`` on this state, each corner run
+once with 16 to 18 processes on the 8 cores of the machine. Each edge and
+step count holds for all three chains.
+
+============================== ======= ========== ========== ==========
+Figure                         Limit   Typical    Slow       Fast
+============================== ======= ========== ========== ==========
+Slicer clock edges, closed     0       0          0          0
+Divider steps, closed          0       0          0          0
+Edges a read burst gets        16      16         16         16
+Bursts not 8 plus 8 edges      0       0          0          0
+Idle levels judged             2       2          2          2
+CPU seconds                    900     1204       1112       1279
+============================== ======= ========== ========== ==========
+
+The CPU row is missed at every corner and stands in the pending list. Four read bursts, two reads of a lead-in and a judged burst,
+were counted in each chain at each corner.
+
+=========== ================================ ==================================
+Chain       Released strobe at the gate      Strobe path, pad to gate (ps)
+=========== ================================ ==================================
+designed    low, low, low                 588.5, 837.3, 460.9
+plus36      high, high, high               583.7, 831.8, 457.1
+minus36     low, low, low                 593.6, 843.7, 465.3
+=========== ================================ ==================================
+
+The entries of each cell are typical, slow and fast in that order. The
+strobe path includes the DRAM's driver, the channel, dqs_rx and dqs_dly at
+the lane's code.
+
+Not covered yet
+---------------
+
+The bench lowers ``gate_en`` at one place in the judged burst, and the
+cases early and late in the burst (design review, finding 36) were run only
+in a probe of the gate alone with an ideal strobe pair. There ``gate_en``
+fell 20 ps after the judged burst's first rising edge, in its middle, or
+20 ps before its last falling edge, and every case gave 8 rising and 8
+falling edges a burst at every corner and at either idle level. The setup, hold and release crossing of finding 37, the idle
+bias of finding 38 and the judged burst's bits at des4's outputs (finding
+40) are not built. The gate is not part of lodq_slice or the lane.

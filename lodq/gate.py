@@ -1,0 +1,324 @@
+import os
+import sys
+
+import numpy as np
+
+from lodq import measure
+from lodq.spice import ROOT, Environment, SpiceError, bit_source, cpu_seconds, level_source, pwl_source, run
+
+UI = 125e-12
+WORD = 16 * UI
+EDGE = 20e-12
+DRAM_EDGE = 10e-12
+RAMP = 50e-12
+RESET_RELEASE = 0.3e-9
+
+# Word clock edges fall on GRID + n * WORD, and the DRAM launches each read a quarter word after one. Each read
+# is a lead-in burst and the judged burst, seamless. gate_en rises on the edge before the launch and falls two
+# word clocks later, which lies inside the judged burst at the gate for any strobe path from pad to gate shorter
+# than 12 UI. The first edge leaves the delay lines a nanosecond to settle from the start of the run.
+GRID = 1.0e-9
+READS = (GRID + WORD / 4, GRID + 7 * WORD + WORD / 4)
+BURSTS = 2
+PREAMBLE = 2 * UI
+POSTAMBLE = 2 * UI
+
+# One burst of write strobe from the controller, at least 32 UI after the read's release at the pads, with a
+# two-UI preamble and a one-UI postamble. The DRAM keeps its write termination on up to the next word-clock edge,
+# so the last edges do not reflect from an open line end while the gate can open for the next read.
+WRITE = (10.1e-9, 10.1e-9 + 2 * UI + WORD + UI)
+WRITE_BITS = [0, 0] + [1, 0] * 8 + [0, 0]
+DRAM_ODT_OFF = GRID + np.ceil((WRITE[1] - GRID) / WORD) * WORD
+TAIL = 1.0e-9
+
+# the lane's codes at each corner, found by the logic's bring-up on the model (LODQ, The lane on the logic's codes)
+LANE_CODES = {
+    "typical": {"pu": 10, "pd": 9, "dly": 50},
+    "slow": {"pu": 24, "pd": 21, "dly": 48},
+    "fast": {"pu": 2, "pd": 1, "dly": 64},
+}
+
+# threshold shift on dqs_rx's na_p, 3 sigma of a 12 mV pair either way
+SHIFT = 0.036
+CHAINS = {"designed": 0.0, "plus36": SHIFT, "minus36": -SHIFT}
+
+# the slicers decide a fixed input, 50 mV apart about the amplifier's output level
+SLICER_INPUT = (0.475, 0.425)
+
+# pad differential that marks the DRAM's first strobe edge of a read, clear of the released level
+PAD_THRESHOLD = 0.1
+
+# Edges are only counted here, so the 5 ps step serves where the lane's read decks need 2.5 ps for timing.
+STEP = "5p"
+
+# the clock buffer of des4, the only part of the odd des4 that loads strobe_b
+DES4_CLOCK = [
+    ".subckt des4_clock clk clk_b ck vdd vss",
+    "nck1_n clk_b clk vss vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)}",
+    "nck1_p clk_b clk vdd vdd pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)}",
+    "nck2_n ck clk_b vss vss nmos_lvt l=20n nfin=6 asej={asd(6)} adej={asd(6)} psej={psd(6)} pdej={psd(6)}",
+    "nck2_p ck clk_b vdd vdd pmos_lvt l=20n nfin=6 asej={asd(6)} adej={asd(6)} psej={psd(6)} pdej={psd(6)}",
+    "cclk_b clk_b vss {cwire*cscale}",
+    "cck ck vss {cwire*cscale}",
+    ".ends des4_clock",
+]
+
+
+class GateError(RuntimeError):
+    pass
+
+
+def read_bursts():
+    """Launch time at the DRAM of every read burst, in order, and the read it belongs to."""
+    return [(start + index * WORD, number) for number, start in enumerate(READS) for index in range(BURSTS)]
+
+
+def gate_en_edges():
+    """Rise and fall of gate_en for each read."""
+    return [(start - WORD / 4, start - WORD / 4 + BURSTS * WORD) for start in READS]
+
+
+def stop_time():
+    return READS[-1] + BURSTS * WORD + POSTAMBLE + TAIL
+
+
+def strobe_levels(vddq):
+    """DRAM strobe input, true side: preamble low, a 1010 stream, postamble low, and the times its driver is on."""
+    times, values = [0.0], [0.0]
+    enables = []
+    for start in READS:
+        first = start - PREAMBLE
+        last = start + BURSTS * WORD + POSTAMBLE
+        enables.append((first - UI, last))
+        for index in range(BURSTS * 16):
+            at = start + index * UI
+            level = vddq if index % 2 == 0 else 0.0
+            times += [at, at + DRAM_EDGE]
+            values += [values[-1], level]
+    return times, values, enables
+
+
+def windows(pad_edge, delay, bursts=BURSTS):
+    """(start, end) of each burst of one read at the gate, from the pad's first rising edge and the path delay.
+
+    A window runs from a quarter UI before the burst's first delayed rising edge to a quarter UI before the next
+    burst's, so seamless windows meet, and the gate's and the divider's own delays after the last edge stay in.
+    """
+    first = pad_edge + delay
+    return [(first + index * WORD - UI / 4, first + (index + 1) * WORD - UI / 4) for index in range(bursts)]
+
+
+def first_after(edges, after, what):
+    edges = np.asarray(edges, dtype=float)
+    later = edges[edges > after]
+    if later.size == 0:
+        raise measure.MeasureError(f"no {what} after {after * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def count_edges(edges, spans, start):
+    """Edges inside each span, and those after start that fall in no span."""
+    edges = np.asarray(edges, dtype=float)
+    inside = [int(np.count_nonzero((edges >= low) & (edges <= high))) for low, high in spans]
+    outside = edges[edges > start]
+    for low, high in spans:
+        outside = outside[(outside < low) | (outside > high)]
+    return inside, int(outside.size)
+
+
+def judge_chain(time, pad, delayed, strobe, strobe_b, divider, vdd, reads=READS, start=RESET_RELEASE):
+    """Edges of one receive chain while closed and in each read burst.
+
+    pad is the strobe pad differential, delayed the gate's true input, strobe and strobe_b the gate's outputs, and
+    divider a list of the even des4's divider flop outputs. Returns the closed slicer clock edges, the closed
+    divider steps, each burst's rising and falling edges, the path delay of each read and its windows.
+    """
+    pad_rises = measure.crossings(time, pad, PAD_THRESHOLD, "rise", "strobe pad")
+    delayed_rises = measure.crossings(time, delayed, vdd / 2, "rise", "delayed strobe")
+    spans, delays = [], []
+    for launch in reads:
+        pad_edge = first_after(pad_rises, launch, "strobe pad rise")
+        delay = first_after(delayed_rises, pad_edge, "delayed strobe rise") - pad_edge
+        if not UI < delay < WORD:
+            raise measure.MeasureError(f"the strobe takes {delay * 1e12:.0f} ps from pad to gate, outside 1 to 16 UI")
+        delays.append(delay)
+        spans += windows(pad_edge, delay)
+    rising, closed_rising = count_edges(measure.crossings(time, strobe, vdd / 2, "rise", "strobe"), spans, start)
+    falling, closed_falling = count_edges(measure.crossings(time, strobe_b, vdd / 2, "rise", "strobe_b"), spans, start)
+    steps = 0
+    for index, flop in enumerate(divider):
+        steps += count_edges(measure.crossings(time, flop, vdd / 2, "both", f"divider flop {index}"), spans, start)[1]
+    return {"closed_edges": closed_rising + closed_falling, "closed_steps": steps, "rising": rising,
+            "falling": falling, "delays": delays, "spans": spans}
+
+
+def burst_figures(rising, falling):
+    """Fewest and most edges a burst got, and the bursts that did not get exactly 8 rising and 8 falling."""
+    if not rising or len(rising) != len(falling):
+        raise measure.MeasureError("each burst needs a rising and a falling count")
+    totals = [up + down for up, down in zip(rising, falling)]
+    split = sum(1 for up, down in zip(rising, falling) if up != 8 or down != 8)
+    return min(totals), max(totals), split
+
+
+def idle_level(time, delayed, vdd, at):
+    """1 where the delayed strobe sits high at time at, 0 where low, and an error between the rails."""
+    value = float(measure.sample(time, delayed, [at], "delayed strobe")[0])
+    if 0.2 * vdd < value < 0.8 * vdd:
+        raise measure.MeasureError(f"the released strobe sits at {value:.3f} V at {at * 1e9:.2f} ns, between the rails")
+    return int(value > vdd / 2)
+
+
+def check_gate_en(result, edges=None):
+    """gate_en must rise before each read's preamble reaches the gate and fall inside its judged burst."""
+    edges = edges or gate_en_edges()
+    spans = result["spans"]
+    for number, (rise, fall) in enumerate(edges):
+        lead, judged = spans[BURSTS * number], spans[BURSTS * number + BURSTS - 1]
+        preamble = lead[0] + UI / 4 - PREAMBLE
+        first = judged[0] + UI / 4
+        last = first + 15 * UI
+        if not rise + EDGE < preamble:
+            raise GateError(f"read {number}: gate_en rises at {rise * 1e9:.3f} ns, after the preamble reaches the gate")
+        if not first < fall and fall + EDGE < last:
+            raise GateError(f"read {number}: gate_en falls at {fall * 1e9:.3f} ns, outside the judged burst "
+                            f"({first * 1e9:.3f} to {last * 1e9:.3f} ns)")
+
+
+def bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def deck(vdd, vddq, codes):
+    """The strobe pads, channel and DRAM lines, the write strobe, and one receive chain for each planted shift."""
+    stop = stop_time()
+    lines = [f'.include "{ROOT / path}"' for path in ("circuits/pod_drv.sp", "circuits/pod_odt.sp",
+                                                      "benches/channel.sp", "benches/dram.sp", "benches/loads.sp")]
+
+    # supplies
+    for name, level in (("vdd", "vdd"), ("vdds", "vdd"), ("vddqs", "vddq"), ("vddqs_dram", "vddq")):
+        lines.append(f"v{name} {name} 0 pwl(0 0 {RAMP:.6g} {{{level}}})")
+
+    # controls
+    for name, width, code in (("pu", 5, codes["pu"]), ("pd", 5, codes["pd"]), ("dly", 7, codes["dly"])):
+        for bit, value in enumerate(bits(code, width)):
+            lines += level_source(f"{name}{bit}", f"{name}{bit}", vdd if value else 0)
+    lines += level_source("rx_en", "rx_en", vdd)
+    lines += level_source("drv48", "drv48", 0)
+    lines += level_source("odt120", "odt120", 0)
+    lines += bit_source("rst_b", "rst_b", [0, 1], RESET_RELEASE - UI, UI, 0, vdd, EDGE, breakpoints=False)
+    enable_times = [0.0]
+    enable_values = [0.0]
+    for rise, fall in gate_en_edges():
+        enable_times += [rise, rise + EDGE, fall, fall + EDGE]
+        enable_values += [0.0, vdd, vdd, 0.0]
+    lines += pwl_source("gate_en", "gate_en", enable_times, enable_values, breakpoints=False)
+    lines += pwl_source("wr_en", "wr_en", [0, WRITE[0], WRITE[0] + EDGE, WRITE[1], WRITE[1] + EDGE],
+                        [0, 0, vdd, vdd, 0], breakpoints=False)
+    lines += pwl_source("odt_en", "odt_en", [0, WRITE[0], WRITE[0] + EDGE, WRITE[1], WRITE[1] + EDGE],
+                        [vdd, vdd, 0, 0, vdd], breakpoints=False)
+    lines += pwl_source("dram_odt", "dram_odt", [0, WRITE[0], WRITE[0] + EDGE, DRAM_ODT_OFF, DRAM_ODT_OFF + EDGE],
+                        [0, 0, vddq, vddq, 0], breakpoints=False)
+
+    # DRAM strobe, driven only over each read
+    times, values, enables = strobe_levels(vddq)
+    lines += pwl_source("dram_s_t", "dram_s_t", times, values, breakpoints=False)
+    lines += pwl_source("dram_s_c", "dram_s_c", times, [vddq - value for value in values], breakpoints=False)
+    oe_times, oe_values = [0.0], [0.0]
+    for on, off in enables:
+        oe_times += [on, on + EDGE, off, off + EDGE]
+        oe_values += [0.0, vddq, vddq, 0.0]
+    lines += pwl_source("dram_oe", "dram_oe", oe_times, oe_values, breakpoints=False)
+    lines += ["xdram_t dqs_t_far dram_s_t dram_oe dram_odt vddqs_dram 0 dram_line",
+              "xdram_c dqs_c_far dram_s_c dram_oe dram_odt vddqs_dram 0 dram_line",
+              "xchannel_t dqs_t dqs_t_far 0 channel", "xchannel_c dqs_c dqs_c_far 0 channel"]
+
+    # controller pads: termination and the write strobe's predrivers and legs as the slice has them
+    # A source at each predriver input stands in for the ser4 outputs.
+    codes_pu = " ".join(f"pu{bit}" for bit in range(5))
+    codes_pd = " ".join(f"pd{bit}" for bit in range(5))
+    lines += bit_source("ser_t", "ser_t", WRITE_BITS, WRITE[0], UI, 0, vdd, EDGE, breakpoints=False)
+    lines += bit_source("ser_c", "ser_c", [1 - bit for bit in WRITE_BITS], WRITE[0], UI, 0, vdd, EDGE,
+                        breakpoints=False)
+    lines += [f"xodt_t odt_en odt120 {codes_pu} dqs_t vddqs 0 pod_odt",
+              f"xodt_c odt_en odt120 {codes_pu} dqs_c vddqs 0 pod_odt",
+              f"xdrv_t ser_t wr_en drv48 {codes_pu} {codes_pd} dqs_t vddqs 0 pod_drv",
+              f"xdrv_c ser_c wr_en drv48 {codes_pu} {codes_pd} dqs_c vddqs 0 pod_drv"]
+
+    # slicer inputs
+    lines += level_source("rx_p", "rx_p", SLICER_INPUT[0])
+    lines += level_source("rx_n", "rx_n", SLICER_INPUT[1])
+
+    # receive chains on the same pads
+    # The odd des4 holds no divider (its rst_b is tied low in the slice), so only its clock buffer stands
+    # on strobe_b here, which is all the load that the gate sees from it.
+    lines += DES4_CLOCK
+    dly = " ".join(f"dly{bit}" for bit in range(7))
+    save = ["v(dqs_t)", "v(dqs_c)", "v(gate_en)"]
+    for name, shift in CHAINS.items():
+        lines += [
+            f"xrx_{name} dqs_t dqs_c rx_en in_{name} vdds 0 dqs_rx dvt_na_p={shift:g}",
+            f"xdly_{name} in_{name} {dly} dly_{name} dly_b_{name} vdds 0 dqs_dly",
+            f"xgate_{name} dly_{name} dly_b_{name} gate_en rst_b strobe_{name} strobe_b_{name} closed_{name} vdds 0 dqs_gate",
+            f"xslice_even_{name} rx_p rx_n strobe_{name} q_even_{name} q_even_b_{name} vdd 0 slicer",
+            f"xslice_odd_{name} rx_p rx_n strobe_b_{name} q_odd_{name} q_odd_b_{name} vdd 0 slicer",
+            f"xdes_even_{name} strobe_{name} q_even_{name} rst_b rclk_{name} rclk_{name} "
+            + " ".join(f"even{bit}_{name}" for bit in range(4)) + " vdd 0 des4",
+            f"xdes_odd_{name} strobe_b_{name} odd_clk_b_{name} odd_ck_{name} vdd 0 des4_clock",
+        ]
+        for output in [f"rclk_{name}"] + [f"even{bit}_{name}" for bit in range(4)]:
+            lines.append(f"xload_{output} {output} vdd 0 rtl_load")
+        save += [f"v(dly_{name})", f"v(strobe_{name})", f"v(strobe_b_{name})", f"v(closed_{name})",
+                 f"v(xdes_even_{name}.div_a)", f"v(xdes_even_{name}.div_b)"]
+
+    lines.append(f".tran {STEP} {stop:.6g} uic")
+    return "\n".join(lines), save
+
+
+def judge(data, vdd):
+    time = data["time"]
+    pad = data["v(dqs_t)"] - data["v(dqs_c)"]
+    figures, levels = {}, []
+    idle_at = (READS[0] + BURSTS * WORD + POSTAMBLE + WRITE[0]) / 2
+    for name in CHAINS:
+        result = judge_chain(time, pad, data[f"v(dly_{name})"], data[f"v(strobe_{name})"],
+                             data[f"v(strobe_b_{name})"],
+                             [data[f"v(xdes_even_{name}.div_a)"], data[f"v(xdes_even_{name}.div_b)"]], vdd)
+        check_gate_en(result)
+        fewest, most, split = burst_figures(result["rising"], result["falling"])
+        levels.append(idle_level(time, data[f"v(dly_{name})"], vdd, idle_at))
+        figures[f"{name}_closed_edges"] = result["closed_edges"]
+        figures[f"{name}_closed_steps"] = result["closed_steps"]
+        figures[f"{name}_burst_edges_min"] = fewest
+        figures[f"{name}_burst_edges_max"] = most
+        figures[f"{name}_burst_split_errors"] = split
+        figures[f"{name}_strobe_path_ps"] = result["delays"][0] * 1e12
+    figures["idle_polarities"] = len(set(levels))
+    return figures, levels
+
+
+def main():
+    start = cpu_seconds()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        if corner not in LANE_CODES:
+            raise GateError(f"no lane codes for corner {corner!r}")
+        environment = Environment()
+        environment.folder.mkdir(parents=True, exist_ok=True)
+        vdd, vddq = environment.params["vdd"], environment.params["vddq"]
+        body, save = deck(vdd, vddq, LANE_CODES[corner])
+        data = run(environment, "dqs_gate", body, save)
+        figures, levels = judge(data, vdd)
+    except (SpiceError, GateError, measure.MeasureError) as error:
+        print(f"dqs_gate bench failed: {error}", file=sys.stderr)
+        return 1
+    print("idle level of the delayed strobe: " + ", ".join(f"{name} {'high' if level else 'low'}"
+                                                           for name, level in zip(CHAINS, levels)), file=sys.stderr)
+    figures["cpu_seconds"] = cpu_seconds() - start
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,151 @@
+import numpy as np
+import pytest
+
+from lodq import gate, measure
+
+VDD = 0.7
+STEP = 1e-12
+DELAY = 450e-12
+PAD_DELAY = 300e-12
+GATE_DELAY = 20e-12
+
+
+def square(time, rises, falls, high=VDD):
+    """A logic waveform with 10 ps edges at the given rising and falling times, low before the first."""
+    edges = sorted([(at, 1) for at in rises] + [(at, 0) for at in falls])
+    value = np.zeros_like(time)
+    level = 0.0
+    for at, state in edges:
+        ramp = np.clip((time - at) / 10e-12, 0.0, 1.0)
+        value = np.where(time >= at, level + (state * high - level) * ramp, value)
+        level = state * high
+    return value
+
+
+def bursts(offset):
+    """Rising and falling edge times of every read burst, offset from the DRAM's launch."""
+    rises, falls = [], []
+    for launch, _ in gate.read_bursts():
+        rises += [launch + offset + 2 * index * gate.UI for index in range(8)]
+        falls += [launch + offset + (2 * index + 1) * gate.UI for index in range(8)]
+    return rises, falls
+
+
+def chain(extra_strobe=(), extra_divider=(), drop_falling=None):
+    """Pad differential, delayed strobe, gate outputs and divider flops of a gate that follows its rule."""
+    time = np.arange(0.0, gate.stop_time(), STEP)
+    rises, falls = bursts(PAD_DELAY)
+    pad = square(time, rises, falls, 0.9) - 0.45
+    delayed = square(time, [at + DELAY for at in rises], [at + DELAY for at in falls])
+    out_rises = [at + DELAY + GATE_DELAY for at in rises]
+    toggles = sorted([at + 60e-12 for at in out_rises[::2]] + list(extra_divider))
+    out_rises += list(extra_strobe)
+    out_falls = [at + DELAY + GATE_DELAY for at in falls] + [at + 30e-12 for at in extra_strobe]
+    odd_falls = [at + DELAY + GATE_DELAY for at in rises]
+    odd_rises = [at + DELAY + GATE_DELAY for at in falls]
+    if drop_falling is not None:
+        odd_rises.pop(drop_falling)
+        odd_falls.pop(drop_falling + 1)
+        out_rises.append(odd_rises[drop_falling] - 2 * gate.UI + 60e-12)
+        out_falls.append(odd_rises[drop_falling] - 2 * gate.UI + 90e-12)
+    strobe = square(time, out_rises, out_falls)
+    strobe_b = VDD - square(time, odd_falls, odd_rises)
+    divider = square(time, toggles[0::2], toggles[1::2])
+    return time, pad, delayed, strobe, strobe_b, [divider, np.zeros_like(time)]
+
+
+def test_gate_that_follows_its_rule():
+    time, pad, delayed, strobe, strobe_b, divider = chain()
+    result = gate.judge_chain(time, pad, delayed, strobe, strobe_b, divider, VDD)
+    assert result["closed_edges"] == 0
+    assert result["closed_steps"] == 0
+    assert result["rising"] == [8, 8, 8, 8]
+    assert result["falling"] == [8, 8, 8, 8]
+    assert result["delays"][0] == pytest.approx(DELAY, abs=2e-12)
+    gate.check_gate_en(result)
+
+
+def test_false_edge_and_divider_step_while_closed():
+    idle = (gate.READS[0] + gate.BURSTS * gate.WORD + gate.WRITE[0]) / 2
+    time, pad, delayed, strobe, strobe_b, divider = chain(extra_strobe=[idle], extra_divider=[idle + 50e-12])
+    result = gate.judge_chain(time, pad, delayed, strobe, strobe_b, divider, VDD)
+    assert result["closed_edges"] == 1
+    assert result["closed_steps"] == 1
+    assert result["rising"] == [8, 8, 8, 8]
+
+
+def test_swapped_edge_is_a_split_error():
+    assert gate.burst_figures([8, 8, 8, 8], [8, 8, 8, 8]) == (16, 16, 0)
+    assert gate.burst_figures([9, 8, 8, 8], [7, 8, 8, 8]) == (16, 16, 1)
+    assert gate.burst_figures([8, 8, 8, 8], [9, 8, 8, 8]) == (16, 17, 1)
+    assert gate.burst_figures([8, 8, 8, 8], [8, 8, 4, 8]) == (12, 16, 1)
+
+
+def test_lost_falling_edge_shows_in_its_burst():
+    time, pad, delayed, strobe, strobe_b, divider = chain(drop_falling=20)
+    result = gate.judge_chain(time, pad, delayed, strobe, strobe_b, divider, VDD)
+    assert result["falling"] == [8, 8, 7, 8]
+    assert result["rising"] == [8, 8, 9, 8]
+    assert gate.burst_figures(result["rising"], result["falling"])[2] == 1
+
+
+def test_count_edges_known_answer():
+    inside, outside = gate.count_edges([1.0, 2.0, 2.5, 5.0, 9.0], [(1.5, 3.0), (4.0, 6.0)], start=1.2)
+    assert inside == [2, 1]
+    assert outside == 1
+
+
+def test_windows_meet_and_follow_the_delay():
+    spans = gate.windows(1e-9, 500e-12)
+    assert spans[0][1] == pytest.approx(spans[1][0])
+    assert spans[0][0] == pytest.approx(1.5e-9 - gate.UI / 4)
+    assert spans[1][1] - spans[0][0] == pytest.approx(2 * gate.WORD)
+
+
+def test_gate_en_outside_the_judged_burst_fails():
+    time, pad, delayed, strobe, strobe_b, divider = chain()
+    result = gate.judge_chain(time, pad, delayed, strobe, strobe_b, divider, VDD)
+    early = [(rise, rise + gate.WORD) for rise, fall in gate.gate_en_edges()]
+    with pytest.raises(gate.GateError):
+        gate.check_gate_en(result, early)
+    late = [(rise + 3 * gate.WORD, fall) for rise, fall in gate.gate_en_edges()]
+    with pytest.raises(gate.GateError):
+        gate.check_gate_en(result, late)
+
+
+def test_missing_delayed_strobe_fails():
+    time, pad, delayed, strobe, strobe_b, divider = chain()
+    with pytest.raises(measure.MeasureError):
+        gate.judge_chain(time, pad, np.zeros_like(time), strobe, strobe_b, divider, VDD)
+
+
+def test_garbled_waveform_fails():
+    time, pad, delayed, strobe, strobe_b, divider = chain()
+    strobe = strobe.copy()
+    strobe[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        gate.judge_chain(time, pad, delayed, strobe, strobe_b, divider, VDD)
+    with pytest.raises(measure.MeasureError):
+        gate.judge_chain(time[:-5], pad, delayed, strobe_b, strobe_b, divider, VDD)
+    with pytest.raises(measure.MeasureError):
+        gate.burst_figures([], [])
+
+
+def test_idle_level():
+    time = np.array([0.0, 1e-9])
+    assert gate.idle_level(time, np.array([VDD, VDD]), VDD, 0.5e-9) == 1
+    assert gate.idle_level(time, np.array([0.0, 0.0]), VDD, 0.5e-9) == 0
+    with pytest.raises(measure.MeasureError):
+        gate.idle_level(time, np.array([0.35, 0.35]), VDD, 0.5e-9)
+
+
+def test_deck_carries_three_chains_and_the_codes():
+    body, save = gate.deck(0.7, 0.7, {"pu": 10, "pd": 9, "dly": 50})
+    lines = [line for line in body.split("\n") if line.endswith(("dqs_rx dvt_na_p=0", "dqs_rx dvt_na_p=0.036",
+                                                                "dqs_rx dvt_na_p=-0.036"))]
+    assert len(lines) == 3
+    assert body.count(" dqs_gate\n") == 3
+    assert body.count(" dqs_dly\n") == 3
+    assert "vdly1 dly1_source 0 dc 0.7" in body and "vdly0 dly0_source 0 dc 0" in body
+    assert "vpu1 pu1_source 0 dc 0.7" in body and "vpu0 pu0_source 0 dc 0" in body
+    assert len(save) == 3 + 6 * len(gate.CHAINS)
