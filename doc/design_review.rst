@@ -270,8 +270,10 @@ Findings on the revised plan
      - Tracking by pass and fail can leave the sampling point a step
        plus the drift off centre, not half a step.
      - minor
-     - The read budget takes a full step.
-     - Budget script (not built yet, pending as budget).
+     - The read budget takes a full step of dqs_delay at slow, with the
+       strobe's drift between trackings beside it.
+     - ``python3 -m lodq.budget``, run by CI on the sign-off run's
+       figures (doc/budget.rst), and the lane's sampling margin at slow.
    * - 25
      - The CPU table undercounted the lane, the characterisation that
        the model bench repeats, and the temperature ramp.

@@ -13,6 +13,7 @@ from lodq.measure import MeasureError
 from lodq.spice import ROOT, SpiceError, Environment, cpu_seconds, level_source, pwl, run
 
 UI = 125e-12
+TXD_GUARD = 60e-12
 PARALLEL = 2
 PARAMETER_FILE = "lodq_model.params"
 
@@ -90,6 +91,13 @@ def resistance(volts, current):
     if np.any(volts <= 0) or np.any(current <= 0):
         raise MeasureError("a leg carries no current, or carries it the wrong way")
     return volts / current
+
+
+def clear_of(falls, change, guard=None):
+    """True when a txd change comes after some txclk fall and no fall lies within the guard of it."""
+    guard = TXD_GUARD if guard is None else guard
+    falls = np.asarray(falls, dtype=float)
+    return bool(np.any(falls < change) and not np.any(np.abs(falls - change) < guard))
 
 
 def edge_time(time, value, level, direction, after=None, name="waveform"):
@@ -546,29 +554,21 @@ class Characterisation:
 
         The word on txd at a rising txclk is the one that the capture at the txclk fall before it
         took, and its first bit belongs to the ck edge that raised that txclk.
+
+        txd changes at fixed times, which must be clear of the txclk falls. Where the divider's
+        delay puts a fall within TXD_GUARD of one, the deck runs once more with both changes half a
+        txclk period later, which leaves them at least a quarter period clear.
         """
-        clock_start, release = 0.1e-9, 0.225e-9
-        ones, zeros = 1.3e-9, 1.8e-9
-        lines = self.includes(POD + ["benches/loads.sp"]) + ["vvddq vddq 0 dc {vddq}", "vvdd vdd 0 dc {vdd}"]
-        lines += [f"vck ck_source 0 pulse(0 {self.vdd} {clock_start - 10e-12:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})",
-                  "rck ck_source ck 200"]
-        lines += pulse_source("rst_b", release, 1.0, self.vdd, 20e-12)
-        for bit in range(4):
-            lines += pulse_source(f"txd{bit}", ones, zeros, self.vdd, 20e-12)
-        lines += ["xser ck rst_b txd0 txd1 txd2 txd3 txclk dout vdd 0 ser4", "xload_txclk txclk vdd 0 rtl_load",
-                  "xdrv dout vddq 0 " + self.codes() + " pad vddq 0 pod_drv",
-                  "rpad pad half 60", "vhalf half 0 dc {vddq/2}", f".tran {CHANNEL_STEP} {zeros + 1.4e-9:.6g}"]
-        data = self.simulate("char_transmit", "\n".join(lines), ["v(ck)", "v(txclk)", "v(xdrv.pu_a)", "v(xdrv.pd_a)"])
-        time = vector(data, "time")
-        ck = measure.crossings(time, vector(data, "v(ck)", time.size), self.vdd / 2, "rise")
-        txclk = vector(data, "v(txclk)", time.size)
-        rises = measure.crossings(time, txclk, self.vdd / 2, "rise")
-        falls = measure.crossings(time, txclk, self.vdd / 2, "fall")
+        for shift in (0.0, 2 * UI):
+            ones, zeros = 1.3e-9 + shift, 1.8e-9 + shift
+            data, time, ck, rises, falls = self.transmit_run("char_transmit" if not shift else "char_transmit_shifted", ones, zeros)
+            if all(clear_of(falls, change) for change in (ones, zeros)):
+                break
+        else:
+            raise MeasureError(f"txd changes at {ones * 1e12:.0f} and {zeros * 1e12:.0f} ps are not clear of the txclk falls")
         delays = []
         out = None
         for change, node in ((ones, "pu_a"), (zeros, "pd_a")):
-            if np.any(np.abs(falls - change) < 60e-12) or not np.any(falls < change):
-                raise MeasureError(f"a txd change at {change * 1e12:.0f} ps is not clear of the txclk falls")
             capture = falls[falls > change][0]
             word = rises[rises > capture][0]
             edge = ck[ck < word][-1]
@@ -580,6 +580,25 @@ class Characterisation:
             raise MeasureError(f"the two words left {delays[0] * 1e12:.0f} and {delays[1] * 1e12:.0f} ps after their ck edges")
         self.values["tx_delay_ps"] = np.mean(delays) * 1e12
         self.figure("tx_delay_rise_less_fall_ps", (delays[0] - delays[1]) * 1e12)
+
+    def transmit_run(self, name, ones, zeros):
+        clock_start, release = 0.1e-9, 0.225e-9
+        lines = self.includes(POD + ["benches/loads.sp"]) + ["vvddq vddq 0 dc {vddq}", "vvdd vdd 0 dc {vdd}"]
+        lines += [f"vck ck_source 0 pulse(0 {self.vdd} {clock_start - 10e-12:.6g} 20p 20p {UI - 20e-12:.6g} {2 * UI:.6g})",
+                  "rck ck_source ck 200"]
+        lines += pulse_source("rst_b", release, 1.0, self.vdd, 20e-12)
+        for bit in range(4):
+            lines += pulse_source(f"txd{bit}", ones, zeros, self.vdd, 20e-12)
+        lines += ["xser ck rst_b txd0 txd1 txd2 txd3 txclk dout vdd 0 ser4", "xload_txclk txclk vdd 0 rtl_load",
+                  "xdrv dout vddq 0 " + self.codes() + " pad vddq 0 pod_drv",
+                  "rpad pad half 60", "vhalf half 0 dc {vddq/2}", f".tran {CHANNEL_STEP} {zeros + 1.4e-9:.6g}"]
+        data = self.simulate(name, "\n".join(lines), ["v(ck)", "v(txclk)", "v(xdrv.pu_a)", "v(xdrv.pd_a)"])
+        time = vector(data, "time")
+        ck = measure.crossings(time, vector(data, "v(ck)", time.size), self.vdd / 2, "rise")
+        txclk = vector(data, "v(txclk)", time.size)
+        rises = measure.crossings(time, txclk, self.vdd / 2, "rise")
+        falls = measure.crossings(time, txclk, self.vdd / 2, "fall")
+        return data, time, ck, rises, falls
 
     # receiver
 

@@ -53,7 +53,7 @@ def read_values(path):
 
 
 def read_limits(config=CONFIG, root=ROOT):
-    """{row: (min, max, about)} of every [[spec]] row of a configuration and the files it includes."""
+    """{row: (min, max, about, corners)} of every [[spec]] row of a configuration and the files it includes."""
     limits, seen = {}, set()
 
     def load(path):
@@ -71,7 +71,7 @@ def read_limits(config=CONFIG, root=ROOT):
         for row in data.get("spec", []):
             if "name" not in row:
                 raise ReportError(f"{path}: a [[spec]] row without a name")
-            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("about", ""))
+            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("about", ""), tuple(row.get("corners", CORNERS)))
 
     load(config)
     return limits
@@ -89,6 +89,22 @@ def worst(values, low, high):
     if low is None and high is None:
         return values[0]
     return min(values, key=room)
+
+
+def merge(runs):
+    """One table of values from the spec folders of several runs at the same load.
+
+    A bench that timed out in one run can be run again on its own, and its folder given beside the
+    first. A row and corner measured in two of the folders is refused, because it is not clear
+    which run stands.
+    """
+    merged = {}
+    for folder, values in runs:
+        for key, found in values.items():
+            if key in merged:
+                raise ReportError(f"{key[0]} at {key[1]} is measured in {merged[key][0]} and in {folder}")
+            merged[key] = (folder, found)
+    return {key: found for key, (folder, found) in merged.items()}
 
 
 def limit_text(low, high):
@@ -112,8 +128,9 @@ def compare(base, doubled, limits):
     if unknown:
         raise ReportError(f"rows with no [[spec]] entry in the configuration: {', '.join(unknown)}")
     lines, skipped = [], set()
-    for row, (low, high, about) in limits.items():
-        for corner in CORNERS:
+    for row, (low, high, about, *judged) in limits.items():
+        # a bench run at one corner alone prints rows that are judged elsewhere
+        for corner in judged[0] if judged else CORNERS:
             key = (row, corner)
             found = [run[key] for run in (base, doubled) if key in run]
             if not found:
@@ -186,15 +203,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lodq.wire_loads",
                                      description="compares a run at 0.15 fF with one at 0.30 fF of wire load")
     parser.add_argument("base", help="spec folder of the run at 0.15 fF, holding values.csv")
-    parser.add_argument("doubled", help="spec folder of the run at 0.30 fF, holding values.csv")
+    parser.add_argument("doubled", nargs="+",
+                        help="spec folder of the run at 0.30 fF, holding values.csv, and of any bench rerun on its own")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--out", help="file to write the report to, in place of standard output")
     arguments = parser.parse_args(argv)
     try:
-        lines, skipped, absent = compare(read_values(Path(arguments.base) / "values.csv"),
-                                 read_values(Path(arguments.doubled) / "values.csv"),
-                                 read_limits(Path(arguments.config)))
-        text = report(lines, skipped, absent, arguments.base, arguments.doubled)
+        doubled = merge((folder, read_values(Path(folder) / "values.csv")) for folder in arguments.doubled)
+        lines, skipped, absent = compare(read_values(Path(arguments.base) / "values.csv"), doubled,
+                                         read_limits(Path(arguments.config)))
+        text = report(lines, skipped, absent, arguments.base, " and ".join(arguments.doubled))
     except ReportError as error:
         print(f"wire-load report failed: {error}", file=sys.stderr)
         return 1

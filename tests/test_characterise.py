@@ -352,3 +352,14 @@ def test_run_without_a_finished_readable_output_fails(tmp_path, monkeypatch, scr
     environment = Environment(CASES / "char_header.spice", CASES / "char_cells.spice", tmp_path)
     with pytest.raises(SpiceError):
         run(environment, "x", "r1 a 0 1k\n.tran 1p 2p", ["v(a)"])
+
+
+def test_txd_change_clear_of_txclk_falls():
+    falls = [0.55e-9, 1.05e-9, 1.55e-9, 2.05e-9]
+    assert ch.clear_of(falls, 1.3e-9)
+    assert not ch.clear_of(falls, 1.08e-9)
+    assert not ch.clear_of(falls, 1.02e-9)
+    # a change before the first fall has no capture to belong to
+    assert not ch.clear_of(falls, 0.3e-9)
+    # half a txclk period later always clears a change that was too near a fall
+    assert ch.clear_of(falls, 1.08e-9 + 250e-12)

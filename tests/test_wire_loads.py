@@ -1,7 +1,7 @@
 import pytest
 
 from lodq import wire_loads
-from lodq.wire_loads import ReportError, compare, read_limits, read_values, worst
+from lodq.wire_loads import CORNERS, ReportError, compare, read_limits, read_values, worst
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -80,7 +80,7 @@ def test_compare_refuses_a_row_the_configuration_does_not_hold():
 def test_read_limits_follows_includes(tmp_path):
     (tmp_path / "top.toml").write_text('include = ["part.toml"]\n[[spec]]\nname = "a"\nmax = 3\n')
     (tmp_path / "part.toml").write_text('[[spec]]\nname = "b"\nmin = 1\nmax = 2\n')
-    assert read_limits(tmp_path / "top.toml", tmp_path) == {"b": (1, 2, ""), "a": (None, 3, "")}
+    assert read_limits(tmp_path / "top.toml", tmp_path) == {"b": (1, 2, "", CORNERS), "a": (None, 3, "", CORNERS)}
     (tmp_path / "part.toml").write_text('[[spec]]\nmin = 1\n')
     with pytest.raises(ReportError):
         read_limits(tmp_path / "top.toml", tmp_path)
@@ -96,3 +96,21 @@ def test_the_wire_estimates_double_cwire_and_change_nothing_else():
     assert values[1] == 2 * values[0]
     strip = lambda text: [line for line in text.splitlines() if line.strip() and not line.startswith(("*", ".param cwire"))]
     assert strip(base) == strip(doubled)
+
+
+def test_merge_joins_reruns_and_refuses_a_row_measured_twice():
+    first = {("zq_cmp_decisions", "slow"): ([0.0], "", "schematic")}
+    rerun = {("leg_error", "slow"): ([4.0], "%", "schematic")}
+    merged = wire_loads.merge([("run", first), ("rerun", rerun)])
+    assert merged == {**first, **rerun}
+    with pytest.raises(wire_loads.ReportError, match="leg_error at slow"):
+        wire_loads.merge([("run", rerun), ("rerun", rerun)])
+
+
+def test_compare_keeps_each_row_to_its_own_corners():
+    limits = {"energy": (None, 1.2, "", ("typical",)), "step": (None, 8.0, "", CORNERS)}
+    base = {("energy", "typical"): ([0.5], "pJ", "schematic"), ("step", "slow"): ([7.0], "ps", "schematic")}
+    doubled = {("energy", "typical"): ([0.6], "pJ", "schematic"), ("energy", "slow"): ([0.4], "pJ", "schematic"),
+               ("step", "slow"): ([7.5], "ps", "schematic")}
+    lines, skipped, absent = compare(base, doubled, limits)
+    assert [(line["row"], line["corner"]) for line in lines] == [("energy", "typical"), ("step", "slow")]
