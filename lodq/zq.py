@@ -15,6 +15,9 @@ EDGES = 2
 READ_DELAY = 0.5e-9
 EDGE = 20e-12
 SHIFT = 0.036
+# pad levels of the I-V print, as fractions of vddq, and the legs of each calibrated setting
+CURVE_FRACTIONS = (0.2, 0.5, 0.8, 1.1)
+CURVE_SETTINGS = {"drv34_pu": ("pu", 7), "drv34_pd": ("pd", 7), "odt60": ("pu", 4)}
 SHIFTS = {"dvt_a_plus": (SHIFT, 0.0), "dvt_a_minus": (-SHIFT, 0.0), "dvt_b_plus": (0.0, SHIFT), "dvt_b_minus": (0.0, -SHIFT)}
 
 
@@ -167,6 +170,49 @@ def measure_legs(header, netlist, folder, codes):
     return found
 
 
+def curve_resistance(kind, current, pad, vddq):
+    """Large-signal resistance of legs at one pad level from the current into the pad's source.
+
+    A pull-up's current comes from vddq and a pull-down's goes to vss, so each is the voltage
+    across the legs over the current through them. A current against that direction, or none,
+    stops the bench.
+    """
+    across = vddq - pad if kind == "pu" else pad
+    if not current or (across > 0) != (current > 0 if kind == "pu" else current < 0):
+        raise CalibrationError(f"{kind} legs at {pad:.3f} V carry {current:.4g} A, against {across:.3f} V across them")
+    return abs(across / current)
+
+
+def measure_curves(header, netlist, folder, pu, pd, fractions=CURVE_FRACTIONS, settings=CURVE_SETTINGS):
+    """{setting_ohm_level: ohm} of the calibrated driver and termination at each pad level.
+
+    The driver is seven legs each way and the 60 ohm termination four pull-up legs, as in pod_drv
+    and pod_odt, with every leg gate on and the pad held by a source at each fraction of vddq.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = Environment(header, netlist, folder)
+    codes = {"pu": pu, "pd": pd}
+    lines = ["vddq vddq 0 {vddq}", *level_source("high", "high", "{vdd}"), *level_source("low", "low", 0)]
+    save = []
+    for setting, (kind, count) in settings.items():
+        gates = " ".join("high" if bit else "low" for bit in code_bits(kind, codes[kind])[1])
+        for level, fraction in enumerate(fractions):
+            pad = f"pad_{setting}_{level}"
+            lines.append(f"v{pad} {pad} 0 {{vddq*{fraction}}}")
+            lines += [f"x{pad}_{leg} high {gates} {pad} vddq 0 pod_leg_{kind}" for leg in range(count)]
+            save.append(f"i(v{pad})")
+    lines.append(".tran 1p 10p")
+    data = run(environment, "curves", "\n".join(lines), save)
+    vddq = environment.params["vddq"]
+    found = {}
+    for setting, (kind, count) in settings.items():
+        for level, fraction in enumerate(fractions):
+            current = measure.sample(data["time"], data[f"i(vpad_{setting}_{level})"], [data["time"][-1]])[0]
+            found[f"{setting}_ohm_{round(100 * fraction):03d}"] = curve_resistance(kind, current, vddq * fraction, vddq)
+    return found
+
+
 def main():
     start = cpu_seconds()
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -175,6 +221,7 @@ def main():
     try:
         results = {name: calibrate(header, netlist, folder / name, *shift) for name, shift in runs.items()}
         legs = dict(zip(runs, measure_legs(header, netlist, folder / "legs", [(found["pu"], found["pd"]) for found in results.values()])))
+        curves = measure_curves(header, netlist, folder / "curves", results["nominal"]["pu"], results["nominal"]["pd"])
     except (SpiceError, CalibrationError, measure.MeasureError) as error:
         print(f"zq bench failed: {error}", file=sys.stderr)
         return 1
@@ -200,6 +247,7 @@ def main():
         "leg_error_pct": worst_error(legs["nominal"]),
         "leg_error_offset_pct": max(worst_error(legs[name]) for name in SHIFTS),
         "range_ends": sum(len(found["range_ends"]) for found in results.values()),
+        **curves,
         "cpu_s": cpu_seconds() - start,
     }
     for name, value in figures.items():

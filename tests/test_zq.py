@@ -121,6 +121,29 @@ def test_leg_resistances_and_sign():
         zq.leg_resistances((float("nan"), -0.35 / 216), 0.7)
 
 
+def test_curve_resistance_known_answers():
+    # 34 ohm pull-up at 0.2 vddq, 48 ohm pull-down at 0.8 vddq, and a pull-up above vddq
+    assert zq.curve_resistance("pu", 0.56 / 34, 0.14, 0.7) == pytest.approx(34)
+    assert zq.curve_resistance("pd", -0.56 / 48, 0.56, 0.7) == pytest.approx(48)
+    assert zq.curve_resistance("pu", -0.07 / 60, 0.77, 0.7) == pytest.approx(60)
+
+
+@pytest.mark.parametrize("kind, current, pad", [
+    ("pu", -0.56 / 34, 0.14),
+    ("pd", 0.56 / 48, 0.56),
+    ("pu", 0.07 / 60, 0.77),
+    ("pd", 0.0, 0.35),
+])
+def test_curve_resistance_wrong_direction_fails(kind, current, pad):
+    with pytest.raises(zq.CalibrationError):
+        zq.curve_resistance(kind, current, pad, 0.7)
+
+
+def test_silent_run_fails_curves(silent_ngspice):
+    with pytest.raises(SpiceError):
+        zq.measure_curves(*silent_ngspice, 10, 9)
+
+
 def test_worst_error_either_order():
     assert zq.worst_error([252.0, 216.0]) == pytest.approx(10.0)
     assert zq.worst_error([216.0, 252.0]) == pytest.approx(10.0)
