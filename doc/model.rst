@@ -453,6 +453,11 @@ fixed    60 ohm      the same with periodic ZQ alone
 odt120   120 ohm     nothing
 ======== =========== ==========================================================
 
+When bring-up at 60 ohm ends in fail, the bench prints the bring-up figures
+and the cause, skips the ramps and ends normally, so that
+``bringup_failures`` reads 1. The rows over the ramps then have no figure
+and fail.
+
 Periodic loops and compression
     The bench sets the timer to 100 word clocks and turns the periodic loops
     on. For the tracking run it first sets ``track_offset`` to half the

@@ -429,7 +429,12 @@ def report(results, figures):
             figures.append((f"odt120_lane{lane}_vref_{edge}", need(wide, f"lane{lane}_vref_{edge}", "odt120")))
     figures.append(("odt120_window_ends", window_ends(wide)))
     if failed:
-        raise MeasureError(f"bring-up at 60 ohm ended in fail with cause {tracked['cause']:.0f}, so nothing was ramped")
+        # A flagged failure is a result, so the bench ends cleanly and the bring-up row reads it. The
+        # rows over the ramps get no figure and fail.
+        cause = int(tracked["cause"])
+        print(f"bring-up at 60 ohm ended in fail with cause {cause} ({CAUSES.get(cause, 'unknown')}), "
+              "so nothing was ramped", file=sys.stderr)
+        return
 
     # ramps
     figures.append(("timer_period_cycles", TIMER_CYCLES))

@@ -324,15 +324,16 @@ def test_report_with_garbled_or_missing_output_fails():
         model.report(results(fixed_changes={"supply_rate_v_per_us": 3.75e-3}), [])
 
 
-def test_report_after_a_failed_bringup():
+def test_report_after_a_failed_bringup(capsys):
     failed = {"tracking": ("", bringup_figures(done=0, fail=1, cause=7)),
               "fixed": ("", bringup_figures(done=0, fail=1, cause=7)),
               "odt120": ("", bringup_figures(lane1_vref_high=127))}
     figures = []
-    with pytest.raises(MeasureError, match="cause 7, so nothing was ramped"):
-        model.report(failed, figures)
+    model.report(failed, figures)
     found = dict(figures)
     assert (found["bringup_failures"], found["cause"], found["odt120_window_ends"]) == (1, 7, 1)
+    assert not any(name.startswith(("margin_loss", "zq_drift", "tracking_", "fixed_")) for name in found)
+    assert "cause 7 (vref_range), so nothing was ramped" in capsys.readouterr().err
 
     missing = results()
     del missing["tracking"][1]["lane2_vref_code"]

@@ -117,6 +117,12 @@ The leg error misses its 5 % stretch row at typical and fast, because the averag
 rounds toward the weaker leg; finer trim near 240 ohm belongs with the wider trim range, and both stand in
 `signoff/pending`.
 
+The planted slip in tests/faults/vref_dac_end_resistors_swapped.patch gives the two end resistors of the vref_dac
+ladder each other's values, so the highest tap falls to 0.647 of the ladder's top. Characterisation carries the
+taps into the model, every lane's VrefDQ window runs into code 127, and bring-up ends in fail with cause 7
+(vref_range), which the row above reads as 1 at slow and fast (`signoff sim signoff/lodq.toml model` with the patch
+applied, model with parameters characterised on the schematics). The bench then skips the ramps and ends normally.
+
 The logic bench (`logic`, `python3 -m lodq.logic`) closes the logic's loops around the model with parameter sets of its
 own in tests/cases/. It ran 24 cases with no failure and one listed miss (reads with a chattering idle strobe between
 them, which a gate that moves on word-clock edges cannot reject; tb/logic/misses.txt), flagged the open ZQ resistor,
