@@ -54,7 +54,12 @@ def read_values(path):
 
 def read_limits(config=CONFIG, root=ROOT):
     """{row: (min, max, about, corners)} of every [[spec]] row of a configuration and the files it includes."""
-    limits, seen = {}, set()
+    return read_rows(config, root)[0]
+
+
+def read_rows(config=CONFIG, root=ROOT):
+    """The limits as read_limits gives them, and {row: (bench, figure, unit)} of each [[spec]] row."""
+    limits, figures, seen = {}, {}, set()
 
     def load(path):
         path = (root / path).resolve() if not Path(path).is_absolute() else Path(path)
@@ -72,9 +77,12 @@ def read_limits(config=CONFIG, root=ROOT):
             if "name" not in row:
                 raise ReportError(f"{path}: a [[spec]] row without a name")
             limits[row["name"]] = (row.get("min"), row.get("max"), row.get("about", ""), tuple(row.get("corners", CORNERS)))
+            bench, _, figure = row.get("figure", "").partition(".")
+            if figure:
+                figures[row["name"]] = (bench, figure, row.get("unit", ""))
 
     load(config)
-    return limits
+    return limits, figures
 
 
 def holds(value, low, high):
@@ -89,6 +97,45 @@ def worst(values, low, high):
     if low is None and high is None:
         return values[0]
     return min(values, key=room)
+
+
+def read_logs(folder, figures, known):
+    """Rows that values.csv left out, from the command logs of the run's command benches.
+
+    signoff writes no line of a row to values.csv when one of its corners gave no value, although the
+    other corners printed theirs. Those figures are read here from spec/BENCH/CORNER/command.log,
+    where a command bench prints "name = number". Deck benches are not read. A printed figure that
+    is not a finite number stops the report.
+    """
+    found = {}
+    for row, (bench, name, unit) in figures.items():
+        if any(key[0] == row for key in known):
+            continue
+        for corner in CORNERS:
+            log = Path(folder) / bench / corner / "command.log"
+            if not log.is_file():
+                continue
+            values = []
+            for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+                words = line.split(" = ")
+                if len(words) != 2 or words[0].strip() != name:
+                    continue
+                try:
+                    value = float(words[1])
+                except ValueError:
+                    raise ReportError(f"{log}, line {number}: {words[1]!r} is not a number") from None
+                if not math.isfinite(value):
+                    raise ReportError(f"{log}, line {number}: {words[1]!r} is not finite")
+                values.append(value)
+            if values:
+                found[(row, corner)] = (values, unit, "schematic")
+    return found
+
+
+def read_run(folder, figures):
+    """values.csv of a spec folder, with the rows it left out taken from the command logs."""
+    values = read_values(Path(folder) / "values.csv")
+    return {**values, **read_logs(folder, figures, values)}
 
 
 def merge(runs):
@@ -174,6 +221,9 @@ def report(lines, skipped, absent, base_name, doubled_name):
         "",
         f"The figures at 0.15 fF come from the run in {base_name}, and those at",
         f"0.30 fF from the run in {doubled_name}.",
+        "Where a row gave no value at one corner, signoff leaves the whole row out of",
+        "values.csv, and the figures that its command bench printed at the other corners",
+        "are read from the bench's command log in the same run.",
         "",
         f"Of {len(lines)} rows and corners, {len(misses)} miss at 0.30 fF and "
         f"{len(unmeasured)} were not measured at one of the loads. A row with several figures at a",
@@ -209,9 +259,9 @@ def main(argv=None):
     parser.add_argument("--out", help="file to write the report to, in place of standard output")
     arguments = parser.parse_args(argv)
     try:
-        doubled = merge((folder, read_values(Path(folder) / "values.csv")) for folder in arguments.doubled)
-        lines, skipped, absent = compare(read_values(Path(arguments.base) / "values.csv"), doubled,
-                                         read_limits(Path(arguments.config)))
+        limits, figures = read_rows(Path(arguments.config))
+        doubled = merge((folder, read_run(folder, figures)) for folder in arguments.doubled)
+        lines, skipped, absent = compare(read_run(arguments.base, figures), doubled, limits)
         text = report(lines, skipped, absent, arguments.base, " and ".join(arguments.doubled))
     except ReportError as error:
         print(f"wire-load report failed: {error}", file=sys.stderr)

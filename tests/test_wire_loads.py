@@ -114,3 +114,35 @@ def test_compare_keeps_each_row_to_its_own_corners():
                ("step", "slow"): ([7.5], "ps", "schematic")}
     lines, skipped, absent = compare(base, doubled, limits)
     assert [(line["row"], line["corner"]) for line in lines] == [("energy", "typical"), ("step", "slow")]
+
+
+def test_rows_left_out_of_values_csv_come_from_the_command_logs(tmp_path):
+    values_file(tmp_path, "values.csv", "offset_3sigma,slow,36.4,mV,schematic\n")
+    for corner, text in (("typical", "bringup_failures = 0\ncause = 0\n"), ("fast", "model bench failed: x\n"),
+                         ("slow", "bringup_failures = 1\n")):
+        (tmp_path / "model" / corner).mkdir(parents=True)
+        (tmp_path / "model" / corner / "command.log").write_text(text)
+    (tmp_path / "offset" / "slow").mkdir(parents=True)
+    (tmp_path / "offset" / "slow" / "command.log").write_text("offset_3sigma_mv = 99\n")
+    figures = {"model_bringup": ("model", "bringup_failures", "failures"), "offset_3sigma": ("offset", "offset_3sigma_mv", "mV")}
+    found = wire_loads.read_run(tmp_path, figures)
+    assert found[("model_bringup", "typical")] == ([0.0], "failures", "schematic")
+    assert found[("model_bringup", "slow")] == ([1.0], "failures", "schematic")
+    assert ("model_bringup", "fast") not in found
+    # a row that values.csv holds is taken from there alone
+    assert found[("offset_3sigma", "slow")] == ([36.4], "mV", "schematic")
+
+
+def test_a_garbled_figure_in_a_command_log_fails(tmp_path):
+    values_file(tmp_path, "values.csv", "offset_3sigma,slow,36.4,mV,schematic\n")
+    (tmp_path / "model" / "slow").mkdir(parents=True)
+    (tmp_path / "model" / "slow" / "command.log").write_text("bringup_failures = one\n")
+    with pytest.raises(ReportError, match="not a number"):
+        wire_loads.read_run(tmp_path, {"model_bringup": ("model", "bringup_failures", "failures")})
+
+
+def test_read_rows_gives_each_row_its_bench_and_figure(tmp_path):
+    (tmp_path / "top.toml").write_text('[[spec]]\nname = "a"\nfigure = "model.bringup_failures"\nmax = 0\nunit = "failures"\n')
+    limits, figures = wire_loads.read_rows(tmp_path / "top.toml", tmp_path)
+    assert figures == {"a": ("model", "bringup_failures", "failures")}
+    assert limits == {"a": (None, 0, "", CORNERS)}
