@@ -64,12 +64,11 @@ and the ladder above vref_dac, so the termination line holds vref_boost.
 The ``vdd`` line holds rx_amp, the vref_dac decoder, both slicers, both
 des4 and the DQ serialiser, whose clocks keep running during reads.
 
-The figures below come from the schematics, from the CI run of commit
-dc92210 (``build/signoff/lodq/spec``). The lane of that commit printed only
-the totals, so each supply's share was recomputed from the run's saved lane
-waveforms at typical (``write0`` and ``write1``, ``read0`` to ``read2``)
-with the lane's own measurement code. The same recomputation gave every
-figure that the lane printed in that run to within a relative 4e-6.
+The figures below come from the schematics. They are what the script
+printed at the end of the CI run of commit 7d0e910 (``.ci/run`` on a fresh
+clone, ``build/signoff/lodq/spec``), where the lane printed each supply's
+share itself. Every figure is the one that the shares recomputed from the
+saved waveforms of the CI run of commit dc92210 had given.
 
 ========================================= ====== ====== ===========
 Write, typical                            pJ     Budget Kind
@@ -126,8 +125,8 @@ eye, the amplifier and the trained delay code. It contains no mismatch and
 no drift, so the last line takes half the aperture, a whole step, the
 offset and the drift from it.
 
-The figures below come from the same CI run (schematics), the drift
-coefficients from the slow lane's characterisation.
+The figures below come from the same CI run of commit 7d0e910
+(schematics), the drift coefficients from the slow lane's characterisation.
 
 =================================================== ====== ====== ========
 Term at slow, ps a side                             Run    Budget Kind

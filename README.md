@@ -22,7 +22,9 @@ The block figures below come from the schematics (pre-layout transistor netlists
 wire load on every local net), simulated in ngspice 45 with the kit's BSIM-CMG models, by `signoff run
 signoff/lodq.toml` on a clean clone (CI, `.ci/run`). None comes from an extracted layout. CI runs every bench at the
 three corners of the specification: typical (tt, 0.700 V, 25 C), slow (ss, 0.665 V, 100 C, resistors +20 %,
-capacitors +10 %) and fast (ff, 0.735 V, 0 C, resistors -20 %, capacitors -10 %). Each row names its bench.
+capacitors +10 %) and fast (ff, 0.735 V, 0 C, resistors -20 %, capacitors -10 %). Each row names its bench. The
+figures come from the CI run of commit 7d0e910 (`.ci/run` on a fresh clone with an empty HOME, SIGNOFF OPEN), which
+gave every figure of the earlier CI run of commit dc92210 again and added the offset row.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -40,8 +42,12 @@ capacitors +10 %) and fast (ff, 0.735 V, 0 C, resistors -20 %, capacitors -10 %)
 | rx_amp gain at Vref 0.28 V and 0.75 V | 4 | 38.6, 25.2 | 21.4, 7.2 | 43.8, 39.6 | rx_amp |
 | rx_amp bandwidth at Vref 0.28 V and 0.75 V | 4 GHz | 6.6, 6.9 GHz | 6.0, 7.0 GHz | 8.5, 7.7 GHz | rx_amp |
 | Even/odd pairing changes over ten reset releases | 0 | 0 | 0 | 0 | des4_reset |
+| rx_amp plus slicer offset before trim, mean magnitude plus 3 sigma over 100 seeds | 45 mV | 36.03 mV | 36.30 mV | 35.77 mV | offset |
 
-The offset of input amplifier plus slicer, the IBIS comparison and the logic's flow are not built yet. They stand in
+The offset row comes from a mismatch bench (doc/offset.rst): rx_amp and the even slicer as in the slice, with the odd
+slicer as load, 8.5 mV sigma of threshold shift on every device of each matched pair (12 mV a pair) over the fixed
+seeds 1 to 100, and each seed's offset found by bisection at the lane's VrefDQ. The sigma is 11.70, 11.72 and
+11.62 mV at typical, slow and fast. The IBIS comparison and the logic's flow are not built yet. They stand in
 `signoff/pending` with every other open item, among them the ZQ searches that end at a code-range end at slow and fast
 when a 36 mV comparator shift is planted (the legs need more trim range), and the strobe delay range at fast, which
 leaves no room for the strobe's drift at every phase.
@@ -50,13 +56,28 @@ Each block's shortest bench was also run once, outside CI, at the crossings that
 and no corner covers (slow and cold, fast and hot at low supply, passives against transistors, VDD against VDDQ).
 doc/crossed_corners.rst gives the results. Six rows miss or benches stop there, and each stands in `signoff/pending`.
 
+### Driver and termination curves
+
+The `zq` bench also gives the large-signal resistance of the calibrated 34 ohm driver (seven legs each way) and the
+60 ohm termination (four pull-up legs) at four pad levels, because the eye levels and the IBIS tables follow the
+whole curve. Each figure is the voltage across the legs over their current, with the pad held by a source at the
+ZQ codes of the corner (schematics, the CI run of commit 7d0e910).
+
+| Resistance, ohm | Typical | Slow | Fast |
+|---|---|---|---|
+| 34 ohm pull-up at 0.2, 0.5, 0.8, 1.1 VDDQ | 44.0, 34.6, 27.6, 25.1 | 43.2, 34.4, 28.4, 25.8 | 44.5, 35.0, 27.8, 25.3 |
+| 34 ohm pull-down at 0.2, 0.5, 0.8, 1.1 VDDQ | 30.2, 34.6, 43.0, 54.3 | 31.3, 34.5, 40.9, 50.7 | 31.0, 36.8, 47.0, 59.9 |
+| 60 ohm termination at 0.2, 0.5, 0.8, 1.1 VDDQ | 77.1, 60.5, 48.3, 43.9 | 75.7, 60.2, 49.6, 45.2 | 77.8, 61.3, 48.7, 44.3 |
+
+Each leg conducts less in saturation, so a pull-up is weakest with the pad low and a pull-down with the pad high.
+
 ### The lane on the logic's codes
 
 The `lane` bench characterises the corner's blocks on transistors, writes the model's parameters, brings the byte up
 with the logic (rtl/) on the real-number model (model/) in Icarus, and then runs the transistor lane on the codes
 that the logic found: both leg codes, VrefDQ, the strobe delay and the word parity. The read comparison uses that
 parity alone. The figures below are from the lane bench of a whole CI run (`.ci/run` on a fresh clone of commit
-dc92210, with an empty HOME), at the three corners. The codes and windows come from the model, the rest from the
+dc92210, with an empty HOME), at the three corners, and the CI run of commit 7d0e910 gave each of them again. The codes and windows come from the model, the rest from the
 schematics, and the model's replay of the same read decks gives the model rows.
 
 | Row | Limit | Typical | Slow | Fast | From |
@@ -117,11 +138,6 @@ The leg error misses its 5 % stretch row at typical and fast, because the averag
 rounds toward the weaker leg; finer trim near 240 ohm belongs with the wider trim range, and both stand in
 `signoff/pending`.
 
-The planted slip in tests/faults/vref_dac_end_resistors_swapped.patch gives the two end resistors of the vref_dac
-ladder each other's values, so the highest tap falls to 0.647 of the ladder's top. Characterisation carries the
-taps into the model, every lane's VrefDQ window runs into code 127, and bring-up ends in fail with cause 7
-(vref_range), which the row above reads as 1 at slow and fast (`signoff sim signoff/lodq.toml model` with the patch
-applied, model with parameters characterised on the schematics). The bench then skips the ramps and ends normally.
 
 The logic bench (`logic`, `python3 -m lodq.logic`) closes the logic's loops around the model with parameter sets of its
 own in tests/cases/. It ran 24 cases with no failure and one listed miss (reads with a chattering idle strobe between
@@ -129,6 +145,23 @@ them, which a gate that moves on word-clock edges cannot reject; tb/logic/misses
 and its reset test showed no unknown output (`signoff sim signoff/lodq.toml logic`, 1588 CPU s). The planted slip in
 tests/faults/logic_zq_rounding.patch makes it fail. doc/logic.rst is the logic's reference and doc/model.rst the
 model's.
+
+### Planted faults
+
+Each fault is a patch under tests/faults/ that the sign-off applies to a copy of the project, and its row must then
+fail at some corner. Each patch's first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Row that must fail | Seen outside CI |
+|---|---|---|---|
+| logic_zq_rounding | the plain and swapped ZQ searches averaged by truncation in lodq_zq | logic_failures | |
+| ser4_select_swap | the two clock phases of ser4's final 2:1 select swapped | ser4_errors | 34 and 30 of 64 bits wrong at slow and fast |
+| vref_dac_end_resistors_swapped | the end resistors of the vref_dac ladder with each other's values | model_bringup | bring-up on the model fails with cause 7 (vref_range) at slow and fast |
+
+The vref_dac slip moves a row of the model, not a block row. Characterisation reads the ladder's taps, whose highest
+falls to 0.647 of the ladder's top, into the model, and every lane's VrefDQ window then runs into code 127. When
+bring-up fails, the model bench prints its figures and the cause, skips the ramps and ends normally. The last column
+comes from `signoff sim` with each patch applied by hand (schematics), and CI's faults check runs every fault at
+every corner.
 
 ### CPU and wall time
 
@@ -164,7 +197,10 @@ they need within their time limits, and it takes the rest.
 | logic (no corner) | 1730 | | |
 
 CI prints its wall time at the end of its output. That run took 5490 s and ended in SIGNOFF OPEN; the CI run of
-the last landed state before the lane took the logic's codes took 4094 s.
+the last landed state before the lane took the logic's codes took 4094 s. The CI run of commit 7d0e910, which adds
+the offset bench, the driver curves and two more planted faults, took 7726 s, with other simulations on the same
+machine for about its first 40 and its last 15 minutes, so its wall time overstates the run alone. Its lanes printed
+6979 to 7267 CPU s and its faults check took 1068 s.
 
 Plots drawn by `python3 -m lodq.plots` from the lane runs are in `doc/plots`: the channel's insertion loss, the read
 eye at the DQ pad and the training trace of lane 0 (the VrefDQ search and read centring as the logic judged them on
@@ -205,7 +241,10 @@ make lane    # the lane at the typical corner, through signoff sim
 ```
 
 `make bench BENCH=zq CORNER=slow` runs one bench at one corner, `make logic` the logic bench, `make model
-CORNER=slow` the model bench, and `make signoff` the whole sign-off, as CI does in `.ci/run`.
+CORNER=slow` the model bench, and `make signoff` the whole sign-off, as CI does in `.ci/run`. After the sign-off, CI
+prints the energy and timing budget of its run with `python3 -m lodq.budget build/signoff/lodq/spec` (doc/budget.rst).
+`make wires` runs every transistor bench again with the wire load doubled and writes doc/wire_loads.rst against the
+last sign-off run (`BASE`, by default build/signoff/lodq/spec).
 
 ## Layout
 
