@@ -56,6 +56,31 @@ Each block's shortest bench was also run once, outside CI, at the crossings that
 and no corner covers (slow and cold, fast and hot at low supply, passives against transistors, VDD against VDDQ).
 doc/crossed_corners.rst gives the results. Six rows miss or benches stop there, and each stands in `signoff/pending`.
 
+### Wire loads doubled
+
+No analog block is drawn on ASAP7, so every transistor bench was run again with the wire load on each local net
+doubled to 0.30 fF (`make wires`), and doc/wire_loads.rst, written by `python3 -m lodq.wire_loads`, gives every
+transistor row at both loads and each corner against the CI run of commit 7d0e910. The doubled runs are those of
+commit ca31b4e, with the model at slow rerun on commit a3b0374 and the lane and des4_reset rerun on commit 2dad679
+(schematics). The first doubled run stopped the model and lane at slow in characterisation, whose transmit deck
+changed txd at fixed times that a txclk fall had moved within 60 ps of, and des4_reset ran past its 20 minutes beside
+the lanes, so those benches were run again once the deck had been mended (doc/failures/characterisation.rst).
+
+At typical and slow the lane still carries PRBS7 both ways with no error, and the read eye at slow is 220.8 mV and
+0.744 UI. The sampling margin at slow falls from 42.1 to 35.8 ps, and the model's margin error there rises from 4.3 %
+to 9.8 %. Three rows miss at 0.30 fF that hold at 0.15 fF, and each stands in `signoff/pending`:
+
+| Row at 0.30 fF | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Bring-up on the model | 0 failures | 0 | 0 | 1 (centre_range) |
+| Margin lost over the supply sweep, tracking on (model) | 12 ps | 8.1 ps | 25.4 ps | not measured |
+| VrefDQ DAC largest step over the whole code range | 4 mV | 4.15 mV | 4.35 mV | 4.07 mV |
+
+At fast the strobe's drift grows from 92.4 to 105.5 ps and the delay range falls from 285.5 to 260.5 ps, so read
+centring finds no window whose centre leaves the drift room, and bring-up ends in fail in the model bench and in the
+lane, which then has no codes and measures nothing at fast. This is the shortfall of the delay range that
+dqs_range_drift already lists at 0.15 fF.
+
 ### Driver and termination curves
 
 The `zq` bench also gives the large-signal resistance of the calibrated 34 ohm driver (seven legs each way) and the
