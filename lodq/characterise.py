@@ -93,9 +93,8 @@ def resistance(volts, current):
     return volts / current
 
 
-def clear_of(falls, change, guard=None):
+def clear_of(falls, change, guard=TXD_GUARD):
     """True when a txd change comes after some txclk fall and no fall lies within the guard of it."""
-    guard = TXD_GUARD if guard is None else guard
     falls = np.asarray(falls, dtype=float)
     return bool(np.any(falls < change) and not np.any(np.abs(falls - change) < guard))
 

@@ -5,6 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from lodq.budget import FIGURE_LINE
 from lodq.spice import ROOT
 
 CONFIG = ROOT / "signoff" / "lodq.toml"
@@ -52,13 +53,9 @@ def read_values(path):
     return values
 
 
-def read_limits(config=CONFIG, root=ROOT):
-    """{row: (min, max, about, corners)} of every [[spec]] row of a configuration and the files it includes."""
-    return read_rows(config, root)[0]
-
-
 def read_rows(config=CONFIG, root=ROOT):
-    """The limits as read_limits gives them, and {row: (bench, figure, unit)} of each [[spec]] row."""
+    """{row: (min, max, about, corners)} and {row: (bench, figure, unit)} of every [[spec]] row of a
+    configuration and the files it includes."""
     limits, figures, seen = {}, {}, set()
 
     def load(path):
@@ -117,15 +114,15 @@ def read_logs(folder, figures, known):
                 continue
             values = []
             for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
-                words = line.split(" = ")
-                if len(words) != 2 or words[0].strip() != name:
+                match = FIGURE_LINE.match(line)
+                if not match or match[1] != name:
                     continue
                 try:
-                    value = float(words[1])
+                    value = float(match[2])
                 except ValueError:
-                    raise ReportError(f"{log}, line {number}: {words[1]!r} is not a number") from None
+                    raise ReportError(f"{log}, line {number}: {match[2]!r} is not a number") from None
                 if not math.isfinite(value):
-                    raise ReportError(f"{log}, line {number}: {words[1]!r} is not finite")
+                    raise ReportError(f"{log}, line {number}: {match[2]!r} is not finite")
                 values.append(value)
             if values:
                 found[(row, corner)] = (values, unit, "schematic")
@@ -175,9 +172,9 @@ def compare(base, doubled, limits):
     if unknown:
         raise ReportError(f"rows with no [[spec]] entry in the configuration: {', '.join(unknown)}")
     lines, skipped = [], set()
-    for row, (low, high, about, *judged) in limits.items():
+    for row, (low, high, about, corners) in limits.items():
         # a bench run at one corner alone prints rows that are judged elsewhere
-        for corner in judged[0] if judged else CORNERS:
+        for corner in corners:
             key = (row, corner)
             found = [run[key] for run in (base, doubled) if key in run]
             if not found:

@@ -1,5 +1,6 @@
 import csv
 import itertools
+import math
 import os
 import sys
 from pathlib import Path
@@ -132,12 +133,14 @@ def calibrate(header, netlist, folder, dvt_a=0.0, dvt_b=0.0):
     return calibrate_with(compare)
 
 
+def leg_gates(kind, code):
+    return " ".join("high" if bit else "low" for bit in code_bits(kind, code)[1])
+
+
 def leg_resistances(currents, vddq):
     """Pull-up and pull-down resistance from the current into each pad source held at vddq/2."""
     pull_up, pull_down = currents
-    if not pull_up > 0 or not pull_down < 0:
-        raise CalibrationError(f"leg currents {pull_up:.4g} A and {pull_down:.4g} A do not flow from vddq to vss")
-    return vddq / 2 / pull_up, vddq / 2 / -pull_down
+    return curve_resistance("pu", pull_up, vddq / 2, vddq), curve_resistance("pd", pull_down, vddq / 2, vddq)
 
 
 def worst_error(resistances, target=TARGET_OHM):
@@ -157,7 +160,7 @@ def measure_legs(header, netlist, folder, codes):
     for index, (pu, pd) in enumerate(codes):
         for kind, code in (("pu", pu), ("pd", pd)):
             name = f"{kind}{index}"
-            gates = " ".join("high" if bit else "low" for bit in code_bits(kind, code)[1])
+            gates = leg_gates(kind, code)
             lines += [f"vpad_{name} pad_{name} 0 {{vddq/2}}", f"xleg_{name} high {gates} pad_{name} vddq 0 pod_leg_{kind}"]
             save.append(f"i(vpad_{name})")
     # static legs, so a short transient serves as the operating point
@@ -178,7 +181,7 @@ def curve_resistance(kind, current, pad, vddq):
     stops the bench.
     """
     across = vddq - pad if kind == "pu" else pad
-    if not current or (across > 0) != (current > 0 if kind == "pu" else current < 0):
+    if not math.isfinite(current) or not current or (across > 0) != (current > 0 if kind == "pu" else current < 0):
         raise CalibrationError(f"{kind} legs at {pad:.3f} V carry {current:.4g} A, against {across:.3f} V across them")
     return abs(across / current)
 
@@ -196,7 +199,7 @@ def measure_curves(header, netlist, folder, pu, pd, fractions=CURVE_FRACTIONS, s
     lines = ["vddq vddq 0 {vddq}", *level_source("high", "high", "{vdd}"), *level_source("low", "low", 0)]
     save = []
     for setting, (kind, count) in settings.items():
-        gates = " ".join("high" if bit else "low" for bit in code_bits(kind, codes[kind])[1])
+        gates = leg_gates(kind, codes[kind])
         for level, fraction in enumerate(fractions):
             pad = f"pad_{setting}_{level}"
             lines.append(f"v{pad} {pad} 0 {{vddq*{fraction}}}")

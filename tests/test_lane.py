@@ -457,7 +457,7 @@ def test_des4_words_found_on_their_slicer_edges():
 
 def test_read_margins_follow_the_insertion_delay():
     values = {"dqs_rx_delay_ps": 27.5, "dly_ps": np.linspace(400, 2600, 128)}
-    # 27.5 + 400 ps is 3.4 UI: the lead is the least of 10, the tail 4 + 12
+    # 27.5 + 400 ps is 3.4 UI: the bits before take the least of 10, the tail 4 + 12
     assert read_margins(values, 0) == (10, 16)
     # 27.5 + 1006.3 ps is 8.27 UI: 9 + 4 before, 9 + 12 after
     assert read_margins(values, 35) == (13, 21)

@@ -1,7 +1,7 @@
 import pytest
 
 from lodq import wire_loads
-from lodq.wire_loads import CORNERS, ReportError, compare, read_limits, read_values, worst
+from lodq.wire_loads import CORNERS, ReportError, compare, read_rows, read_values, worst
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -50,7 +50,7 @@ def test_worst_takes_the_value_nearest_its_limit_in_either_order():
 
 
 def test_compare_gives_the_move_and_both_verdicts():
-    limits = {"step": (None, 8.0, ""), "range": (250.0, None, ""), "loss": (4.9, 5.1, "")}
+    limits = {"step": (None, 8.0, "", CORNERS), "range": (250.0, None, "", CORNERS), "loss": (4.9, 5.1, "", CORNERS)}
     base = {("step", "slow"): ([7.0], "ps", "schematic"), ("range", "fast"): ([260.0], "ps", "schematic"),
             ("loss", "typical"): ([5.0], "dB", "configured")}
     doubled = {("step", "slow"): ([8.5], "ps", "schematic"), ("range", "fast"): ([255.0], "ps", "schematic")}
@@ -64,7 +64,7 @@ def test_compare_gives_the_move_and_both_verdicts():
 
 
 def test_compare_names_rows_missing_at_one_load_and_in_both():
-    limits = {"step": (None, 8.0, ""), "offset": (None, 45.0, "")}
+    limits = {"step": (None, 8.0, "", CORNERS), "offset": (None, 45.0, "", CORNERS)}
     lines, skipped, absent = compare({("step", "slow"): ([7.0], "ps", "schematic")}, {}, limits)
     assert lines[0]["doubled"] is None and lines[0]["move"] is None and lines[0]["holds_doubled"] is None
     assert absent == ["offset"]
@@ -74,16 +74,16 @@ def test_compare_names_rows_missing_at_one_load_and_in_both():
 
 def test_compare_refuses_a_row_the_configuration_does_not_hold():
     with pytest.raises(ReportError):
-        compare({("ghost", "slow"): ([1.0], "ps", "schematic")}, {}, {"step": (None, 8.0, "")})
+        compare({("ghost", "slow"): ([1.0], "ps", "schematic")}, {}, {"step": (None, 8.0, "", CORNERS)})
 
 
 def test_read_limits_follows_includes(tmp_path):
     (tmp_path / "top.toml").write_text('include = ["part.toml"]\n[[spec]]\nname = "a"\nmax = 3\n')
     (tmp_path / "part.toml").write_text('[[spec]]\nname = "b"\nmin = 1\nmax = 2\n')
-    assert read_limits(tmp_path / "top.toml", tmp_path) == {"b": (1, 2, "", CORNERS), "a": (None, 3, "", CORNERS)}
+    assert read_rows(tmp_path / "top.toml", tmp_path)[0] == {"b": (1, 2, "", CORNERS), "a": (None, 3, "", CORNERS)}
     (tmp_path / "part.toml").write_text('[[spec]]\nmin = 1\n')
     with pytest.raises(ReportError):
-        read_limits(tmp_path / "top.toml", tmp_path)
+        read_rows(tmp_path / "top.toml", tmp_path)
 
 
 def test_the_wire_estimates_double_cwire_and_change_nothing_else():

@@ -329,7 +329,7 @@ module lodq_logic_tb;
       @(negedge clk);
       waited++;
       if (waited == count) host_read = 1'b0;
-      // the DRAM has counted the lead-in by the second falling edge, and the bursts follow it
+      // the DRAM has counted the opening burst by the second falling edge, and the bursts follow it
       if (waited == 2) base = model.u_dram.reads - 1;
       if (read_valid === 1'b1) begin
         if (got == 0) begin
