@@ -1,7 +1,7 @@
 import pytest
 
 from lodq import wire_loads
-from lodq.wire_loads import ReportError, compare, read_limits, read_values, worst
+from lodq.wire_loads import CORNERS, ReportError, compare, read_rows, read_values, worst
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -50,7 +50,7 @@ def test_worst_takes_the_value_nearest_its_limit_in_either_order():
 
 
 def test_compare_gives_the_move_and_both_verdicts():
-    limits = {"step": (None, 8.0, ""), "range": (250.0, None, ""), "loss": (4.9, 5.1, "")}
+    limits = {"step": (None, 8.0, "", CORNERS), "range": (250.0, None, "", CORNERS), "loss": (4.9, 5.1, "", CORNERS)}
     base = {("step", "slow"): ([7.0], "ps", "schematic"), ("range", "fast"): ([260.0], "ps", "schematic"),
             ("loss", "typical"): ([5.0], "dB", "configured")}
     doubled = {("step", "slow"): ([8.5], "ps", "schematic"), ("range", "fast"): ([255.0], "ps", "schematic")}
@@ -64,7 +64,7 @@ def test_compare_gives_the_move_and_both_verdicts():
 
 
 def test_compare_names_rows_missing_at_one_load_and_in_both():
-    limits = {"step": (None, 8.0, ""), "offset": (None, 45.0, "")}
+    limits = {"step": (None, 8.0, "", CORNERS), "offset": (None, 45.0, "", CORNERS)}
     lines, skipped, absent = compare({("step", "slow"): ([7.0], "ps", "schematic")}, {}, limits)
     assert lines[0]["doubled"] is None and lines[0]["move"] is None and lines[0]["holds_doubled"] is None
     assert absent == ["offset"]
@@ -74,16 +74,16 @@ def test_compare_names_rows_missing_at_one_load_and_in_both():
 
 def test_compare_refuses_a_row_the_configuration_does_not_hold():
     with pytest.raises(ReportError):
-        compare({("ghost", "slow"): ([1.0], "ps", "schematic")}, {}, {"step": (None, 8.0, "")})
+        compare({("ghost", "slow"): ([1.0], "ps", "schematic")}, {}, {"step": (None, 8.0, "", CORNERS)})
 
 
 def test_read_limits_follows_includes(tmp_path):
     (tmp_path / "top.toml").write_text('include = ["part.toml"]\n[[spec]]\nname = "a"\nmax = 3\n')
     (tmp_path / "part.toml").write_text('[[spec]]\nname = "b"\nmin = 1\nmax = 2\n')
-    assert read_limits(tmp_path / "top.toml", tmp_path) == {"b": (1, 2, ""), "a": (None, 3, "")}
+    assert read_rows(tmp_path / "top.toml", tmp_path)[0] == {"b": (1, 2, "", CORNERS), "a": (None, 3, "", CORNERS)}
     (tmp_path / "part.toml").write_text('[[spec]]\nmin = 1\n')
     with pytest.raises(ReportError):
-        read_limits(tmp_path / "top.toml", tmp_path)
+        read_rows(tmp_path / "top.toml", tmp_path)
 
 
 def test_the_wire_estimates_double_cwire_and_change_nothing_else():
@@ -96,3 +96,53 @@ def test_the_wire_estimates_double_cwire_and_change_nothing_else():
     assert values[1] == 2 * values[0]
     strip = lambda text: [line for line in text.splitlines() if line.strip() and not line.startswith(("*", ".param cwire"))]
     assert strip(base) == strip(doubled)
+
+
+def test_merge_joins_reruns_and_refuses_a_row_measured_twice():
+    first = {("zq_cmp_decisions", "slow"): ([0.0], "", "schematic")}
+    rerun = {("leg_error", "slow"): ([4.0], "%", "schematic")}
+    merged = wire_loads.merge([("run", first), ("rerun", rerun)])
+    assert merged == {**first, **rerun}
+    with pytest.raises(wire_loads.ReportError, match="leg_error at slow"):
+        wire_loads.merge([("run", rerun), ("rerun", rerun)])
+
+
+def test_compare_keeps_each_row_to_its_own_corners():
+    limits = {"energy": (None, 1.2, "", ("typical",)), "step": (None, 8.0, "", CORNERS)}
+    base = {("energy", "typical"): ([0.5], "pJ", "schematic"), ("step", "slow"): ([7.0], "ps", "schematic")}
+    doubled = {("energy", "typical"): ([0.6], "pJ", "schematic"), ("energy", "slow"): ([0.4], "pJ", "schematic"),
+               ("step", "slow"): ([7.5], "ps", "schematic")}
+    lines, skipped, absent = compare(base, doubled, limits)
+    assert [(line["row"], line["corner"]) for line in lines] == [("energy", "typical"), ("step", "slow")]
+
+
+def test_rows_left_out_of_values_csv_come_from_the_command_logs(tmp_path):
+    values_file(tmp_path, "values.csv", "offset_3sigma,slow,36.4,mV,schematic\n")
+    for corner, text in (("typical", "bringup_failures = 0\ncause = 0\n"), ("fast", "model bench failed: x\n"),
+                         ("slow", "bringup_failures = 1\n")):
+        (tmp_path / "model" / corner).mkdir(parents=True)
+        (tmp_path / "model" / corner / "command.log").write_text(text)
+    (tmp_path / "offset" / "slow").mkdir(parents=True)
+    (tmp_path / "offset" / "slow" / "command.log").write_text("offset_3sigma_mv = 99\n")
+    figures = {"model_bringup": ("model", "bringup_failures", "failures"), "offset_3sigma": ("offset", "offset_3sigma_mv", "mV")}
+    found = wire_loads.read_run(tmp_path, figures)
+    assert found[("model_bringup", "typical")] == ([0.0], "failures", "schematic")
+    assert found[("model_bringup", "slow")] == ([1.0], "failures", "schematic")
+    assert ("model_bringup", "fast") not in found
+    # a row that values.csv holds is taken from there alone
+    assert found[("offset_3sigma", "slow")] == ([36.4], "mV", "schematic")
+
+
+def test_a_garbled_figure_in_a_command_log_fails(tmp_path):
+    values_file(tmp_path, "values.csv", "offset_3sigma,slow,36.4,mV,schematic\n")
+    (tmp_path / "model" / "slow").mkdir(parents=True)
+    (tmp_path / "model" / "slow" / "command.log").write_text("bringup_failures = one\n")
+    with pytest.raises(ReportError, match="not a number"):
+        wire_loads.read_run(tmp_path, {"model_bringup": ("model", "bringup_failures", "failures")})
+
+
+def test_read_rows_gives_each_row_its_bench_and_figure(tmp_path):
+    (tmp_path / "top.toml").write_text('[[spec]]\nname = "a"\nfigure = "model.bringup_failures"\nmax = 0\nunit = "failures"\n')
+    limits, figures = wire_loads.read_rows(tmp_path / "top.toml", tmp_path)
+    assert figures == {"a": ("model", "bringup_failures", "failures")}
+    assert limits == {"a": (None, 0, "", CORNERS)}
