@@ -4,7 +4,7 @@
 + zq_pu_try0 zq_pu_try1 zq_pu_try2 zq_pu_try3 zq_pu_try4 zq_pd_try0 zq_pd_try1 zq_pd_try2 zq_pd_try3 zq_pd_try4
 + odt_en odt120 rx_en
 + vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 vref_code6
-+ dly_code0 dly_code1 dly_code2 dly_code3 dly_code4 dly_code5 dly_code6
++ dly_code0 dly_code1 dly_code2 dly_code3 dly_code4 dly_code5 dly_code6 gate_en
 + rst_b rxd_even0 rxd_even1 rxd_even2 rxd_even3 rxd_odd0 rxd_odd1 rxd_odd2 rxd_odd3 rclk
 + zq_en zq_clk zq_sel zq_swap zq_out dq dqs_t dqs_c zq
 
@@ -37,7 +37,8 @@ xrx dq vref rx_en rx_p rx_n vdd vss rx_amp
 
 * read strobe
 xdqs_rx dqs_t dqs_c rx_en dqs_in vdds vss dqs_rx
-xdly dqs_in dly_code0 dly_code1 dly_code2 dly_code3 dly_code4 dly_code5 dly_code6 strobe strobe_b vdds vss dqs_dly
+xdly dqs_in dly_code0 dly_code1 dly_code2 dly_code3 dly_code4 dly_code5 dly_code6 strobe_dly strobe_dly_b vdds vss dqs_dly
+xgate strobe_dly strobe_dly_b gate_en rst_b strobe strobe_b gate_closed vdds vss dqs_gate
 
 * slicers and deserialisers
 xslice_even rx_p rx_n strobe q_even q_even_b vdd vss slicer

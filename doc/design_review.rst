@@ -150,9 +150,10 @@ Findings of the second review
      - A strobe gate, trained to open in the read preamble and close
        after the last edge, must hold the divider in a known state.
      - Logic bench cases turnaround (read, idle, write, read, lanes
-       idling high and low) and bl16, on the model's gate. The
-       transistor dqs_gate and its bench are pending
-       (review_strobe_gate).
+       idling high and low) and bl16, on the model's gate. Bench
+       ``dqs_gate`` runs read, released strobe, write and read on the
+       transistor gate in the slice at every corner: no slicer clock
+       edge or divider step while closed.
    * - 14
      - Centring needs one UI plus the eye width of delay range. A 100 ps
        eye at fast with code 0 inside it leaves no window with failing
@@ -254,8 +255,11 @@ Findings on the revised plan
      - serious
      - The gate opens only at a trained time, while the delayed strobe
        is low, for either idle polarity.
-     - Logic bench cases turnaround and bl16 with lanes idling high and
-       low. The transistor dqs_gate is pending (review_strobe_gate).
+     - Bench ``dqs_gate`` at every corner, with 36 mV planted either way
+       on dqs_rx's input pair so that the released strobe idles high in
+       one chain and low in another: no slicer clock edge or divider step
+       while closed, 16 edges a burst. Logic bench cases turnaround and
+       bl16 with lanes idling high and low on the model.
    * - 23
      - Centring took the first window, which can sit at the bottom of
        the code range, and a supply sag after training then drives

@@ -73,6 +73,33 @@ two seamless bursts at either idle level. Without it, the gate whose
 strobe idled high passed a false rising edge after the second burst. The
 ``closed`` output is not used in the slice yet.
 
+In the slice
+------------
+
+``lodq_slice`` places the gate between ``dqs_dly`` and the slicer and des4
+clocks, with ``gate_en`` as a slice port and the slice's ``rst_b`` on the
+gate's reset. The ``closed`` output is left unconnected (net
+``gate_closed``) until dqs_rx takes an idle bias.
+
+The lane's read decks are one continuous read train, for which the logic
+holds ``gate_en`` high from the word clock two before the one in which the
+first strobe edge shows (doc/logic.rst) to the last burst. In a read deck
+the first delayed edge reaches the gate 1 to 2 ns after the deck starts, so
+that rise falls before the start, and the decks hold ``gate_en`` high
+throughout. The gate then opens in the first low phase of the delayed strobe
+after ``rst_b`` rises. The write decks hold ``gate_en`` low, and the
+controller's own write strobe reaches neither the slicers nor des4. The fall
+of ``gate_en`` inside a last burst is judged by the gate bench and by the
+logic bench on the model, not by the lane.
+
+The characterisation's strobe path and the ``dqs_drift`` bench run the gate
+held open, so the strobe delay and drift that the model takes include it.
+At fast, the path from the pads to the slicer clocks at code 64 grew from
+457.4 to 467.1 ps and its drift over the supply and temperature range from
+92.8 to 95.6 ps (``dqs_drift`` bench, schematics, the CI run of commit
+7d0e910 against ``signoff sim`` on this state). Bring-up on the model at
+fast moved the trained delay code from 64 to 60.
+
 Bench
 -----
 

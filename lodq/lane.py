@@ -553,7 +553,7 @@ class Lane:
                                   ("vref_code", 7, codes["vref"]), ("dly_code", 7, codes["dly"])):
             for bit, value in enumerate(bits_of(code, width)):
                 controls[f"{name}{bit}"] = value
-        base = {"wr_en": 0, "drv48": 0, "odt_en": 0, "odt120": 0, "rx_en": 0, "zq_en": 0, "zq_sel": 0, "zq_swap": 0,
+        base = {"wr_en": 0, "drv48": 0, "odt_en": 0, "odt120": 0, "rx_en": 0, "gate_en": 0, "zq_en": 0, "zq_sel": 0, "zq_swap": 0,
                 "dram_oe": 0, "dram_odt": 0}
         base.update(levels)
         controls.update(base)
@@ -592,7 +592,7 @@ class Lane:
                                       ("dram_s_c", [1 - bit for bit in strobe]))}
 
     def read_deck(self, codes, levels, bits, start, stop, breakpoints=True):
-        controls = self.code_controls(codes, odt_en=1, rx_en=1, dram_oe=1)
+        controls = self.code_controls(codes, odt_en=1, rx_en=1, gate_en=1, dram_oe=1)
         stimulus = self.dram_inputs(bits, start, breakpoints)
         stimulus["rst_b"] = bit_source("rst_b", "rst_b", [0, 1], start + 6 * UI - UI, UI, 0, self.vdd, EDGE,
                                        breakpoints=breakpoints)

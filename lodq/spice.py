@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["ser4", "pod_predrv", "pod_leg_pu", "pod_leg_pd", "zq_cmp", "rx_amp", "vref_boost", "vref_dac",
-          "slicer", "des4", "dqs_rx", "dqs_dly"]
+          "slicer", "des4", "dqs_rx", "dqs_dly", "dqs_gate"]
 DONE = "lodq_run_finished"
 JOBS = "LODQ_JOBS"
 

@@ -15,6 +15,7 @@ STEP = "2p"
 DRIFT_STEP = "3p"
 SUPPLY_RAMP = 50e-12
 CODE_EDGE = 20e-12
+GATE_RESET = 100e-12
 MIDDLE = 64
 
 # The first pulse enters the line once its power-up ripple has gone, and every pulse waits for the
@@ -188,7 +189,12 @@ def deck(plan, pad, vdd):
               f"vdqs_c dqs_c_source 0 {pwl(times, complement)}", "rdqs_c dqs_c_source dqs_c 200"]
     lines += ["vdata_p data_p 0 dc {vdd*0.65}", "vdata_n data_n 0 dc {vdd*0.6}",
               "xrx dqs_t dqs_c en dqs_in vdds 0 dqs_rx",
-              "xdly dqs_in c0 c1 c2 c3 c4 c5 c6 strobe strobe_b vdds 0 dqs_dly"] + LOADS
+              "xdly dqs_in c0 c1 c2 c3 c4 c5 c6 strobe_dly strobe_dly_b vdds 0 dqs_dly",
+              "xgate strobe_dly strobe_dly_b gate_en gate_rst_b strobe strobe_b gate_closed vdds 0 dqs_gate"] + LOADS
+
+    # the gate leaves reset once the supply is up and is held open, as over a read train
+    lines += [f"vgate_rst_b gate_rst_b 0 pwl(0 0 {GATE_RESET:.6g} 0 {GATE_RESET + CODE_EDGE:.6g} {{vdd}})",
+              "vgate_en gate_en 0 pwl(0 0 50p {vdd})"]
     if plan.temp_offset:
         lines.append(f".temp {plan.corner_temp + plan.temp_offset:g}")
 
@@ -229,7 +235,7 @@ def analyse(plan, data, vdd):
 
 
 class StrobePath:
-    """dqs_rx, dqs_dly, both slicers and the des4 clock inputs, driven from strobe pad waveforms."""
+    """dqs_rx, dqs_dly, dqs_gate, both slicers and the des4 clock inputs, driven from strobe pad waveforms."""
 
     def __init__(self, environment, pad, launch=None):
         self.environment = environment

@@ -252,14 +252,18 @@ def main(argv=None):
     parser.add_argument("base", help="spec folder of the run at 0.15 fF, holding values.csv")
     parser.add_argument("doubled", nargs="+",
                         help="spec folder of the run at 0.30 fF, holding values.csv, and of any bench rerun on its own")
+    parser.add_argument("--base-also", action="append", default=[], metavar="FOLDER",
+                        help="spec folder of a bench run on its own at 0.15 fF, beside the base run")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--out", help="file to write the report to, in place of standard output")
     arguments = parser.parse_args(argv)
     try:
         limits, figures = read_rows(Path(arguments.config))
         doubled = merge((folder, read_run(folder, figures)) for folder in arguments.doubled)
-        lines, skipped, absent = compare(read_run(arguments.base, figures), doubled, limits)
-        text = report(lines, skipped, absent, arguments.base, " and ".join(arguments.doubled))
+        bases = [arguments.base] + arguments.base_also
+        base = merge((folder, read_run(folder, figures)) for folder in bases)
+        lines, skipped, absent = compare(base, doubled, limits)
+        text = report(lines, skipped, absent, " and ".join(bases), " and ".join(arguments.doubled))
     except ReportError as error:
         print(f"wire-load report failed: {error}", file=sys.stderr)
         return 1

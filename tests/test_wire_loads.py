@@ -146,3 +146,28 @@ def test_read_rows_gives_each_row_its_bench_and_figure(tmp_path):
     limits, figures = wire_loads.read_rows(tmp_path / "top.toml", tmp_path)
     assert figures == {"a": ("model", "bringup_failures", "failures")}
     assert limits == {"a": (None, 0, "", CORNERS)}
+
+
+def test_a_bench_run_on_its_own_joins_the_base_run(tmp_path):
+    config = tmp_path / "top.toml"
+    config.write_text('[[spec]]\nname = "step"\nfigure = "delay.step_ps"\nmax = 8\nunit = "ps"\n'
+                      '[[spec]]\nname = "edges"\nfigure = "gate.closed_edges"\nmax = 0\nunit = "edges"\n')
+    folders = {}
+    for name, body in (("base", "step,slow,7.0,ps,schematic\n"), ("gate", "edges,slow,0,edges,schematic\n"),
+                       ("doubled", "step,slow,8.5,ps,schematic\nedges,slow,2,edges,schematic\n")):
+        folders[name] = tmp_path / name
+        folders[name].mkdir()
+        values_file(folders[name], "values.csv", body)
+    out = tmp_path / "report.rst"
+    arguments = [str(folders["base"]), str(folders["doubled"]), "--base-also", str(folders["gate"]),
+                 "--config", str(config), "--out", str(out)]
+    assert wire_loads.main(arguments) == 0
+    text = out.read_text()
+    assert f"{folders['base']} and {folders['gate']}" in text
+    assert "Of 2 rows and corners, 2 miss at 0.30 fF" in text
+
+    # the same row and corner in two base folders is refused
+    values_file(folders["gate"], "values.csv", "edges,slow,0,edges,schematic\nstep,slow,7.1,ps,schematic\n")
+    out.unlink()
+    assert wire_loads.main(arguments) == 1
+    assert not out.exists()

@@ -12,7 +12,7 @@ from block simulations at each corner. The transistor lane then runs on the code
         1010 ----------> ser4 (ck_q) --> pod_predrv --> 7+7 legs --> DQS_t/DQS_c ==channel== DRAM
  read   DRAM 34 ohm ==channel==> DQ pad + pod_odt --> rx_amp --> slicer (even) --> des4 --> rxd_even[3:0]
                                              vref_dac (vref_boost) --^  slicer (odd) --> des4 --> rxd_odd[3:0], rclk 1 GHz
-        DRAM ==channel==> DQS pads + pod_odt --> dqs_rx --> dqs_dly --> strobe, strobe_b to the slicers
+        DRAM ==channel==> DQS pads + pod_odt --> dqs_rx --> dqs_dly --> dqs_gate (gate_en) --> strobe, strobe_b to the slicers
  ZQ     zq_cal: replica legs against 240 ohm on the zq pad, zq_cmp plain and swapped
 ```
 
