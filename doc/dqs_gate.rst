@@ -87,6 +87,16 @@ chains differ only in dqs_rx's input pair, which carries no shift, 36 mV on
 ``na_p`` or -36 mV on ``na_p``. Those shifts make the released strobe idle at
 opposite levels, so both idle polarities are judged in one run.
 
+Each group of identical legs on the same nodes in pod_drv and pod_odt is
+folded into one leg whose elements carry the size of the group as their
+multiplier, five and two legs each way in a driver and two and two in a
+termination. The deck then holds 3759 transistors instead of 4631. In the
+runs of the figures below, against runs of the deck with every leg drawn at
+the same corners (build/runs/gate_typ3, gate_slow3 and gate_fast3,
+schematics), the pad voltages moved by less than 2 uV and the gate outputs
+by less than 0.14 mV, and each figure that the bench prints other than CPU
+came out the same.
+
 ========= ========== ========================
 Corner    Leg codes  dqs_dly code
 ========= ========== ========================
@@ -133,9 +143,10 @@ Figures
 -------
 
 The figures below come from the schematics, from ``signoff sim
-signoff/lodq.toml dqs_gate --corner NAME`` on this state, each corner run
-once with 16 to 18 processes on the 8 cores of the machine. Each edge and
-step count holds for all three chains.
+signoff/lodq.toml dqs_gate --corner NAME --out build/runs/fold_NAME`` on
+this state, with the three corners run side by side beside simulations of
+other work, at a load average of 8 to 16 on the 8 cores of the machine.
+Each edge and step count holds for all three chains.
 
 ============================== ======= ========== ========== ==========
 Figure                         Limit   Typical    Slow       Fast
@@ -145,23 +156,64 @@ Divider steps, closed          0       0          0          0
 Edges a read burst gets        16      16         16         16
 Bursts not 8 plus 8 edges      0       0          0          0
 Idle levels judged             2       2          2          2
-CPU seconds                    900     1204       1112       1279
+CPU seconds                    900     954        877        1007
+Newton iterations                      17709      16448      19442
 ============================== ======= ========== ========== ==========
 
-The CPU row is missed at every corner and stands in the pending list. Four read bursts, two reads of a lead-in and a judged burst,
-were counted in each chain at each corner.
+The CPU row is missed at typical and fast and stands in the pending list.
+Every run takes 4165 to 4168 time points, one each 5 ps, and costs 51.8 to
+53.9 ms of CPU an iteration. Four read bursts, two reads of a lead-in and a
+judged burst, were counted in each chain at each corner.
 
 =========== ================================ ==================================
 Chain       Released strobe at the gate      Strobe path, pad to gate (ps)
 =========== ================================ ==================================
-designed    low, low, low                 588.5, 837.3, 460.9
-plus36      high, high, high               583.7, 831.8, 457.1
-minus36     low, low, low                 593.6, 843.7, 465.3
+designed    low, low, low                    588.5, 837.3, 460.9
+plus36      high, high, high                 583.7, 831.8, 457.1
+minus36     low, low, low                    593.6, 843.7, 465.3
 =========== ================================ ==================================
 
 The entries of each cell are typical, slow and fast in that order. The
-strobe path includes the DRAM's driver, the channel, dqs_rx and dqs_dly at
-the lane's code.
+strobe path includes dqs_rx and dqs_dly at the lane's code, from the first
+rising edge of a read at the controller pads (differential through 0.1 V)
+to the gate's input.
+
+Wire load doubled
+-----------------
+
+The bench was run again at each corner with the wire load on every local
+net doubled to 0.30 fF, as the Makefile's ``wires`` target does it, by
+``signoff sim signoff/lodq.toml dqs_gate --corner NAME -D
+estimates=circuits/estimates_wires.spice --out build/wires_gate_NAME`` on
+this state (schematics). The three corners ran side by side beside 12 other
+simulations, at a load average of 13 to 16.
+
+============================== ======= ========== ========== ==========
+Figure at 0.30 fF              Limit   Typical    Slow       Fast
+============================== ======= ========== ========== ==========
+Slicer clock edges, closed     0       0          0          0
+Divider steps, closed          0       0          0          0
+Edges a read burst gets        16      16         16         16
+Bursts not 8 plus 8 edges      0       0          0          0
+Idle levels judged             2       2          2          2
+CPU seconds                    900     840        825        899
+Newton iterations                      16856      15904      18013
+============================== ======= ========== ========== ==========
+
+=========== ================================ ==================================
+Chain       Released strobe at the gate      Strobe path at 0.30 fF (ps)
+=========== ================================ ==================================
+designed    low, low, low                    653.2, 940.7, 500.2
+plus36      high, high, high                 648.3, 935.0, 495.6
+minus36     low, low, low                    658.3, 947.4, 505.1
+=========== ================================ ==================================
+
+The strobe path grows by 11 % at typical, 12 % at slow and 8.5 % at fast.
+The slower edges need 3 to 7 % fewer Newton iterations, and an iteration
+cost 49.8 to 51.9 ms of CPU in these runs, so each corner met its CPU row,
+fast by 0.7 s. At slow the start-up wave of the delay lines leaves the gate
+inputs at 0.959 ns, 41 ps before the first ``gate_en`` rises, and the last
+falling edge of the second read reaches them 117 ps before the run stops.
 
 Not covered yet
 ---------------

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -50,6 +51,12 @@ PAD_THRESHOLD = 0.1
 
 # Edges are only counted here, so the 5 ps step serves where the lane's read decks need 2.5 ps for timing.
 STEP = "5p"
+
+# Each leg of the strobe drivers and terminations has copies on the same nodes, which took a fifth of the deck's
+# device evaluations. Each group is folded into one leg whose elements carry the group's size as their multiplier,
+# and the pads moved by under 2 uV. A multiplier on the instance line is not passed on to the transistors.
+PARALLEL_CELLS = ("pod_leg_pu", "pod_leg_pd")
+PAD_CELLS = ("circuits/pod_drv.sp", "circuits/pod_odt.sp")
 
 # the clock buffer of des4, the only part of the odd des4 that loads strobe_b
 DES4_CLOCK = [
@@ -189,11 +196,64 @@ def bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def deck(vdd, vddq, codes):
+def multiplied_cell(netlist, name):
+    """Cell name of netlist as name_parallel, with every element multiplied by the cell's parameter legs."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", netlist)
+    if not found:
+        raise GateError(f"the netlist holds no {name}")
+    lines = []
+    for line in found[0].split("\n"):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith(("*", "+")):
+            lines.append(line)
+        elif words[0].lower() == ".subckt":
+            lines.append(" ".join([".subckt", f"{name}_parallel"] + words[2:] + ["legs=1"]))
+        elif words[0].lower() == ".ends":
+            lines.append(f".ends {name}_parallel")
+        elif words[0][0].lower() in "nrc":
+            lines.append(" ".join(words + ["m={legs}"]))
+        else:
+            raise GateError(f"{name} holds {words[0]}, which a multiplier does not reach")
+    return lines
+
+
+def folded(text, cells=PARALLEL_CELLS):
+    """text with each group of instances of cells on the same nodes in one subcircuit kept once, multiplied."""
+    lines, first, count = [], {}, {}
+    subckt = None
+    for line in text.split("\n"):
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == ".subckt":
+            subckt = words[1]
+        if words and words[0][0].lower() == "x" and words[-1] in cells:
+            key = (subckt, " ".join(words[1:]))
+            if key in first:
+                count[key] += 1
+                continue
+            first[key] = len(lines)
+            count[key] = 1
+        lines.append(line)
+    for key, index in first.items():
+        words = lines[index].split("$")[0].split()
+        lines[index] = " ".join(words[:-1] + [f"{words[-1]}_parallel", f"legs={count[key]}"])
+    return "\n".join(lines)
+
+
+def pad_cells(netlist):
+    """pod_drv and pod_odt with their legs folded, and the multiplied legs from the netlist."""
+    lines = []
+    for name in PARALLEL_CELLS:
+        lines += multiplied_cell(netlist, name)
+    for path in PAD_CELLS:
+        lines.append(folded((ROOT / path).read_text()))
+    return lines
+
+
+def deck(vdd, vddq, codes, netlist):
     """The strobe pads, channel and DRAM lines, the write strobe, and one receive chain for each planted shift."""
     stop = stop_time()
-    lines = [f'.include "{ROOT / path}"' for path in ("circuits/pod_drv.sp", "circuits/pod_odt.sp",
-                                                      "benches/channel.sp", "benches/dram.sp", "benches/loads.sp")]
+    lines = pad_cells(netlist)
+    lines += [f'.include "{ROOT / path}"' for path in ("benches/channel.sp", "benches/dram.sp", "benches/loads.sp")]
 
     # supplies
     for name, level in (("vdd", "vdd"), ("vdds", "vdd"), ("vddqs", "vddq"), ("vddqs_dram", "vddq")):
@@ -306,7 +366,7 @@ def main():
         environment = Environment()
         environment.folder.mkdir(parents=True, exist_ok=True)
         vdd, vddq = environment.params["vdd"], environment.params["vddq"]
-        body, save = deck(vdd, vddq, LANE_CODES[corner])
+        body, save = deck(vdd, vddq, LANE_CODES[corner], environment.netlist.read_text())
         data = run(environment, "dqs_gate", body, save)
         figures, levels = judge(data, vdd)
     except (SpiceError, GateError, measure.MeasureError) as error:

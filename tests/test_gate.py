@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lodq import gate, measure
+from lodq.spice import ROOT
 
 VDD = 0.7
 STEP = 1e-12
@@ -139,8 +140,62 @@ def test_idle_level():
         gate.idle_level(time, np.array([0.35, 0.35]), VDD, 0.5e-9)
 
 
+def leg_netlist():
+    return "".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in gate.PARALLEL_CELLS)
+
+
+def leg_counts(text):
+    counts = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].startswith("x") and words[-2].endswith("_parallel"):
+            cell = words[-2][: -len("_parallel")]
+            counts[cell] = counts.get(cell, 0) + int(words[-1].split("=")[1])
+    return counts
+
+
+def test_folded_driver_keeps_every_leg():
+    driver = (ROOT / "circuits" / "pod_drv.sp").read_text()
+    folded = gate.folded(driver)
+    assert leg_counts(folded) == {"pod_leg_pu": 7, "pod_leg_pd": 7}
+    assert "xpu0 pu_a pu0 pu1 pu2 pu3 pu4 pad vddq vss pod_leg_pu_parallel legs=5" in folded
+    assert "xpu5 pu_b pu0 pu1 pu2 pu3 pu4 pad vddq vss pod_leg_pu_parallel legs=2" in folded
+    assert "xpre din wr_en drv48 pu_a pu_b pd_a pd_b vddq vss pod_predrv" in folded
+    termination = gate.folded((ROOT / "circuits" / "pod_odt.sp").read_text())
+    assert leg_counts(termination) == {"pod_leg_pu": 4}
+
+
+def test_folded_keeps_legs_on_other_nodes_apart():
+    text = "\n".join([".subckt two a b c vdd vss", "x1 a c vdd vss pod_leg_pu", "x2 b c vdd vss pod_leg_pu",
+                      "x3 a c vdd vss pod_leg_pu", "x4 a c vdd vss other", "x5 a c vdd vss other", ".ends two"])
+    lines = gate.folded(text).split("\n")
+    assert lines[1] == "x1 a c vdd vss pod_leg_pu_parallel legs=2"
+    assert lines[2] == "x2 b c vdd vss pod_leg_pu_parallel legs=1"
+    assert lines[3:5] == ["x4 a c vdd vss other", "x5 a c vdd vss other"]
+
+
+def test_multiplied_leg_has_every_element_once():
+    netlist = leg_netlist()
+    for name in gate.PARALLEL_CELLS:
+        lines = gate.multiplied_cell(netlist, name)
+        assert lines[0].startswith(f".subckt {name}_parallel ") and lines[0].endswith(" legs=1")
+        assert lines[-1] == f".ends {name}_parallel"
+        elements = [line for line in lines[1:-1] if line.split() and line[0] in "nrc"]
+        original = [line for line in (ROOT / "circuits" / f"{name}.sp").read_text().split("\n")
+                    if line.split() and line[0] in "nrc"]
+        assert len(elements) == len(original)
+        assert all(line.endswith(" m={legs}") and "$" not in line for line in elements)
+
+
+def test_multiplied_leg_refuses_what_a_multiplier_misses():
+    with pytest.raises(gate.GateError):
+        gate.multiplied_cell(".subckt pod_leg_pu a b\nx1 a b inner\n.ends pod_leg_pu\n", "pod_leg_pu")
+    with pytest.raises(gate.GateError):
+        gate.multiplied_cell(".subckt other a b\n.ends other\n", "pod_leg_pu")
+
+
 def test_deck_carries_three_chains_and_the_codes():
-    body, save = gate.deck(0.7, 0.7, {"pu": 10, "pd": 9, "dly": 50})
+    body, save = gate.deck(0.7, 0.7, {"pu": 10, "pd": 9, "dly": 50}, leg_netlist())
     lines = [line for line in body.split("\n") if line.endswith(("dqs_rx dvt_na_p=0", "dqs_rx dvt_na_p=0.036",
                                                                 "dqs_rx dvt_na_p=-0.036"))]
     assert len(lines) == 3
@@ -149,3 +204,5 @@ def test_deck_carries_three_chains_and_the_codes():
     assert "vdly1 dly1_source 0 dc 0.7" in body and "vdly0 dly0_source 0 dc 0" in body
     assert "vpu1 pu1_source 0 dc 0.7" in body and "vpu0 pu0_source 0 dc 0" in body
     assert len(save) == 3 + 6 * len(gate.CHAINS)
+    assert "pod_drv.sp" not in body and "pod_odt.sp" not in body
+    assert leg_counts(body) == {"pod_leg_pu": 11, "pod_leg_pd": 7}

@@ -55,3 +55,79 @@ dqs_gate design failures
   and the longer deck of 20.75 ns takes 1112 to 1204 CPU s on the same
   loaded machine. That misses the bench's own row of 900 s, which stands in
   the pending list.
+
+CPU time
+--------
+
+The deck of the run at fast (1279 CPU s) was run again outside the bench
+with the transient stopped at the end of each phase of the sequence and
+ngspice's own counts printed there (niced, beside other simulations at a
+load average of 3 to 8, schematics). Every time point lay 5 ps from the
+last, so the length of the deck fixes the time points, and none was
+rejected. Device evaluation took 1045.5 of the 1155.2 s of analysis, the
+matrix factor 45.8 s, the solve 13.4 s and the truncation error 23.1 s.
+
+=============================== ============= ====== ========== ==========
+Phase                           Span (ns)     Points Iterations Iterations
+                                                                a point
+=============================== ============= ====== ========== ==========
+Start-up and reset              0 to 1        215    838        3.9
+First read                      1 to 6.5      1103   6086       5.5
+Released strobe                 6.5 to 10.1   723    2282       3.2
+Write                           10.1 to 13.5  683    3411       5.0
+Released, up to the second read 13.5 to 15    303    1008       3.3
+Second read and tail            15 to 20.75   1153   6235       5.4
+Whole deck                      0 to 20.75    4180   19860      4.8
+=============================== ============= ====== ========== ==========
+
+Every device is evaluated at every iteration, so the CPU follows the
+iterations. A nanosecond of a read costs 1.7 times one of released strobe,
+and one of the write 1.6 times. The two reads took 62 % of the iterations
+and the write 17 %. Of the 4631 transistors, each receive chain held 1047
+(dqs_dly 413, des4 396, dqs_gate 162, the slicers 46, dqs_rx 16, the odd
+des4's clock buffer and the output loads 14), each write driver 552, each
+termination 166 and each DRAM line 27. The three chains took 68 % of the
+CPU and the drivers and terminations 31 %.
+
+- The sequence has no dead time to take out. The second read must start on
+  a word-clock edge after the write has left the gate inputs. At slow the
+  write and the release after it reach them up to 13.91 ns, and the pad
+  differential then settles through the last 10 mV so slowly that the
+  designed chain, whose trip lies close to the released level, still sees
+  edges up to 14.46 ns (run fold_slow). 15 ns is therefore the first edge
+  that the second read can take. For the write's edges to leave the gate
+  by 13 ns, the released strobe would have to last about 25 UI at the pads
+  instead of at least 32. The start cannot move, because the start-up wave
+  of the delay lines leaves the gate inputs at 0.857 ns at slow (0.959 ns
+  with the wire load doubled), and neither can the tail, because the last
+  falling edge of the second read reaches the gate inputs 227 ps before
+  the run stops at slow (117 ps with the wire load doubled). Nothing was
+  simulated for this.
+
+- An operating point in place of the uic start would have let the run begin
+  with the delay lines settled. ngspice found none for the deck at fast.
+  Gmin stepping and source stepping failed, and the transient operating
+  point stopped with the time step too small at ``pu0`` after 224 s
+  (niced, at a load average of about 4), as the lane found for its own
+  decks. The deck stays on uic with the supplies ramped over 50 ps.
+
+- The deck already runs with the options of the lane's read decks: KLU,
+  sources without breakpoints and uic. The breakpoints of the lane's write
+  decks add iterations, and looser tolerances are kept out of every bench,
+  so no option was left to try.
+
+- Folding each group of identical legs on the same nodes in pod_drv and
+  pod_odt into one leg with a multiplier took the deck from 4631 to 3759
+  transistors. A multiplier on the instance line was not passed on to the
+  BSIM-CMG devices in ngspice (a probe of one transistor in a subcircuit
+  called with m=2 gave the current of one copy), so every element of the
+  folded leg carries it. The bench took 954, 877 and 1007 CPU s at typical,
+  slow and fast, 21 % less at each corner, with the iterations within
+  0.6 % and every other figure the same (runs fold_NAME, load average 8 to
+  16). The CPU of an iteration fell with the number of transistors, from
+  65.8 to 68.0 ms to 51.8 to 53.9 ms.
+
+The row stays missed at typical and fast. At 52 ms an iteration, the fast
+corner's 19442 iterations need about 400 fewer transistors, or 11 % fewer
+iterations, for 900 s. What remains is the receive chains, whose dqs_dly,
+des4, dqs_gate and slicers stay whole, and the pads.
