@@ -10,7 +10,7 @@ import numpy as np
 
 from lodq import measure, strobe
 from lodq.measure import MeasureError
-from lodq.spice import ROOT, SpiceError, Environment, cpu_seconds, level_source, pwl, run
+from lodq.spice import PAD_CELLS, ROOT, SpiceError, Environment, cpu_seconds, level_source, pad_cells, pwl, run
 
 UI = 125e-12
 TXD_GUARD = 60e-12
@@ -318,7 +318,9 @@ class Characterisation:
             self.figures[name] = float(value)
 
     def includes(self, paths):
-        return [f'.include "{ROOT / path}"' for path in paths]
+        """Included files, with pod_drv and pod_odt given with their identical legs folded."""
+        lines = pad_cells(self.environment.netlist.read_text()) if set(PAD_CELLS) <= set(paths) else []
+        return lines + [f'.include "{ROOT / path}"' for path in paths if not lines or path not in PAD_CELLS]
 
     # legs
 

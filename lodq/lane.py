@@ -11,8 +11,8 @@ import time
 import numpy as np
 
 from lodq import characterise, icarus, measure, model
-from lodq.spice import (ROOT, SpiceError, Environment, bit_source, clock_source, finished_run, level_source, run,
-                        write_deck)
+from lodq.spice import (PAD_CELLS, ROOT, SpiceError, Environment, bit_source, clock_source, finished_run, level_source,
+                        pad_cells, run, write_deck)
 
 UI = 125e-12
 CLOCK = 2 * UI
@@ -505,7 +505,9 @@ class Lane:
     # deck pieces
 
     def includes(self):
-        return [f'.include "{ROOT / path}"' for path in LEVELS + BOARD]
+        """The levels and board parts, with the identical legs of each driver and termination folded."""
+        lines = pad_cells(self.environment.netlist.read_text())
+        return lines + [f'.include "{ROOT / path}"' for path in LEVELS + BOARD if path not in PAD_CELLS]
 
     def slice_deck(self, controls, stimulus, stop, breakpoints=True):
         """The slice, three channels, the DRAM model and every source, with controls {port: level 0 or 1}."""

@@ -23,6 +23,66 @@ class SpiceError(RuntimeError):
     pass
 
 
+# The drivers and terminations hold groups of identical legs on the same nodes. A bench may fold each group into
+# one leg whose elements carry the group's size as their multiplier, which leaves the pads within microvolts and
+# saves the evaluation of every copy. A multiplier on the instance line is not passed on to the transistors.
+PARALLEL_CELLS = ("pod_leg_pu", "pod_leg_pd")
+PAD_CELLS = ("circuits/pod_drv.sp", "circuits/pod_odt.sp")
+
+
+def multiplied_cell(netlist, name):
+    """Cell name of netlist as name_parallel, with every element multiplied by the cell's parameter legs."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", netlist)
+    if not found:
+        raise SpiceError(f"the netlist holds no {name}")
+    lines = []
+    for line in found[0].split("\n"):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith(("*", "+")):
+            lines.append(line)
+        elif words[0].lower() == ".subckt":
+            lines.append(" ".join([".subckt", f"{name}_parallel"] + words[2:] + ["legs=1"]))
+        elif words[0].lower() == ".ends":
+            lines.append(f".ends {name}_parallel")
+        elif words[0][0].lower() in "nrc":
+            lines.append(" ".join(words + ["m={legs}"]))
+        else:
+            raise SpiceError(f"{name} holds {words[0]}, which a multiplier does not reach")
+    return lines
+
+
+def folded(text, cells=PARALLEL_CELLS):
+    """text with each group of instances of cells on the same nodes in one subcircuit kept once, multiplied."""
+    lines, first, count = [], {}, {}
+    subckt = None
+    for line in text.split("\n"):
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == ".subckt":
+            subckt = words[1]
+        if words and words[0][0].lower() == "x" and words[-1] in cells:
+            key = (subckt, " ".join(words[1:]))
+            if key in first:
+                count[key] += 1
+                continue
+            first[key] = len(lines)
+            count[key] = 1
+        lines.append(line)
+    for key, index in first.items():
+        words = lines[index].split("$")[0].split()
+        lines[index] = " ".join(words[:-1] + [f"{words[-1]}_parallel", f"legs={count[key]}"])
+    return "\n".join(lines)
+
+
+def pad_cells(netlist):
+    """pod_drv and pod_odt with their legs folded, and the multiplied legs from the netlist."""
+    lines = []
+    for name in PARALLEL_CELLS:
+        lines += multiplied_cell(netlist, name)
+    for path in PAD_CELLS:
+        lines.append(folded((ROOT / path).read_text()))
+    return lines
+
+
 class Environment:
     """The corner's header and cells as signoff hands them to a command bench, or as given by hand."""
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lodq import gate, measure
+from lodq import gate, measure, spice
 from lodq.spice import ROOT
 
 VDD = 0.7
@@ -141,7 +141,7 @@ def test_idle_level():
 
 
 def leg_netlist():
-    return "".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in gate.PARALLEL_CELLS)
+    return "".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in spice.PARALLEL_CELLS)
 
 
 def leg_counts(text):
@@ -156,19 +156,19 @@ def leg_counts(text):
 
 def test_folded_driver_keeps_every_leg():
     driver = (ROOT / "circuits" / "pod_drv.sp").read_text()
-    folded = gate.folded(driver)
+    folded = spice.folded(driver)
     assert leg_counts(folded) == {"pod_leg_pu": 7, "pod_leg_pd": 7}
     assert "xpu0 pu_a pu0 pu1 pu2 pu3 pu4 pad vddq vss pod_leg_pu_parallel legs=5" in folded
     assert "xpu5 pu_b pu0 pu1 pu2 pu3 pu4 pad vddq vss pod_leg_pu_parallel legs=2" in folded
     assert "xpre din wr_en drv48 pu_a pu_b pd_a pd_b vddq vss pod_predrv" in folded
-    termination = gate.folded((ROOT / "circuits" / "pod_odt.sp").read_text())
+    termination = spice.folded((ROOT / "circuits" / "pod_odt.sp").read_text())
     assert leg_counts(termination) == {"pod_leg_pu": 4}
 
 
 def test_folded_keeps_legs_on_other_nodes_apart():
     text = "\n".join([".subckt two a b c vdd vss", "x1 a c vdd vss pod_leg_pu", "x2 b c vdd vss pod_leg_pu",
                       "x3 a c vdd vss pod_leg_pu", "x4 a c vdd vss other", "x5 a c vdd vss other", ".ends two"])
-    lines = gate.folded(text).split("\n")
+    lines = spice.folded(text).split("\n")
     assert lines[1] == "x1 a c vdd vss pod_leg_pu_parallel legs=2"
     assert lines[2] == "x2 b c vdd vss pod_leg_pu_parallel legs=1"
     assert lines[3:5] == ["x4 a c vdd vss other", "x5 a c vdd vss other"]
@@ -176,8 +176,8 @@ def test_folded_keeps_legs_on_other_nodes_apart():
 
 def test_multiplied_leg_has_every_element_once():
     netlist = leg_netlist()
-    for name in gate.PARALLEL_CELLS:
-        lines = gate.multiplied_cell(netlist, name)
+    for name in spice.PARALLEL_CELLS:
+        lines = spice.multiplied_cell(netlist, name)
         assert lines[0].startswith(f".subckt {name}_parallel ") and lines[0].endswith(" legs=1")
         assert lines[-1] == f".ends {name}_parallel"
         elements = [line for line in lines[1:-1] if line.split() and line[0] in "nrc"]
@@ -188,10 +188,10 @@ def test_multiplied_leg_has_every_element_once():
 
 
 def test_multiplied_leg_refuses_what_a_multiplier_misses():
-    with pytest.raises(gate.GateError):
-        gate.multiplied_cell(".subckt pod_leg_pu a b\nx1 a b inner\n.ends pod_leg_pu\n", "pod_leg_pu")
-    with pytest.raises(gate.GateError):
-        gate.multiplied_cell(".subckt other a b\n.ends other\n", "pod_leg_pu")
+    with pytest.raises(spice.SpiceError):
+        spice.multiplied_cell(".subckt pod_leg_pu a b\nx1 a b inner\n.ends pod_leg_pu\n", "pod_leg_pu")
+    with pytest.raises(spice.SpiceError):
+        spice.multiplied_cell(".subckt other a b\n.ends other\n", "pod_leg_pu")
 
 
 def test_deck_carries_three_chains_and_the_codes():
