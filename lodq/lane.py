@@ -594,10 +594,16 @@ class Lane:
                                       ("dram_s_c", [1 - bit for bit in strobe]))}
 
     def read_deck(self, codes, levels, bits, start, stop, breakpoints=True):
-        controls = self.code_controls(codes, odt_en=1, rx_en=1, gate_en=1, dram_oe=1)
+        controls = self.code_controls(codes, odt_en=1, rx_en=1, dram_oe=1)
+        del controls["gate_en"]
         stimulus = self.dram_inputs(bits, start, breakpoints)
         stimulus["rst_b"] = bit_source("rst_b", "rst_b", [0, 1], start + 6 * UI - UI, UI, 0, self.vdd, EDGE,
                                        breakpoints=breakpoints)
+
+        # gate_en rises a UI before the reset release and stays high over the train. Held high through the
+        # reset from the start, the fast deck at dly_code 60 stopped at 0.51 ns with the time step too small.
+        stimulus["gate_en"] = bit_source("gate_en", "gate_en", [0, 1], start + 5 * UI - UI, UI, 0, self.vdd, EDGE,
+                                         breakpoints=breakpoints)
         for bit in range(4):
             stimulus[f"txd{bit}"] = level_source(f"txd{bit}", f"txd{bit}", 0)
         deck = self.slice_deck(controls, stimulus, stop, breakpoints)
