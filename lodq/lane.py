@@ -101,6 +101,10 @@ REPLAY = ROOT / "tb" / "model" / "lodq_replay_tb.sv"
 REPLAY_LEAD = 8
 REPLAY_TOP = "lodq_replay_tb"
 
+# a deck that KLU stops this way runs again without it
+STOPPED_STEP = re.compile(r"timestep too small", re.I)
+KLU_LINE = ".option klu"
+
 
 def split(count, decks):
     """(first, count) of each deck's compared bits: consecutive runs that cover range(count) exactly once."""
@@ -471,6 +475,13 @@ class Processes:
                 raise SpiceError(f"no run is called {', '.join(unknown)}")
             time.sleep(0.2)
 
+    def retry(self, name, kept):
+        """Forget that run name ended, so that it can be added again, keeping its CPU seconds as run kept."""
+        if name not in self.ended or kept in self.usage:
+            raise SpiceError(f"{name} has not ended, or {kept} is taken")
+        self.usage[kept] = self.usage.pop(name)
+        del self.ended[name]
+
     def stop(self):
         self.waiting.clear()
         for job in self.running.values():
@@ -733,6 +744,34 @@ class Lane:
         self.processes.add(name, ["ngspice", "-b", deck.name], self.folder, log, slots)
         self.decks_run[name] = (data, log, save)
 
+    def rerun_stopped(self, names):
+        """Run again on ngspice's own sparse solver each deck that stopped under KLU with the time step too small.
+
+        The fast read decks with the strobe gate in the slice stopped at 0.51 ns under KLU, and a copy of one
+        ran on through the same time with the sparse solver. The stopped run's CPU is kept apart.
+        """
+        stopped = []
+        for name in names:
+            data, log, save = self.decks_run[name]
+            if not STOPPED_STEP.search(log.read_text(errors="replace")):
+                continue
+            deck = self.folder / f"{name}.sp"
+            text = deck.read_text()
+            if KLU_LINE not in text.split("\n"):
+                continue
+            log.rename(self.folder / f"{name}_klu.log")
+            deck.rename(self.folder / f"{name}_klu.sp")
+            deck.write_text("\n".join(line for line in text.split("\n") if line != KLU_LINE))
+            data.unlink(missing_ok=True)
+            self.processes.retry(name, f"{name}_klu")
+            self.processes.add(name, ["ngspice", "-b", deck.name], self.folder, log)
+            stopped.append(name)
+        if stopped:
+            print(f"rerun on the sparse solver after KLU stopped them: {', '.join(stopped)}", file=sys.stderr)
+            self.processes.wait(stopped)
+        self.figures["sparse_reruns"] = len(stopped)
+        self.figures["klu_stopped_cpu_seconds"] = self.processes.cpu([f"{name}_klu" for name in stopped])
+
     def spice_result(self, name):
         data, log, save = self.decks_run[name]
         usage = {name: dict(self.processes.usage[name])}
@@ -870,6 +909,7 @@ class Lane:
             names = [plan["name"] for plan in self.writes + self.reads]
             models = [f"{plan['name']}_model" for plan in self.reads]
             self.processes.wait(names + models)
+            self.rerun_stopped(names)
         finally:
             self.processes.stop()
         self.figures["wall_seconds"] = time.monotonic() - started

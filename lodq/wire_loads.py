@@ -200,7 +200,7 @@ def verdict(flag):
     return "not measured" if flag is None else "yes" if flag else "no"
 
 
-def report(lines, skipped, absent, base_name, doubled_name):
+def report(lines, skipped, absent, base_name, doubled_name, later=False):
     misses = [line for line in lines if line["holds_doubled"] is False]
     unmeasured = [line for line in lines if line["doubled"] is None or line["base"] is None]
     text = [
@@ -221,6 +221,14 @@ def report(lines, skipped, absent, base_name, doubled_name):
         "Where a row gave no value at one corner, signoff leaves the whole row out of",
         "values.csv, and the figures that its command bench printed at the other corners",
         "are read from the bench's command log in the same run.",
+    ]
+    if later:
+        text += [
+            "Folders named after the first at 0.15 fF hold benches run on their own at a",
+            "later state of the design, and each of their rows comes from that state at",
+            "both loads. The other rows were not run again at that state.",
+        ]
+    text += [
         "",
         f"Of {len(lines)} rows and corners, {len(misses)} miss at 0.30 fF and "
         f"{len(unmeasured)} were not measured at one of the loads. A row with several figures at a",
@@ -263,7 +271,8 @@ def main(argv=None):
         bases = [arguments.base] + arguments.base_also
         base = merge((folder, read_run(folder, figures)) for folder in bases)
         lines, skipped, absent = compare(base, doubled, limits)
-        text = report(lines, skipped, absent, " and ".join(bases), " and ".join(arguments.doubled))
+        text = report(lines, skipped, absent, " and ".join(bases), " and ".join(arguments.doubled),
+                      later=bool(arguments.base_also))
     except ReportError as error:
         print(f"wire-load report failed: {error}", file=sys.stderr)
         return 1

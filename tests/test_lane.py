@@ -291,6 +291,10 @@ FAKE = """\
     if "fail" in deck:
         print("Error: the fake run was told to fail")
         sys.exit(0)
+    if "klustop" in deck and ".option klu" in deck.split("\\n"):
+        print('doAnalyses: TRAN:  Timestep too small; time = 5.1e-10, timestep = 3.125e-24: trouble with node "a"')
+        print("lodq_run_finished")
+        sys.exit(0)
     name, vector = re.search(r"wrdata (\\S+) (\\S+)", deck).groups()
     with open(name, "w") as handle:
         handle.write(f"time {{vector}}\\n0 1\\n1 2\\n")
@@ -617,3 +621,36 @@ def test_operating_deck_sets_the_code_bits_lowest_first():
     body, save = operating_deck(["xdac.t0"], 0b1000001, 0.7, 0.7)
     assert "vc0 c0 0 dc 0.7" in body and "vc6 c6 0 dc 0.7" in body and "vc1 c1 0 dc 0" in body
     assert save == ["v(vref)", "v(xdac.t0)"]
+
+
+def test_a_deck_that_klu_stops_runs_again_without_klu(fake_ngspice):
+    environment, log = fake_ngspice
+    folder = environment.folder
+    runner = type("Runner", (), {})()
+    runner.folder, runner.processes, runner.figures, runner.decks_run = folder, lane.Processes(2), {}, {}
+    for name, text in (("stopped", "* sleep 0.1 klustop"), ("clean", "* sleep 0.1")):
+        deck, data, deck_log = spice.write_deck(environment, name, text, ["v(a)"])
+        runner.processes.add(name, ["ngspice", "-b", deck.name], folder, deck_log)
+        runner.decks_run[name] = (data, deck_log, ["v(a)"])
+    runner.processes.wait(["stopped", "clean"])
+    Lane.rerun_stopped(runner, ["stopped", "clean"])
+    assert runner.figures["sparse_reruns"] == 1
+    assert ".option klu" in (folder / "stopped_klu.sp").read_text().split("\n")
+    assert ".option klu" not in (folder / "stopped.sp").read_text().split("\n")
+    assert ".option klu" in (folder / "clean.sp").read_text().split("\n")
+    assert "Timestep too small" in (folder / "stopped_klu.log").read_text()
+    assert "stopped_klu" in runner.processes.usage and not (folder / "clean_klu.sp").exists()
+    assert list(Lane.spice_result(runner, "stopped")) == ["time", "v(a)"]
+
+    # a deck that stops on the sparse solver too is not run a third time, and fails
+    (folder / "stopped.sp").write_text("* sleep 0.1 klustop\n.option klu\nwrdata stopped.data v(a)\n")
+    runner.processes.retry("stopped", "stopped_first")
+    runner.processes.add("stopped", ["ngspice", "-b", "stopped.sp"], folder, folder / "stopped.log")
+    runner.processes.wait(["stopped"])
+    (folder / "stopped.sp").write_text("* sleep 0.1 klustop\nwrdata stopped.data v(a)\n")
+    (folder / "stopped.log").write_text("Timestep too small\n")
+    Lane.rerun_stopped(runner, ["stopped"])
+    assert runner.figures["sparse_reruns"] == 0
+    with pytest.raises(SpiceError):
+        Lane.spice_result(runner, "stopped")
+
