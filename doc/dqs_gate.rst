@@ -85,9 +85,9 @@ The lane's read decks are one continuous read train, for which the logic
 holds ``gate_en`` high from the word clock two before the one in which the
 first strobe edge shows (doc/logic.rst) to the last burst. In a read deck
 the first delayed edge reaches the gate 1 to 2 ns after the deck starts, so
-that rise falls before the start, and the decks hold ``gate_en`` high
-throughout. The gate then opens in the first low phase of the delayed strobe
-after ``rst_b`` rises. The write decks hold ``gate_en`` low, and the
+that rise would fall before the start. The decks raise ``gate_en`` one UI
+before ``rst_b`` rises and hold it high to the end, and the gate opens in the
+first low phase of the delayed strobe after the reset release. The write decks hold ``gate_en`` low, and the
 controller's own write strobe reaches neither the slicers nor des4. The fall
 of ``gate_en`` inside a last burst is judged by the gate bench and by the
 logic bench on the model, not by the lane.

@@ -611,8 +611,7 @@ class Lane:
         stimulus["rst_b"] = bit_source("rst_b", "rst_b", [0, 1], start + 6 * UI - UI, UI, 0, self.vdd, EDGE,
                                        breakpoints=breakpoints)
 
-        # gate_en rises a UI before the reset release and stays high over the train. Held high through the
-        # reset from the start, the fast deck at dly_code 60 stopped at 0.51 ns with the time step too small.
+        # gate_en rises a UI before the reset release and stays high over the train
         stimulus["gate_en"] = bit_source("gate_en", "gate_en", [0, 1], start + 5 * UI - UI, UI, 0, self.vdd, EDGE,
                                          breakpoints=breakpoints)
         for bit in range(4):

@@ -131,3 +131,22 @@ The row stays missed at typical and fast. At 52 ms an iteration, the fast
 corner's 19442 iterations need about 400 fewer transistors, or 11 % fewer
 iterations, for 900 s. What remains is the receive chains, whose dqs_dly,
 des4, dqs_gate and slicers stay whole, and the pads.
+
+Gate in the lane
+----------------
+
+The first lane runs with the gate in the slice held ``gate_en`` high from the
+start of each read deck, through the reset. At typical and slow they ran to
+the end. At fast, where bring-up chose dly_code 60, all three read decks
+stopped at 0.51 ns with the time step too small at a static node of the
+delay line's row decoder. Copies of one read deck, cut at 0.6 ns and run by
+hand in ngspice, ran through with ``gate_en`` low, with dly_code 64, or with
+``gate_en`` rising a UI before the reset release (that one to 1.6 ns), so the
+read decks were given that last order. With the legs of the drivers and
+terminations folded (doc/failures/lane.rst) the fast read decks stopped
+again at 0.51 ns in either order of ``gate_en``, so the order was not the
+cause. The same deck cut at 0.56 ns ran through with ngspice's own sparse
+solver in place of KLU, and with Gear integration, and stopped with a
+shunt conductance of 1e-12 S on every node. The lane now runs a deck again
+without KLU when KLU stops it this way (doc/failures/lane.rst), and the read
+decks keep ``gate_en`` rising a UI before the reset release.

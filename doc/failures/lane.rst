@@ -166,3 +166,21 @@ bring-up on the model.
    in the bring-up on the model, 1903 in the two write decks and 2402 in
    the three read decks. The first lane was not run beside it, so these
    figures are not side by side with its 6237.
+
+5. The drivers and terminations hold groups of identical legs on the same
+   nodes (five and two legs each way in each pod_drv, two and two in each
+   pod_odt). The lane's decks and the characterisation's driver decks now
+   fold each group into one leg whose elements carry the group's size as
+   their multiplier, which takes 36 of the 54 legs, about 1300 of the
+   lane deck's transistors, out of every evaluation. In the strobe gate
+   bench the same folding moved the pads by under 2 uV and the strobe path
+   by 0.001 ps. The figures and CPU of the lane with it are those of the
+   CI run named in the README.
+
+With the strobe gate in the slice and the legs folded, the three read decks
+at fast (dly_code 60) stopped at 0.51 ns under KLU with the time step too
+small, and a copy ran on with ngspice's own sparse solver. The lane now runs
+again without KLU any deck that KLU stops this way. It prints how many it ran
+again (sparse_reruns) and the CPU of the stopped runs
+(klu_stopped_cpu_seconds), which the deck CPU figures leave out and the
+bench's cpu_seconds keeps.
