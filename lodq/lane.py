@@ -744,19 +744,19 @@ class Lane:
         self.decks_run[name] = (data, log, save)
 
     def rerun_stopped(self, names):
-        """Run again on ngspice's own sparse solver each deck that stopped under KLU with the time step too small.
+        """Start again on ngspice's own sparse solver each deck of names that has ended stopped under KLU with the
+        time step too small.
 
         The fast read decks with the strobe gate in the slice stopped at 0.51 ns under KLU, and a copy of one
         ran on through the same time with the sparse solver. The stopped run's CPU is kept apart.
         """
-        stopped = []
         for name in names:
-            data, log, save = self.decks_run[name]
-            if not STOPPED_STEP.search(log.read_text(errors="replace")):
+            if name not in self.processes.ended or name in self.sparse:
                 continue
+            data, log, save = self.decks_run[name]
             deck = self.folder / f"{name}.sp"
             text = deck.read_text()
-            if KLU_LINE not in text.split("\n"):
+            if KLU_LINE not in text.split("\n") or not STOPPED_STEP.search(log.read_text(errors="replace")):
                 continue
             log.rename(self.folder / f"{name}_klu.log")
             deck.rename(self.folder / f"{name}_klu.sp")
@@ -764,12 +764,12 @@ class Lane:
             data.unlink(missing_ok=True)
             self.processes.retry(name, f"{name}_klu")
             self.processes.add(name, ["ngspice", "-b", deck.name], self.folder, log)
-            stopped.append(name)
-        if stopped:
-            print(f"rerun on the sparse solver after KLU stopped them: {', '.join(stopped)}", file=sys.stderr)
-            self.processes.wait(stopped)
-        self.figures["sparse_reruns"] = len(stopped)
-        self.figures["klu_stopped_cpu_seconds"] = self.processes.cpu([f"{name}_klu" for name in stopped])
+            self.sparse.append(name)
+            print(f"{name} stopped under KLU and runs again on the sparse solver", file=sys.stderr)
+
+    def stopped_figures(self):
+        self.figures["sparse_reruns"] = len(self.sparse)
+        self.figures["klu_stopped_cpu_seconds"] = self.processes.cpu([f"{name}_klu" for name in self.sparse])
 
     def spice_result(self, name):
         data, log, save = self.decks_run[name]
@@ -907,8 +907,9 @@ class Lane:
                                    self.folder / f"{name}.log")
             names = [plan["name"] for plan in self.writes + self.reads]
             models = [f"{plan['name']}_model" for plan in self.reads]
-            self.processes.wait(names + models)
-            self.rerun_stopped(names)
+            self.sparse = []
+            self.processes.wait(names + models, watch=lambda: self.rerun_stopped(names))
+            self.stopped_figures()
         finally:
             self.processes.stop()
         self.figures["wall_seconds"] = time.monotonic() - started

@@ -632,9 +632,10 @@ def test_a_deck_that_klu_stops_runs_again_without_klu(fake_ngspice):
         deck, data, deck_log = spice.write_deck(environment, name, text, ["v(a)"])
         runner.processes.add(name, ["ngspice", "-b", deck.name], folder, deck_log)
         runner.decks_run[name] = (data, deck_log, ["v(a)"])
-    runner.processes.wait(["stopped", "clean"])
-    Lane.rerun_stopped(runner, ["stopped", "clean"])
-    assert runner.figures["sparse_reruns"] == 1
+    runner.sparse = []
+    runner.processes.wait(["stopped", "clean"], watch=lambda: Lane.rerun_stopped(runner, ["stopped", "clean"]))
+    Lane.stopped_figures(runner)
+    assert runner.figures["sparse_reruns"] == 1 and runner.sparse == ["stopped"]
     assert ".option klu" in (folder / "stopped_klu.sp").read_text().split("\n")
     assert ".option klu" not in (folder / "stopped.sp").read_text().split("\n")
     assert ".option klu" in (folder / "clean.sp").read_text().split("\n")
@@ -649,8 +650,9 @@ def test_a_deck_that_klu_stops_runs_again_without_klu(fake_ngspice):
     runner.processes.wait(["stopped"])
     (folder / "stopped.sp").write_text("* sleep 0.1 klustop\nwrdata stopped.data v(a)\n")
     (folder / "stopped.log").write_text("Timestep too small\n")
+    runner.sparse = []
     Lane.rerun_stopped(runner, ["stopped"])
-    assert runner.figures["sparse_reruns"] == 0
+    assert runner.sparse == [] and "stopped" in runner.processes.ended
     with pytest.raises(SpiceError):
         Lane.spice_result(runner, "stopped")
 
