@@ -201,8 +201,10 @@ Findings on the first lane
      - The lane took 45 to 56 CPU minutes a corner.
      - serious
      - Decks split side by side, reads at 2.5 ps and writes at 5 ps,
-       no characterisation decks in the lane. The 15 CPU minute target
-       is missed, see the lane's CPU figures in the README.
+       no characterisation decks in the lane, and the identical legs of
+       each driver and termination folded into one multiplied leg (71 to
+       88 CPU minutes a corner in CI). The 15 CPU minute target is
+       missed, see the lane's CPU figures in the README.
      - Bench ``lane`` prints cpu_seconds and each deck's CPU time.
    * - 18
      - With 36 mV on a comparator device, 8 ZQ searches at slow and 8 at

@@ -170,8 +170,8 @@ Figures
 -------
 
 The figures below come from the schematics, from ``signoff sim
-signoff/lodq.toml dqs_gate --corner NAME --out build/runs/fold_NAME`` on
-this state, with the three corners run side by side beside simulations of
+signoff/lodq.toml dqs_gate --corner NAME --out build/runs/fold_NAME`` at
+commit 98dbfc4, with the three corners run side by side beside simulations of
 other work, at a load average of 8 to 16 on the 8 cores of the machine.
 Each edge and step count holds for all three chains.
 
@@ -187,8 +187,11 @@ CPU seconds                    900     954        877        1007
 Newton iterations                      17709      16448      19442
 ============================== ======= ========== ========== ==========
 
-The CPU row is missed at typical and fast and stands in the pending list.
-Every run takes 4165 to 4168 time points, one each 5 ps, and costs 51.8 to
+The CPU row is missed at typical and fast in these runs. In the CI run of
+commit 695db56 the same deck took 680, 593 and 888 CPU s at typical, slow and
+fast, with every other figure as above, so the row met its limit there by
+12 s at fast. It stays in the pending list until the bench is cut well below
+the limit. Every run takes 4165 to 4168 time points, one each 5 ps, and costs 51.8 to
 53.9 ms of CPU an iteration. Four read bursts, two reads of a lead-in and a
 judged burst, were counted in each chain at each corner.
 

@@ -23,8 +23,10 @@ wire load on every local net), simulated in ngspice 45 with the kit's BSIM-CMG m
 signoff/lodq.toml` on a clean clone (CI, `.ci/run`). None comes from an extracted layout. CI runs every bench at the
 three corners of the specification: typical (tt, 0.700 V, 25 C), slow (ss, 0.665 V, 100 C, resistors +20 %,
 capacitors +10 %) and fast (ff, 0.735 V, 0 C, resistors -20 %, capacitors -10 %). Each row names its bench. The
-figures come from the CI run of commit 7d0e910 (`.ci/run` on a fresh clone with an empty HOME, SIGNOFF OPEN), which
-gave every figure of the earlier CI run of commit dc92210 again and added the offset row.
+figures come from the CI run of commit 695db56 (`.ci/run` on a fresh clone with an empty HOME), which gave every
+block figure of the CI run of commit 7d0e910 again. That run ended in SIGNOFF FAIL for one reason only: the strobe
+gate bench met its CPU row at every corner, so the pending row that listed it had nothing under it (see Strobe gate
+below).
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -81,6 +83,12 @@ centring finds no window whose centre leaves the drift room, and bring-up ends i
 lane, which then has no codes and measures nothing at fast. This is the shortfall of the delay range that
 dqs_range_drift already lists at 0.15 fF.
 
+The strobe gate bench was run at both loads on its own, at commit 98dbfc4, before the gate joined the slice, and its
+rows come from those runs. At 0.30 fF it still gives no slicer clock edge or divider step while closed and 16 edges a
+burst in every chain at every corner, and its strobe path grows from 460.9 to 500.2 ps at fast and from 837.3 to
+940.7 ps at slow (designed chain, schematics). The lane, model and dqs_drift rows at both loads are from the states
+named above, without the gate in the slice, and were not run again with it.
+
 ### Driver and termination curves
 
 The `zq` bench also gives the large-signal resistance of the calibrated 34 ohm driver (seven legs each way) and the
@@ -101,9 +109,9 @@ Each leg conducts less in saturation, so a pull-up is weakest with the pad low a
 The `lane` bench characterises the corner's blocks on transistors, writes the model's parameters, brings the byte up
 with the logic (rtl/) on the real-number model (model/) in Icarus, and then runs the transistor lane on the codes
 that the logic found: both leg codes, VrefDQ, the strobe delay and the word parity. The read comparison uses that
-parity alone. The figures below are from the lane bench of a whole CI run (`.ci/run` on a fresh clone of commit
-dc92210, with an empty HOME), at the three corners, and the CI run of commit 7d0e910 gave each of them again. The codes and windows come from the model, the rest from the
-schematics, and the model's replay of the same read decks gives the model rows.
+parity alone. The figures below are from the lane bench of the CI run of commit 695db56, with the strobe gate in
+the slice, at the three corners. The codes and windows come from the model, the rest from the schematics, and the
+model's replay of the same read decks gives the model rows.
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
@@ -111,22 +119,22 @@ schematics, and the model's replay of the same read decks gives the model rows.
 | PRBS7 read errors in 127 bits, at the logic's parity | 0 | 0 | 0 | 0 | schematics |
 | Codes taken from the logic's bring-up | 4 | 5 | 5 | 5 | model |
 | Pull-up, pull-down leg codes | | 10, 9 | 24, 21 | 2, 1 | model |
-| VrefDQ code (passing window) | | 57 (31 to 82) | 57 (32 to 82) | 56 (23 to 88) | model |
-| Strobe delay code (passing window) | | 50 (35 to 65) | 48 (39 to 57) | 64 (41 to 88) | model |
+| VrefDQ code (passing window) | | 57 (27 to 86) | 58 (32 to 83) | 56 (24 to 88) | model |
+| Strobe delay code (passing window) | | 46 (31 to 62) | 45 (36 to 54) | 60 (36 to 84) | model |
 | Word parity | | 0 | 0 | 1 | model |
 | Drift room D + k s | | 42 codes | 33 codes | 46 codes | model |
-| Read eye height at the DQ pad | 150 mV at slow | 263.8 mV | 220.4 mV | 287.3 mV | schematics |
-| Read eye width at the DQ pad | 0.6 UI at slow | 0.752 UI | 0.744 UI | 0.760 UI | schematics |
-| Sampling margin at the slicer input | | 44.3 ps | 42.1 ps | 44.9 ps | schematics |
-| Sampling margin on the model, same bits | | 45.7 ps | 43.9 ps | 45.3 ps | model |
+| Read eye height at the DQ pad | 150 mV at slow | 263.8 mV | 220.5 mV | 287.3 mV | schematics |
+| Read eye width at the DQ pad | 0.6 UI at slow | 0.752 UI | 0.728 UI | 0.760 UI | schematics |
+| Sampling margin at the slicer input | | 45.4 ps | 40.2 ps | 43.9 ps | schematics |
+| Sampling margin on the model, same bits | | 43.5 ps | 42.1 ps | 46.3 ps | model |
 | Model against transistors, eye height | 20 % | 2.3 % | 5.4 % | 1.7 % | model, schematics |
-| Model against transistors, sampling margin | 20 % | 3.3 % | 4.3 % | 0.9 % | model, schematics |
+| Model against transistors, sampling margin | 20 % | 4.2 % | 4.8 % | 5.4 % | model, schematics |
 | Write eye height at the DRAM pad | | 240.5 mV | 183.2 mV | 250.5 mV | schematics |
 | Write eye width at the DRAM pad | | 0.616 UI | 0.400 UI | 0.648 UI | schematics |
 | Write energy per bit | 1.2 pJ (0.9 pJ stretch) | 0.435 pJ | 0.356 pJ | 0.483 pJ | schematics |
-| Read energy per bit | 1.2 pJ (0.9 pJ stretch) | 0.537 pJ | 0.468 pJ | 0.613 pJ | schematics |
+| Read energy per bit | 1.2 pJ (0.9 pJ stretch) | 0.537 pJ | 0.469 pJ | 0.613 pJ | schematics |
 
-Run alone by `signoff sim`, the slow corner of the same state gave the same figures. Each read deck holds vref_dac at
+Each read deck holds vref_dac at
 its own operating point until 300 ps, so VrefDQ is settled when the DRAM starts and a 10-bit read lead suffices
 (doc/failures/lane.rst).
 
@@ -144,19 +152,19 @@ figure's error is its distance from the transistor figure in percent of the tran
 
 The `model` bench brings the byte up on the model at the corner's supplies and temperature, then runs the periodic
 ZQ and read tracking over a 0 to 100 C ramp and a supply sweep in the slowing direction, compressed in time with the
-timer scaled alike (doc/model.rst). The figures are from `signoff sim signoff/lodq.toml model --corner X` on the
-state of this README, all from the model with parameters characterised on the schematics at the corner.
+timer scaled alike (doc/model.rst). The figures are from the model bench of the CI run of commit 695db56, all from
+the model with parameters characterised on the schematics at the corner.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | Bring-up failures | 0 | 0 | 0 | 0 |
-| Codes: pull-up, pull-down, VrefDQ, delay, parity (lane 0) | | 10, 9, 57, 50, 0 | 24, 21, 57, 48, 0 | 2, 1, 56, 64, 1 |
+| Codes: pull-up, pull-down, VrefDQ, delay, parity (lane 0) | | 10, 9, 57, 46, 0 | 24, 21, 58, 45, 0 | 2, 1, 56, 60, 1 |
 | Worst leg error over the 0 to 100 C ramp with periodic ZQ | 5 % (stretch) | 5.97 % | 4.09 % | 8.95 % |
-| Sampling margin after training | | 45.3 ps | 43.5 ps | 45.2 ps |
-| Margin lost over the temperature ramp, tracking on | 12 ps | 3.6 ps | 5.1 ps | 0.5 ps |
-| Margin lost over the supply sweep, tracking on | 12 ps | 6.0 ps | 11.3 ps | 0.0 ps |
-| Margin lost over the temperature ramp, tracking off | | 19.5 ps | 38.7 ps | 25.7 ps |
-| Margin lost over the supply sweep, tracking off | | 36.0 ps | 109.9 ps | 24.5 ps |
+| Sampling margin after training | | 43.2 ps | 42.1 ps | 46.2 ps |
+| Margin lost over the temperature ramp, tracking on | 12 ps | 1.8 ps | 4.0 ps | 0.3 ps |
+| Margin lost over the supply sweep, tracking on | 12 ps | 2.2 ps | 11.0 ps | 1.0 ps |
+| Margin lost over the temperature ramp, tracking off | | 15.0 ps | 39.3 ps | 27.6 ps |
+| Margin lost over the supply sweep, tracking off | | 35.2 ps | 110.6 ps | 26.8 ps |
 | 120 ohm VrefDQ windows touching a code-range end | 0 | 0 | 0 | 0 |
 
 The leg error misses its 5 % stretch row at typical and fast, because the average of the plain and swapped searches
@@ -170,6 +178,29 @@ them, which a gate that moves on word-clock edges cannot reject; tb/logic/misses
 and its reset test showed no unknown output (`signoff sim signoff/lodq.toml logic`, 1588 CPU s). The planted slip in
 tests/faults/logic_zq_rounding.patch makes it fail. doc/logic.rst is the logic's reference and doc/model.rst the
 model's.
+
+### Strobe gate
+
+dqs_gate sits between dqs_dly and the slicer and des4 clocks and passes the delayed strobe only in whole bursts of
+eight periods after the logic's `gate_en` (doc/dqs_gate.rst). Its bench runs one deck a corner: a read of a lead-in
+and a judged burst, the strobe released under termination for more than 32 UI, one write burst of the controller's
+own strobe, and the read again, with three receive chains on the same pads whose dqs_rx carries no shift, 36 mV or
+-36 mV, so that the released strobe idles high in one chain and low in the others. The figures are from the CI run of
+commit 695db56 (schematics), the same in each chain.
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Slicer clock edges while closed | 0 | 0 | 0 | 0 |
+| des4 divider steps while closed | 0 | 0 | 0 | 0 |
+| Slicer clock edges a read burst gets | 16 | 16 | 16 | 16 |
+| Idle levels judged | 2 | 2 | 2 | 2 |
+| CPU seconds of the bench | 900 | 680 | 593 | 888 |
+
+The CPU row was missed in earlier runs of the same deck (954, 877 and 1007 s on this machine with 8 to 16 processes
+on its 8 cores), and the fast corner met it in CI by 12 s. It stays in `signoff/pending` until the bench is cut well
+below the row, because a CPU figure moves with the machine and its load. The lane's read decks hold `gate_en` high
+over their continuous read train, so the fall of `gate_en` inside a last burst is judged by this bench and by the
+logic bench on the model.
 
 ### Planted faults
 
@@ -194,7 +225,7 @@ Every bench prints its own CPU seconds. The lane was measured side by side with 
 state before the decks were split) on one machine of 8 cores at the slow corner, with other simulations loading it
 to 9 to 14 processes throughout, by `signoff sim signoff/lodq.toml lane --corner slow` in two checkouts:
 
-| Lane at slow, side by side | First lane | This state | Target |
+| Lane at slow, side by side | First lane | Lane of commit dc92210 | Target |
 |---|---|---|---|
 | CPU seconds, whole bench | 6237 | 6811 | 50 % of the first lane |
 | Wall seconds | 4385 | 2357 | 50 % of the first lane |
@@ -207,25 +238,30 @@ Since then the read lead went from 24 bits back to 10. Run alone on a quiet mach
 seconds and 1253 s of wall time, not side by side with the first lane. The attempts and the analysis are in doc/failures/lane.rst, and the target
 stands in `signoff/pending` as lane_cpu.
 
-In the whole CI run of commit dc92210 (8 cores, every bench beside the others), each bench printed these CPU seconds.
-The lane runs its simulations at a lower priority than the other benches, so that the shorter ones keep the cores
-they need within their time limits, and it takes the rest.
+The drivers and terminations hold groups of identical legs on one pad, and the lane's and the characterisation's
+decks now fold each group into one leg whose elements carry the group's size as their multiplier. In the strobe gate
+bench this moved the pads by under 2 uV, and the lane gave the same figures to the fourth digit. In the CI run of
+commit 695db56 (8 cores, every bench beside the others), each bench printed these CPU seconds:
 
 | CPU seconds in CI | Typical | Slow | Fast |
 |---|---|---|---|
-| lane, whole bench | 5864 | 5875 | 6127 |
-| of which characterisation | 384 | 429 | 395 |
-| of which bring-up on the model | 255 | 275 | 254 |
-| of which write decks | 2328 | 2169 | 2516 |
-| of which read decks | 2873 | 2980 | 2937 |
-| model | 1741 | 1893 | 1641 |
-| logic (no corner) | 1730 | | |
+| lane, whole bench | 4332 | 4281 | 5287 |
+| of which characterisation | 497 | 551 | 471 |
+| of which bring-up on the model | 234 | 240 | 239 |
+| of which write decks | 1657 | 1509 | 1753 |
+| of which read decks | 1922 | 1959 | 2471 |
+| model | 1957 | 2128 | 1860 |
+| dqs_gate | 680 | 593 | 888 |
+| logic (no corner) | 1429 | | |
 
-CI prints its wall time at the end of its output. That run took 5490 s and ended in SIGNOFF OPEN; the CI run of
-the last landed state before the lane took the logic's codes took 4094 s. The CI run of commit 7d0e910, which adds
-the offset bench, the driver curves and two more planted faults, took 7726 s, with other simulations on the same
-machine for about its first 40 and its last 15 minutes, so its wall time overstates the run alone. Its lanes printed
-6979 to 7267 CPU s and its faults check took 1068 s.
+At fast the three read decks stopped at 0.51 ns under KLU with the time step too small, and the lane ran them again
+at once on ngspice's own sparse solver (doc/failures/lane.rst). Their read figure holds the second runs, and the
+stopped runs took 332 CPU s more. The lanes took 6979 to 7267 CPU s a corner in the CI run of commit 7d0e910, so the
+folding saved about 40 % at typical and slow.
+
+CI prints its wall time at the end of its output. The sign-off's spec check took 4968 s in the run of commit 695db56,
+against 6647 s in the run of commit 7d0e910, which had other simulations on the same machine for about its first 40
+and its last 15 minutes.
 
 Plots drawn by `python3 -m lodq.plots` from the lane runs are in `doc/plots`: the channel's insertion loss, the read
 eye at the DQ pad and the training trace of lane 0 (the VrefDQ search and read centring as the logic judged them on
@@ -241,16 +277,16 @@ track over process, voltage and temperature, and no write-side delay line is nee
 |---|---|---|---|
 | Write DQS against the middle of the DQ eye at the DRAM pad | -3.0 ps | -6.6 ps | -3.1 ps |
 | Write DQS against the middle of the DQ eye at the controller pads | -3.3 ps | -6.4 ps | -3.2 ps |
-| Read delay, DQ pad to rx_amp output | 29.1 ps | 34.9 ps | 24.3 ps |
+| Read delay, DQ pad to rx_amp output | 29.1 ps | 35.0 ps | 24.3 ps |
 | Read delay, DQS pads to dqs_rx output | 26.1 ps | 33.2 ps | 21.4 ps |
-| Strobe path less data path | -3.0 ps | -1.7 ps | -2.9 ps |
-| Slicer clock against the middle of the data eye at the slicer input | -3.1 ps | -7.7 ps | -3.1 ps |
+| Strobe path less data path | -3.0 ps | -1.8 ps | -2.9 ps |
+| Slicer clock against the middle of the data eye at the slicer input | -4.8 ps | -9.1 ps | -1.9 ps |
 
 The write strobe stays within 7 ps of the middle of the data eye at the DRAM pad at every corner, inside the 10 ps
-budget, with no delay line on the write side. On reads the receivers match within 3.1 ps. The strobe delay line adds
-323 to 585 ps of insertion delay that the data path does not share, and the logic's read tracking follows its drift
-on the model. With the delay code trained on errors, the slicer clock lands within 8 ps of the middle of the data
-eye at the slicer input (the CI run above).
+budget, with no delay line on the write side. On reads the receivers match within 3.1 ps. The strobe delay line and
+the strobe gate add several hundred ps of insertion delay that the data path does not share, and the logic's read
+tracking follows its drift on the model. With the delay code trained on errors, the slicer clock lands within 10 ps of
+the middle of the data eye at the slicer input (the CI run of commit 695db56).
 
 ## Getting started
 
