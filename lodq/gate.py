@@ -51,7 +51,6 @@ PAD_THRESHOLD = 0.1
 # Edges are only counted here, so the 5 ps step serves where the lane's read decks need 2.5 ps for timing.
 STEP = "5p"
 
-
 # the clock buffer of des4, the only part of the odd des4 that loads strobe_b
 DES4_CLOCK = [
     ".subckt des4_clock clk clk_b ck vdd vss",

@@ -11,8 +11,8 @@ import time
 import numpy as np
 
 from lodq import characterise, icarus, measure, model
-from lodq.spice import (PAD_CELLS, ROOT, SpiceError, Environment, bit_source, clock_source, finished_run, level_source,
-                        pad_cells, run, write_deck)
+from lodq.spice import (KLU_LINE, PAD_CELLS, ROOT, SpiceError, Environment, bit_source, clock_source, finished_run,
+                        level_source, pad_cells, run, write_deck)
 
 UI = 125e-12
 CLOCK = 2 * UI
@@ -103,7 +103,6 @@ REPLAY_TOP = "lodq_replay_tb"
 
 # a deck that KLU stops this way runs again without it
 STOPPED_STEP = re.compile(r"timestep too small", re.I)
-KLU_LINE = ".option klu"
 
 
 def split(count, decks):
@@ -566,8 +565,8 @@ class Lane:
                                   ("vref_code", 7, codes["vref"]), ("dly_code", 7, codes["dly"])):
             for bit, value in enumerate(bits_of(code, width)):
                 controls[f"{name}{bit}"] = value
-        base = {"wr_en": 0, "drv48": 0, "odt_en": 0, "odt120": 0, "rx_en": 0, "gate_en": 0, "zq_en": 0, "zq_sel": 0, "zq_swap": 0,
-                "dram_oe": 0, "dram_odt": 0}
+        base = {"wr_en": 0, "drv48": 0, "odt_en": 0, "odt120": 0, "rx_en": 0, "gate_en": 0, "zq_en": 0, "zq_sel": 0,
+                "zq_swap": 0, "dram_oe": 0, "dram_odt": 0}
         base.update(levels)
         controls.update(base)
         return controls

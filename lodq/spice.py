@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["ser4", "pod_predrv", "pod_leg_pu", "pod_leg_pd", "zq_cmp", "rx_amp", "vref_boost", "vref_dac",
           "slicer", "des4", "dqs_rx", "dqs_dly", "dqs_gate"]
 DONE = "lodq_run_finished"
+KLU_LINE = ".option klu"
 JOBS = "LODQ_JOBS"
 
 # ngspice goes on after some of these, so a run that printed one is thrown away
@@ -147,7 +148,7 @@ def write_deck(environment, name, body, save):
         f'.include "{environment.header}"',
         f'.include "{cells}"',
         body,
-        ".option klu",
+        KLU_LINE,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

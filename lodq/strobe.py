@@ -194,7 +194,7 @@ def deck(plan, pad, vdd):
 
     # the gate leaves reset once the supply is up and is held open, as over a read train
     lines += [f"vgate_rst_b gate_rst_b 0 pwl(0 0 {GATE_RESET:.6g} 0 {GATE_RESET + CODE_EDGE:.6g} {{vdd}})",
-              "vgate_en gate_en 0 pwl(0 0 50p {vdd})"]
+              f"vgate_en gate_en 0 pwl(0 0 {SUPPLY_RAMP:.6g} {{vdd}})"]
     if plan.temp_offset:
         lines.append(f".temp {plan.corner_temp + plan.temp_offset:g}")
 
