@@ -33,9 +33,9 @@ TAIL = 1.0e-9
 
 # the lane's codes at each corner, found by the logic's bring-up on the model (LODQ, The lane on the logic's codes)
 LANE_CODES = {
-    "typical": {"pu": 10, "pd": 9, "dly": 50},
-    "slow": {"pu": 24, "pd": 21, "dly": 48},
-    "fast": {"pu": 2, "pd": 1, "dly": 64},
+    "typical": {"pu": 10, "pd": 9, "dly": 46},
+    "slow": {"pu": 24, "pd": 21, "dly": 45},
+    "fast": {"pu": 2, "pd": 1, "dly": 60},
 }
 
 # threshold shift on dqs_rx's na_p, 3 sigma of a 12 mV pair either way

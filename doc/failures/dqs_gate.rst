@@ -113,8 +113,7 @@ CPU and the drivers and terminations 31 %.
 
 - The deck already runs with the options of the lane's read decks: KLU,
   sources without breakpoints and uic. The breakpoints of the lane's write
-  decks add iterations, and looser tolerances are kept out of every bench,
-  so no option was left to try.
+  decks add iterations, and looser tolerances are kept out of every bench.
 
 - Folding each group of identical legs on the same nodes in pod_drv and
   pod_odt into one leg with a multiplier took the deck from 4631 to 3759
@@ -127,7 +126,34 @@ CPU and the drivers and terminations 31 %.
   16). The CPU of an iteration fell with the number of transistors, from
   65.8 to 68.0 ms to 51.8 to 53.9 ms.
 
-The row stays missed at typical and fast. At 52 ms an iteration, the fast
+- A longer largest step was tried on the deck of the run at fast, with the
+  5 ps output step kept (run by hand, schematics). With 20 ps the run
+  stopped at 32 ps of the uic start with the time step too small at
+  ``pu0``. With the supply ramps cut into 5 ps segments it went on to
+  60 ps and stopped at ``dly0``, and with a source whose corners fall every
+  5 ps up to 1 ns it reached 1.75 ns and stopped at ``rst_b``. A largest
+  step of 10 ps behind the same 1 ns of 5 ps corners stopped at 2.53 ns at
+  ``dly4``, after 1269 time points and 13080 iterations, about 2 ps and 10
+  iterations a point where the fixed step takes 5 ps and 4.7. Steps above
+  5 ps therefore cost more than they save in this circuit.
+
+- Gear integration in place of the trapezoidal rule took 24927 iterations
+  over 4733 time points at fast, 28 % more than the 19442 of the same deck
+  on the trapezoidal rule, and 602 s against 426 s of analysis on a quiet
+  machine.
+
+- On a quiet machine the deck at fast took 426 CPU s for 19442 iterations,
+  21.9 ms an iteration (run gate_base_fast). Beside seven other simulations
+  the same iterations took 45 to 52 ms each, so the CPU figure of this
+  bench follows the machine's load by a factor of up to 2.4 with the work
+  unchanged. The cause was not measured. Contention for the shared cache
+  and memory is the likely one, since the deck's 3759 transistors carry
+  several megabytes of model data. In the CI runs of
+  commits 695db56 and f5cb887 every corner stayed under 900 s, with 888 s
+  at fast in the first.
+
+The row is met in CI and is not in the pending list. It stays at 900 s,
+which a heavily loaded machine can exceed at fast. At 52 ms an iteration, the fast
 corner's 19442 iterations need about 400 fewer transistors, or 11 % fewer
 iterations, for 900 s. What remains is the receive chains, whose dqs_dly,
 des4, dqs_gate and slicers stay whole, and the pads.

@@ -25,8 +25,8 @@ three corners of the specification: typical (tt, 0.700 V, 25 C), slow (ss, 0.665
 capacitors +10 %) and fast (ff, 0.735 V, 0 C, resistors -20 %, capacitors -10 %). Each row names its bench. The
 figures come from the CI run of commit 695db56 (`.ci/run` on a fresh clone with an empty HOME), which gave every
 block figure of the CI run of commit 7d0e910 again. That run ended in SIGNOFF FAIL for one reason only: the strobe
-gate bench met its CPU row at every corner, so the pending row that listed it had nothing under it (see Strobe gate
-below).
+gate bench met its CPU row at every corner, so the pending row that listed it had nothing under it. The row has since
+left the pending list (see Strobe gate below).
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -196,9 +196,11 @@ commit 695db56 (schematics), the same in each chain.
 | Idle levels judged | 2 | 2 | 2 | 2 |
 | CPU seconds of the bench | 900 | 680 | 593 | 888 |
 
-The CPU row was missed in earlier runs of the same deck (954, 877 and 1007 s on this machine with 8 to 16 processes
-on its 8 cores), and the fast corner met it in CI by 12 s. It stays in `signoff/pending` until the bench is cut well
-below the row, because a CPU figure moves with the machine and its load. The lane's read decks hold `gate_en` high
+The CPU row was missed in runs of the same deck outside CI (954, 877 and 1007 s with 8 to 16 processes on the 8
+cores), and met at every corner in the CI runs of commits 695db56 and f5cb887. On a quiet machine the deck took 426 s
+at fast (run gate_base_fast). The deck's work is fixed by its 20.75 ns at a 5 ps step, which neither a longer step nor
+Gear integration could shorten (doc/failures/dqs_gate.rst), and its CPU figure follows the machine's load, so a heavily
+loaded machine can miss the row at fast. The lane's read decks hold `gate_en` high
 over their continuous read train, so the fall of `gate_en` inside a last burst is judged by this bench and by the
 logic bench on the model.
 
