@@ -1,0 +1,101 @@
+import os
+import sys
+
+from lodq import gate, measure
+from lodq.spice import Environment, SpiceError, cpu_seconds, run
+
+UI = gate.UI
+READ = gate.READS[0]
+JUDGED = READ + gate.WORD
+STOP = READ + gate.BURSTS * gate.WORD + gate.POSTAMBLE + gate.TAIL
+
+# launch of the judged burst at the DRAM to its first rising edge at the gate inputs, at the lane's codes
+# (designed chain of the dqs_gate bench, runs gate_codes_typical, gate_codes_slow and gate_codes_fast)
+ARRIVAL = {"typical": 0.0, "slow": 0.0, "fast": 742.6e-12}
+
+# fall of gate_en after the judged burst's first rising edge at the gate, whose eighth falling edge is 15 UI later
+FALLS = {"early": 40e-12, "middle": 1000e-12, "late": 15 * UI - 60e-12}
+
+
+class CountError(RuntimeError):
+    pass
+
+
+def falls(corner):
+    if corner not in ARRIVAL:
+        raise CountError(f"no strobe arrival for corner {corner!r}")
+    return {name: JUDGED + ARRIVAL[corner] + after for name, after in FALLS.items()}
+
+
+def placement(name, fall, spans):
+    """Where gate_en began to fall against the judged burst at the gate, and an error where it missed its place."""
+    first = spans[1][0] + UI / 4
+    last = first + 15 * UI
+    after = fall - first
+    places = {"early": (0.0, UI / 2), "middle": (UI, 14 * UI), "late": (14 * UI, 15 * UI - gate.EDGE)}
+    low, high = places[name]
+    if not low < after < high:
+        raise CountError(f"{name}: gate_en falls {after * 1e12:.0f} ps after the judged burst's first rising edge "
+                         f"at the gate, outside {low * 1e12:.0f} to {high * 1e12:.0f} ps")
+    return after, last - fall
+
+
+def deck(vdd, vddq, codes, netlist, corner):
+    """One read on the strobe pads, and one receive chain for each fall of gate_en."""
+    lines = gate.pads(vdd, vddq, codes, netlist, reads=[READ], write=False)
+    save = ["v(dqs_t)", "v(dqs_c)"]
+    rise = READ - gate.WORD / 4
+    for name, fall in falls(corner).items():
+        node = f"gate_en_{name}"
+        lines += gate.gate_en_source(node, [(rise, fall)], vdd)
+        chain_lines, chain_save = gate.chain(name, 0.0, node)
+        lines += chain_lines
+        save += chain_save + [f"v({node})"]
+    lines.append(f".tran {gate.STEP} {STOP:.6g} uic")
+    return "\n".join(lines), save
+
+
+def judge(data, vdd, corner):
+    time = data["time"]
+    pad = data["v(dqs_t)"] - data["v(dqs_c)"]
+    figures = {}
+    for name, fall in falls(corner).items():
+        result = gate.judge_chain(time, pad, data[f"v(dly_{name})"], data[f"v(strobe_{name})"],
+                                  data[f"v(strobe_b_{name})"],
+                                  [data[f"v(xdes_even_{name}.div_a)"], data[f"v(xdes_even_{name}.div_b)"]],
+                                  vdd, reads=[READ])
+        after, ahead = placement(name, fall, result["spans"])
+        fewest, most, split = gate.burst_figures(result["rising"], result["falling"])
+        figures[f"{name}_closed_edges"] = result["closed_edges"]
+        figures[f"{name}_closed_steps"] = result["closed_steps"]
+        figures[f"{name}_burst_edges_min"] = fewest
+        figures[f"{name}_burst_edges_max"] = most
+        figures[f"{name}_burst_split_errors"] = split
+        figures[f"{name}_fall_after_first_ps"] = after * 1e12
+        figures[f"{name}_fall_before_last_ps"] = ahead * 1e12
+    return figures
+
+
+def main():
+    start = cpu_seconds()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        if corner not in gate.LANE_CODES:
+            raise CountError(f"no lane codes for corner {corner!r}")
+        environment = Environment()
+        environment.folder.mkdir(parents=True, exist_ok=True)
+        vdd, vddq = environment.params["vdd"], environment.params["vddq"]
+        body, save = deck(vdd, vddq, gate.LANE_CODES[corner], environment.netlist.read_text(), corner)
+        data = run(environment, "gate_count", body, save)
+        figures = judge(data, vdd, corner)
+    except (SpiceError, CountError, gate.GateError, measure.MeasureError) as error:
+        print(f"gate_count bench failed: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_seconds"] = cpu_seconds() - start
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

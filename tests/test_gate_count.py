@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+
+from lodq import gate, gate_count, measure
+from tests.test_gate import leg_netlist, square
+
+VDD = 0.7
+STEP = 1e-12
+UI = gate.UI
+PAD_DELAY = 300e-12
+DELAY = 450e-12
+GATE_DELAY = 20e-12
+CORNER = "fast"
+
+
+def chain_data(name, extra_strobe=()):
+    """Waveforms of a chain that passes both bursts of the read and nothing else."""
+    time = np.arange(0.0, gate_count.STOP, STEP)
+    rises, falls = [], []
+    for burst in range(gate.BURSTS):
+        launch = gate_count.READ + burst * gate.WORD
+        rises += [launch + PAD_DELAY + 2 * index * UI for index in range(8)]
+        falls += [launch + PAD_DELAY + (2 * index + 1) * UI for index in range(8)]
+    pad = square(time, rises, falls, 0.9) - 0.45
+    delayed = square(time, [at + DELAY for at in rises], [at + DELAY for at in falls])
+    out_rises = [at + DELAY + GATE_DELAY for at in rises] + list(extra_strobe)
+    out_falls = [at + DELAY + GATE_DELAY for at in falls] + [at + 30e-12 for at in extra_strobe]
+    strobe = square(time, out_rises, out_falls)
+    strobe_b = VDD - square(time, [at + DELAY + GATE_DELAY for at in rises],
+                            [at + DELAY + GATE_DELAY for at in falls])
+    toggles = sorted(at + 60e-12 for at in out_rises[::2])
+    data = {"time": time, "v(dqs_t)": pad / 2 + 0.5, "v(dqs_c)": 0.5 - pad / 2,
+            f"v(dly_{name})": delayed, f"v(strobe_{name})": strobe, f"v(strobe_b_{name})": strobe_b,
+            f"v(xdes_even_{name}.div_a)": square(time, toggles[0::2], toggles[1::2]),
+            f"v(xdes_even_{name}.div_b)": np.zeros_like(time)}
+    return data
+
+
+def bench_data(monkeypatch, extra_strobe=()):
+    # the arrival that these waveforms give: pad delay, path delay and half of a 10 ps edge
+    monkeypatch.setitem(gate_count.ARRIVAL, CORNER, PAD_DELAY + DELAY + 5e-12)
+    data = {}
+    for name in gate_count.FALLS:
+        data.update(chain_data(name, extra_strobe if name == "late" else ()))
+    return data
+
+
+def test_falls_in_order_and_unknown_corner_fails(monkeypatch):
+    monkeypatch.setitem(gate_count.ARRIVAL, CORNER, 700e-12)
+    falls = gate_count.falls(CORNER)
+    assert falls["early"] < falls["middle"] < falls["late"]
+    assert falls["late"] - falls["early"] == pytest.approx(15 * UI - 100e-12)
+    with pytest.raises(gate_count.CountError):
+        gate_count.falls("nokit")
+
+
+def test_placement_known_answer_and_misses():
+    first = 4e-9
+    spans = [(first - gate.WORD - UI / 4, first - UI / 4), (first - UI / 4, first + gate.WORD - UI / 4)]
+    after, ahead = gate_count.placement("early", first + 40e-12, spans)
+    assert after == pytest.approx(40e-12)
+    assert ahead == pytest.approx(15 * UI - 40e-12)
+    gate_count.placement("late", first + 15 * UI - 60e-12, spans)
+    with pytest.raises(gate_count.CountError):
+        gate_count.placement("early", first - 10e-12, spans)
+    with pytest.raises(gate_count.CountError):
+        gate_count.placement("late", first + 15 * UI + 10e-12, spans)
+    with pytest.raises(gate_count.CountError):
+        gate_count.placement("late", first + 40e-12, spans)
+    with pytest.raises(gate_count.CountError):
+        gate_count.placement("early", first + 15 * UI - 60e-12, spans)
+
+
+def test_judge_clean_chains(monkeypatch):
+    figures = gate_count.judge(bench_data(monkeypatch), VDD, CORNER)
+    for name in gate_count.FALLS:
+        assert figures[f"{name}_closed_edges"] == 0
+        assert figures[f"{name}_closed_steps"] == 0
+        assert figures[f"{name}_burst_edges_min"] == 16
+        assert figures[f"{name}_burst_edges_max"] == 16
+    assert figures["early_fall_after_first_ps"] == pytest.approx(40, abs=1)
+    assert figures["late_fall_before_last_ps"] == pytest.approx(60, abs=1)
+
+
+def test_judge_counts_an_edge_after_the_burst(monkeypatch):
+    late = gate_count.READ + gate.BURSTS * gate.WORD + 1.2e-9
+    figures = gate_count.judge(bench_data(monkeypatch, extra_strobe=[late]), VDD, CORNER)
+    assert figures["late_closed_edges"] == 1
+    assert figures["early_closed_edges"] == 0
+
+
+def test_judge_missing_vector_fails(monkeypatch):
+    data = bench_data(monkeypatch)
+    del data["v(dly_middle)"]
+    with pytest.raises(KeyError):
+        gate_count.judge(data, VDD, CORNER)
+
+
+def test_judge_flat_strobe_fails(monkeypatch):
+    data = bench_data(monkeypatch)
+    data["v(dly_early)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        gate_count.judge(data, VDD, CORNER)
+
+
+def test_deck_has_three_chains_and_no_write(monkeypatch):
+    monkeypatch.setitem(gate_count.ARRIVAL, CORNER, 700e-12)
+    body, save = gate_count.deck(0.7, 0.7, {"pu": 2, "pd": 1, "dly": 60}, leg_netlist(), CORNER)
+    lines = body.split("\n")
+    gates = [line for line in lines if line.startswith("xgate_")]
+    assert len(gates) == 3
+    assert all(" rst_b " in line for line in gates)
+    assert not [line for line in lines if line.startswith("xdrv_") and " wr_en " not in line]
+    assert "v(gate_en_late)" in save
