@@ -257,7 +257,7 @@ def deck(vdd, vddq, codes, netlist):
     save = ["v(dqs_t)", "v(dqs_c)", "v(gate_en)"]
     for name, shift in CHAINS.items():
         lines += [
-            f"xrx_{name} dqs_t dqs_c rx_en in_{name} vdds 0 dqs_rx dvt_na_p={shift:g}",
+            f"xrx_{name} dqs_t dqs_c rx_en closed_{name} in_{name} vdds 0 dqs_rx dvt_na_p={shift:g}",
             f"xdly_{name} in_{name} {dly} dly_{name} dly_b_{name} vdds 0 dqs_dly",
             f"xgate_{name} dly_{name} dly_b_{name} gate_en rst_b strobe_{name} strobe_b_{name} closed_{name} vdds 0 dqs_gate",
             f"xslice_even_{name} rx_p rx_n strobe_{name} q_even_{name} q_even_b_{name} vdd 0 slicer",

@@ -202,6 +202,14 @@ below the row, because a CPU figure moves with the machine and its load. The lan
 over their continuous read train, so the fall of `gate_en` inside a last burst is judged by this bench and by the
 logic bench on the model.
 
+While the gate is closed its `closed` output puts an idle bias on dqs_rx, which moves the receiver's trip 62 to 74 mV
+below 0 V of input, so that every part within 4.5 sigma of its input pair rests high on the released strobe
+(doc/dqs_gate.rst, section Idle bias). The `dqs_idle` bench holds three chains whose trip without the bias is planted
+at -1 mV, 0 V and 1 mV under 2 mV rms of seeded noise, and counts no false edge or divider step at any corner. With
+the bias every chain of the gate bench idles high, so its row on idle levels (at least 2) is missed at typical, and
+the first edges of a read still pass dqs_rx with the bias on, because the gate opens on the delayed strobe. The figures
+are from `signoff sim` runs on this state, not from CI.
+
 ### Planted faults
 
 Each fault is a patch under tests/faults/ that the sign-off applies to a copy of the project, and its row must then
