@@ -269,7 +269,7 @@ def chain(name, shift, gate_en="gate_en"):
     """One receive chain on the strobe pads, and the vectors that judge it."""
     dly = " ".join(f"dly{bit}" for bit in range(7))
     lines = [
-        f"xrx_{name} dqs_t dqs_c rx_en in_{name} vdds 0 dqs_rx dvt_na_p={shift:g}",
+        f"xrx_{name} dqs_t dqs_c rx_en closed_{name} in_{name} vdds 0 dqs_rx dvt_na_p={shift:g}",
         f"xdly_{name} in_{name} {dly} dly_{name} dly_b_{name} vdds 0 dqs_dly",
         f"xgate_{name} dly_{name} dly_b_{name} {gate_en} rst_b strobe_{name} strobe_b_{name} closed_{name} vdds 0 dqs_gate",
         f"xslice_even_{name} rx_p rx_n strobe_{name} q_even_{name} q_even_b_{name} vdd 0 slicer",

@@ -11,10 +11,19 @@ STOP = READ + gate.BURSTS * gate.WORD + gate.POSTAMBLE + gate.TAIL
 
 # launch of the judged burst at the DRAM to its first rising edge at the gate inputs, at the lane's codes
 # (designed chain of the dqs_gate bench, runs gate_codes_typical, gate_codes_slow and gate_codes_fast)
-ARRIVAL = {"typical": 0.0, "slow": 0.0, "fast": 742.6e-12}
+ARRIVAL = {"typical": 872.9e-12, "slow": 1132.5e-12, "fast": 742.6e-12}
 
 # fall of gate_en after the judged burst's first rising edge at the gate, whose eighth falling edge is 15 UI later
-FALLS = {"early": 40e-12, "middle": 1000e-12, "late": 15 * UI - 60e-12}
+FALLS = {"early": 40e-12, "middle": 1000e-12, "late": 15 * UI - 60e-12, "low": 1000e-12}
+PLACES = {"early": (0.0, UI / 2), "middle": (UI, 14 * UI), "late": (14 * UI, 15 * UI - gate.EDGE),
+          "low": (UI, 14 * UI)}
+
+# The idle bias of dqs_rx holds every part within 4.5 sigma idling high, so the low chain carries a shift on
+# na_p well beyond the bias to judge a gate whose strobe idles low.
+SHIFTS = {"early": 0.0, "middle": 0.0, "late": 0.0, "low": -0.15}
+
+# released strobe at the gate inputs, after the start-up wave of the delay lines and before the preamble
+IDLE_AT = READ - 0.4e-9
 
 
 class CountError(RuntimeError):
@@ -32,8 +41,7 @@ def placement(name, fall, spans):
     first = spans[1][0] + UI / 4
     last = first + 15 * UI
     after = fall - first
-    places = {"early": (0.0, UI / 2), "middle": (UI, 14 * UI), "late": (14 * UI, 15 * UI - gate.EDGE)}
-    low, high = places[name]
+    low, high = PLACES[name]
     if not low < after < high:
         raise CountError(f"{name}: gate_en falls {after * 1e12:.0f} ps after the judged burst's first rising edge "
                          f"at the gate, outside {low * 1e12:.0f} to {high * 1e12:.0f} ps")
@@ -48,7 +56,7 @@ def deck(vdd, vddq, codes, netlist, corner):
     for name, fall in falls(corner).items():
         node = f"gate_en_{name}"
         lines += gate.gate_en_source(node, [(rise, fall)], vdd)
-        chain_lines, chain_save = gate.chain(name, 0.0, node)
+        chain_lines, chain_save = gate.chain(name, SHIFTS[name], node)
         lines += chain_lines
         save += chain_save + [f"v({node})"]
     lines.append(f".tran {gate.STEP} {STOP:.6g} uic")
@@ -58,7 +66,7 @@ def deck(vdd, vddq, codes, netlist, corner):
 def judge(data, vdd, corner):
     time = data["time"]
     pad = data["v(dqs_t)"] - data["v(dqs_c)"]
-    figures = {}
+    figures, levels = {}, []
     for name, fall in falls(corner).items():
         result = gate.judge_chain(time, pad, data[f"v(dly_{name})"], data[f"v(strobe_{name})"],
                                   data[f"v(strobe_b_{name})"],
@@ -73,6 +81,9 @@ def judge(data, vdd, corner):
         figures[f"{name}_burst_split_errors"] = split
         figures[f"{name}_fall_after_first_ps"] = after * 1e12
         figures[f"{name}_fall_before_last_ps"] = ahead * 1e12
+        levels.append(gate.idle_level(time, data[f"v(dly_{name})"], vdd, IDLE_AT))
+        figures[f"{name}_idle_high"] = levels[-1]
+    figures["idle_polarities"] = len(set(levels))
     return figures
 
 

@@ -13,7 +13,7 @@ GATE_DELAY = 20e-12
 CORNER = "fast"
 
 
-def chain_data(name, extra_strobe=()):
+def chain_data(name, extra_strobe=(), idle_high=False):
     """Waveforms of a chain that passes both bursts of the read and nothing else."""
     time = np.arange(0.0, gate_count.STOP, STEP)
     rises, falls = [], []
@@ -23,6 +23,8 @@ def chain_data(name, extra_strobe=()):
         falls += [launch + PAD_DELAY + (2 * index + 1) * UI for index in range(8)]
     pad = square(time, rises, falls, 0.9) - 0.45
     delayed = square(time, [at + DELAY for at in rises], [at + DELAY for at in falls])
+    if idle_high:
+        delayed = np.where(time < rises[0] + DELAY - 2 * UI, VDD, delayed)
     out_rises = [at + DELAY + GATE_DELAY for at in rises] + list(extra_strobe)
     out_falls = [at + DELAY + GATE_DELAY for at in falls] + [at + 30e-12 for at in extra_strobe]
     strobe = square(time, out_rises, out_falls)
@@ -41,7 +43,7 @@ def bench_data(monkeypatch, extra_strobe=()):
     monkeypatch.setitem(gate_count.ARRIVAL, CORNER, PAD_DELAY + DELAY + 5e-12)
     data = {}
     for name in gate_count.FALLS:
-        data.update(chain_data(name, extra_strobe if name == "late" else ()))
+        data.update(chain_data(name, extra_strobe if name == "late" else (), name != "low"))
     return data
 
 
@@ -78,6 +80,9 @@ def test_judge_clean_chains(monkeypatch):
         assert figures[f"{name}_closed_steps"] == 0
         assert figures[f"{name}_burst_edges_min"] == 16
         assert figures[f"{name}_burst_edges_max"] == 16
+    assert figures["idle_polarities"] == 2
+    assert figures["early_idle_high"] == 1
+    assert figures["low_idle_high"] == 0
     assert figures["early_fall_after_first_ps"] == pytest.approx(40, abs=1)
     assert figures["late_fall_before_last_ps"] == pytest.approx(60, abs=1)
 
@@ -103,12 +108,18 @@ def test_judge_flat_strobe_fails(monkeypatch):
         gate_count.judge(data, VDD, CORNER)
 
 
-def test_deck_has_three_chains_and_no_write(monkeypatch):
+def test_deck_has_four_chains_and_no_write(monkeypatch):
     monkeypatch.setitem(gate_count.ARRIVAL, CORNER, 700e-12)
     body, save = gate_count.deck(0.7, 0.7, {"pu": 2, "pd": 1, "dly": 60}, leg_netlist(), CORNER)
     lines = body.split("\n")
     gates = [line for line in lines if line.startswith("xgate_")]
-    assert len(gates) == 3
+    assert len(gates) == 4
     assert all(" rst_b " in line for line in gates)
     assert not [line for line in lines if line.startswith("xdrv_") and " wr_en " not in line]
     assert "v(gate_en_late)" in save
+
+
+def test_one_idle_level_is_one_polarity(monkeypatch):
+    data = bench_data(monkeypatch)
+    data.update(chain_data("low", (), True))
+    assert gate_count.judge(data, VDD, CORNER)["idle_polarities"] == 1
