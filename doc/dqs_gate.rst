@@ -129,12 +129,14 @@ came out the same.
 ========= ========== ========================
 Corner    Leg codes  dqs_dly code
 ========= ========== ========================
-typical   10, 9      50
-slow      24, 21     48
-fast      2, 1       64
+typical   10, 9      46
+slow      24, 21     45
+fast      2, 1       60
 ========= ========== ========================
 
-The codes are those that the logic found on the model in the lane runs.
+The codes are those that the logic found on the model in the lane runs of
+the CI run of commit 695db56, with the gate in the slice. The figures below
+were taken at the earlier codes 50, 48 and 64.
 
 The sequence is:
 
@@ -356,14 +358,62 @@ plus36 and minus36 chains, because that edge passes dqs_rx with the bias
 on. All three released strobes idled high, so the bench judged one idle
 level against its row of two. The run took 415 CPU s.
 
+Count bench
+-----------
+
+The ``gate_count`` bench (``python3 -m lodq.gate_count``) judges the
+gate's rule on where ``gate_en`` falls in the last burst (design review,
+finding 36). It runs the pads of the gate bench without a write, and the
+first read of the gate bench, a lead-in and a judged burst, to 6.75 ns. Four
+receive chains hang on the pads, each with its own ``gate_en``, which rises
+a quarter word before the DRAM's launch and falls after the judged burst's
+first rising edge at the gate by the time in the table. The judged burst's
+eighth falling edge follows that rising edge by 15 UI. The arrival of that
+edge at the gate, from the DRAM's launch, is taken per corner from the
+designed chain of the gate bench at the lane's codes (runs
+gate_codes_typical, gate_codes_slow and gate_codes_fast, schematics), and
+the bench stops if a fall misses its place against the edges it measures.
+
+========= ================== =============================================
+Chain     gate_en falls      Place that the bench requires
+========= ================== =============================================
+early     40 ps after        within half a UI after the first rising edge
+middle    1000 ps after      1 to 14 UI after it
+late      1815 ps after      within the UI before the eighth falling edge
+low       1000 ps after      1 to 14 UI after it
+========= ================== =============================================
+
+The low chain carries a shift of -150 mV on ``na_p`` of dqs_rx, beyond the
+idle bias, so that its released strobe idles low and the gate's opening at
+once on a low idle is judged. The gate bench's chains all idle high with the
+bias, and its own row on idle levels stands in the pending list.
+
+Each chain's bursts, false edges and divider steps are counted as in the
+gate bench. The figures below come from the schematics, from ``signoff sim
+signoff/lodq.toml gate_count --corner typical --out
+build/runs/count2_typical`` on this state.
+
+============================== ======= ==========
+Figure                         Limit   Typical
+============================== ======= ==========
+Slicer clock edges, closed     0       0
+Divider steps, closed          0       0
+Edges a burst gets             16      16
+Bursts not 8 plus 8 edges      0       0
+Idle levels judged             2       2
+CPU seconds                            243
+============================== ======= ==========
+
+Each count holds for all four chains. The falls landed 40.5, 1000.5 and
+1815.5 ps after the judged burst's first rising edge in the early, middle
+and late chains, the late one 59.5 ps before the eighth falling edge.
+
 Not covered yet
 ---------------
 
-The bench lowers ``gate_en`` at one place in the judged burst, and the
-cases early and late in the burst (design review, finding 36) were run only
-in a probe of the gate alone with an ideal strobe pair. There ``gate_en``
-fell 20 ps after the judged burst's first rising edge, in its middle, or
-20 ps before its last falling edge, and every case gave 8 rising and 8
-falling edges a burst at every corner and at either idle level. The setup,
-hold and release crossing of finding 37 and the judged burst's bits at
-des4's outputs (finding 40) are not built.
+A start with the count preset to five, which shows that ``rst_b`` clears
+the count, was run only in a probe of the gate alone. Holding the count
+flops at five through bench sources in the count deck stopped it with the
+time step too small about where the hold let go, with KLU and without it.
+The setup, hold and release crossing of finding 37 and the judged burst's
+bits at des4's outputs (finding 40) are not built.

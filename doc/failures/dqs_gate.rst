@@ -176,3 +176,27 @@ solver in place of KLU, and with Gear integration, and stopped with a
 shunt conductance of 1e-12 S on every node. The lane now runs a deck again
 without KLU when KLU stops it this way (doc/failures/lane.rst), and the read
 decks keep ``gate_en`` rising a UI before the reset release.
+
+Lane codes and the idle bias
+----------------------------
+
+- With the delay codes moved to those of the lane with the gate in the
+  slice (46, 45 and 60), the gate bench at typical stopped in its judge:
+  the designed chain's delayed strobe sat at 0.182 V at 7.92 ns, between
+  the rails, where the bench takes the released level (run
+  gate_codes_typical, schematics). That chain's dqs_rx trip lies 3.7 mV
+  below 0 V at typical, and the released pad difference was still settling
+  through it. At the earlier code the sample fell at a time where it had
+  already passed. This is the hazard of design review finding 38. With the
+  idle bias of dqs_rx in place the same deck gave every count as before and
+  every chain idling high (run gate_typical on the bias branch).
+
+- A start with the count preset to five was tried in the count bench, with
+  current sources holding the master, slave and output nodes of the four
+  count flops at their levels through a conductance that faded to zero at
+  100 ps, and the chain's own reset pulse after it. At fast the run stopped
+  with the time step too small at 95.7 ps at a row decoder node of another
+  chain's delay line under KLU, and at 100 ps without KLU. With a fade that
+  ended smoothly at 200 ps it stopped at 196 ps. The same deck without the
+  holds ran through, so the preset was left out of the bench.
+
