@@ -189,7 +189,7 @@ Lane codes and the idle bias
   through it. At the earlier code the sample fell at a time where it had
   already passed. This is the hazard of design review finding 38. With the
   idle bias of dqs_rx in place the same deck gave every count as before and
-  every chain idling high (run gate_typical on the bias branch).
+  every chain idling high (run gate_typical, schematics).
 
 - A start with the count preset to five was tried in the count bench, with
   current sources holding the master, slave and output nodes of the four
