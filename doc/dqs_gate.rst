@@ -364,7 +364,7 @@ Count bench
 The ``gate_count`` bench (``python3 -m lodq.gate_count``) judges the
 gate's rule on where ``gate_en`` falls in the last burst (design review,
 finding 36). It runs the pads of the gate bench without a write, and the
-first read of the gate bench, a lead-in and a judged burst, to 6.75 ns. Four
+first read of the gate bench, a lead-in and a judged burst, to 7.15 ns. Four
 receive chains hang on the pads, each with its own ``gate_en``, which rises
 a quarter word before the DRAM's launch and falls after the judged burst's
 first rising edge at the gate by the time in the table. The judged burst's
@@ -383,30 +383,35 @@ late      1815 ps after      within the UI before the eighth falling edge
 low       1000 ps after      1 to 14 UI after it
 ========= ================== =============================================
 
-The low chain carries a shift of -150 mV on ``na_p`` of dqs_rx, beyond the
-idle bias, so that its released strobe idles low and the gate's opening at
-once on a low idle is judged. The gate bench's chains all idle high with the
+The low chain carries a shift of -120 mV on ``na_p`` of dqs_rx, which by
+the trips of the dqs_rx bench puts its biased trip about 55, 39 and 53 mV
+above 0 V at typical, slow and fast, so that its released strobe idles low
+and the gate's opening at once on a low idle is judged. Its released level
+is taken at the gate inputs 100 ps before the DRAM's enable reaches them on
+its own path. A shift of -150 mV lengthened that chain's path at slow by
+270 ps, past the end of the run, and was given up. The gate bench's chains all idle high with the
 bias, and its own row on idle levels stands in the pending list.
 
 Each chain's bursts, false edges and divider steps are counted as in the
 gate bench. The figures below come from the schematics, from ``signoff sim
-signoff/lodq.toml gate_count --corner typical --out
-build/runs/count2_typical`` on this state.
+signoff/lodq.toml gate_count --corner NAME --out build/runs/count3_NAME`` on
+this state, the three corners side by side.
 
-============================== ======= ==========
-Figure                         Limit   Typical
-============================== ======= ==========
-Slicer clock edges, closed     0       0
-Divider steps, closed          0       0
-Edges a burst gets             16      16
-Bursts not 8 plus 8 edges      0       0
-Idle levels judged             2       2
-CPU seconds                            243
-============================== ======= ==========
+============================== ======= ========== ========== ==========
+Figure                         Limit   Typical    Slow       Fast
+============================== ======= ========== ========== ==========
+Slicer clock edges, closed     0       0          0          0
+Divider steps, closed          0       0          0          0
+Edges a burst gets             16      16         16         16
+Bursts not 8 plus 8 edges      0       0          0          0
+Idle levels judged             2       2          2          2
+CPU seconds                            283        238        294
+============================== ======= ========== ========== ==========
 
-Each count holds for all four chains. The falls landed 40.5, 1000.5 and
-1815.5 ps after the judged burst's first rising edge in the early, middle
-and late chains, the late one 59.5 ps before the eighth falling edge.
+Each count holds for all four chains. At every corner the falls landed 38
+to 41 ps, 998 to 1001 ps and 1813 to 1816 ps after the judged burst's first
+rising edge in the early, middle and late chains, and the low chain's
+released strobe idled low.
 
 Not covered yet
 ---------------

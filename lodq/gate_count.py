@@ -7,7 +7,9 @@ from lodq.spice import Environment, SpiceError, cpu_seconds, run
 UI = gate.UI
 READ = gate.READS[0]
 JUDGED = READ + gate.WORD
-STOP = READ + gate.BURSTS * gate.WORD + gate.POSTAMBLE + gate.TAIL
+# The shifted chain's path is up to 270 ps longer than the others' at slow, so the tail is longer than the gate
+# bench's.
+STOP = READ + gate.BURSTS * gate.WORD + gate.POSTAMBLE + gate.TAIL + 0.4e-9
 
 # launch of the judged burst at the DRAM to its first rising edge at the gate inputs, at the lane's codes
 # (designed chain of the dqs_gate bench, runs gate_codes_typical, gate_codes_slow and gate_codes_fast)
@@ -19,11 +21,13 @@ PLACES = {"early": (0.0, UI / 2), "middle": (UI, 14 * UI), "late": (14 * UI, 15 
           "low": (UI, 14 * UI)}
 
 # The idle bias of dqs_rx holds every part within 4.5 sigma idling high, so the low chain carries a shift on
-# na_p well beyond the bias to judge a gate whose strobe idles low.
-SHIFTS = {"early": 0.0, "middle": 0.0, "late": 0.0, "low": -0.15}
+# na_p beyond the bias to judge a gate whose strobe idles low. From the trips of the dqs_rx bench it puts the
+# biased trip about 55, 39 and 53 mV above 0 V at typical, slow and fast.
+SHIFTS = {"early": 0.0, "middle": 0.0, "late": 0.0, "low": -0.12}
 
-# released strobe at the gate inputs, after the start-up wave of the delay lines and before the preamble
-IDLE_AT = READ - 0.4e-9
+# The released level is taken at the gate inputs 100 ps before the DRAM's enable, a UI ahead of the preamble,
+# reaches them on each chain's own path.
+IDLE_AHEAD = 3 * UI + 100e-12
 
 
 class CountError(RuntimeError):
@@ -81,7 +85,7 @@ def judge(data, vdd, corner):
         figures[f"{name}_burst_split_errors"] = split
         figures[f"{name}_fall_after_first_ps"] = after * 1e12
         figures[f"{name}_fall_before_last_ps"] = ahead * 1e12
-        levels.append(gate.idle_level(time, data[f"v(dly_{name})"], vdd, IDLE_AT))
+        levels.append(gate.idle_level(time, data[f"v(dly_{name})"], vdd, result["spans"][0][0] + UI / 4 - IDLE_AHEAD))
         figures[f"{name}_idle_high"] = levels[-1]
     figures["idle_polarities"] = len(set(levels))
     return figures
