@@ -429,10 +429,11 @@ parameter sets and the dqs_delay figures, and nothing was simulated.
      - gate_en is launched on both edges of the 1 GHz capture clock and its
        fall placed about 1.1 ns after the last burst's first rising edge,
        from the measured first zero. The gate's setup and hold enter the
-       model's gate. Not built yet.
-     - Logic bench case with the DRAM's launch delayed over 2 ns in 62.5 ps
-       steps, every host read right; dqs_gate bench printing the setup, hold
-       and release crossing at slow and fast (pending, review_gate_window).
+       model's gate. Built in the logic and the model.
+     - Logic bench case launch_sweep (the DRAM's launch delayed by 0 to 1.5 ns
+       and the lanes' strobes 62.5 ps apart, every host read right); dqs_gate
+       bench printing the setup, hold and release crossing at slow and fast
+       (pending, review_gate_window).
    * - 38
      - Finding 29 stays open with the plan as written. With dqs_rx's trip at
        -8 mV at slow and 12 mV sigma, 2.7 % of parts have their trip within
@@ -456,9 +457,10 @@ parameter sets and the dqs_delay figures, and nothing was simulated.
        insertion.
      - minor
      - The logic holds a read that follows a write until the delayed write
-       strobe has ended, from the read latency. Not built yet.
-     - Logic bench case with read latencies of 5 and 6 word clocks and a read
-       right after a write (pending, review_gate_turnaround).
+       strobe has ended, from the DRAM's read latency (a new register field)
+       and the lane's first edge. Built.
+     - Logic bench cases write_read_5 and write_read_6, with read latencies
+       of 5 and 6 word clocks and reads 1 to 3 word clocks after a write.
    * - 40
      - The planned bench reads isolated bursts, but strobe edge k samples
        bit k + m with m from about 3 (fast, code 0) to 10 (slow, code 127),

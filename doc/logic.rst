@@ -176,24 +176,60 @@ Every search step reads bursts in trains, 16 seamless reads by default
 errors. The first burst of a train is all zeros and the last all ones, and
 the bursts between carry the pattern of the step. Each train thus finds the
 ring full of ones and its first strobe edge writes the first zero. The
-word clock in which that zero shows, and whether the older snapshot already
-holds it or the newer one holds eight zeros, place the first strobe edge to
-within 125 ps. This is done on every train, so it follows each change of
-``dly_code``.
+word clock in which that zero shows and the number of zeros in its two
+snapshots place the first strobe edge to within 125 ps.
 
-The strobe gate latches ``gate_en`` only while the delayed strobe is low and
-a whole burst of eight falling edges has passed since it opened. It then
-closes after the last falling edge of a train, whichever way ``dqs_rx``
-idles, provided that ``gate_en`` falls inside the last burst. A read command
-in cycle 0 whose first strobe edge shows in cycle ``c`` holds ``gate_en``
-high in cycles ``c - 2`` and ``c - 1``, or in ``c - 2`` alone when the edge
-came early in its word clock. A train therefore holds the gate from well
-before its preamble until the unique word clock edge inside its last burst.
-The gate must see ``gate_en`` low when the released strobe settles after the
-postamble, about 420 ps after the last falling edge in the model, and high
-again before the first rising edge of the next train, 2.1 ns after it. A gap
-of exactly one word clock between two trains does not always leave a word
-clock edge inside that window, so the logic never makes one. A host read that
+The strobe gate takes ``gate_en`` only while the delayed strobe is low and a
+whole burst of eight falling edges has passed since it opened, and the rising
+edge that ends such a low phase samples it. It then closes after the last
+falling edge of a train, whichever way ``dqs_rx`` idles, provided that
+``gate_en`` falls inside the last burst and stays low until the released
+strobe has tripped, about 420 ps after the last falling edge in the model. A
+gate that opens after a train's first rising edge keeps a count of eight that
+is out of step with the bursts, and while the strobe idles low only ``rst_b``
+can clear it, so ``gate_en`` must also rise before the first edge.
+
+``gate_en`` is launched on both edges of ``clk_capture``, so it moves in
+quarters of a word clock (500 ps). Each lane keeps its first strobe edge,
+``first_edge`` (lane register +5), in steps of 125 ps from the start of the
+word clock of the train's first read command. The first zero shows in word
+clock ``c``. When the older snapshot of that word clock, taken on the rising
+edge of ``clk`` 2 ns before word clock ``c``, holds ``n`` zeros, the first
+entry was written less than ``n`` and at least ``n - 1`` steps before it, so
+``first_edge = 16 (c - 1) - n`` and the edge lies in the 125 ps after
+``first_edge`` steps. Otherwise the newer snapshot, taken 1 ns later, holds
+``n`` zeros and ``first_edge = 16 (c - 1) + 8 - n``. Where the first burst
+leaves fewer zeros than a snapshot's writes (``m`` of 9 or more, slow at high
+codes), a one from the next burst can make the edge read up to 250 ps late. A read
+command given in word clock ``j`` holds ``gate_en`` high over the quarters
+from ``4 j + (first_edge - 8) / 4`` up to, but not including,
+``4 j + (first_edge + 11) / 4``, the divisions rounding down. With the 125 ps
+of the measurement this gives the timing below, and a train of seamless reads
+holds ``gate_en`` from before its first edge into its last burst.
+
+================================================ ==================
+Edge of ``gate_en``                              Time
+================================================ ==================
+rise, before the train's first rising edge       about 980 to 1610 ps
+fall, after the first rising edge of last burst  about 760 to 1390 ps
+================================================ ==================
+
+The fall's window runs from that rising edge to the trip at 2295 ps. Each
+word clock's plan is made two word clocks ahead from the read commands
+already given, and ``gate_en`` is the exclusive-or of one flip-flop on each
+edge of ``clk_capture``, so it changes only on the edge that launches it.
+
+A point of the VrefDQ sweep that lies outside the eye can read the leading
+zeros burst as ones and show its first zero word clocks late, which would
+raise ``gate_en`` after the next train's first edges. The sweep therefore
+takes ``first_edge`` only from trains that passed its check. Every other step
+takes it from every train as soon as the first zero shows, so it follows each
+change of ``dly_code`` and the train's own close uses it. ``arrival`` (lane
+register +1) is the word clock ``c`` itself and places the checks.
+
+A gap of exactly one word clock between two trains leaves about 100 ps
+between the released strobe's trip after the first train and the rise of
+``gate_en`` for the second, so the logic never makes one. A host read that
 would start a train one cycle after another ended waits a cycle with
 ``host_ready`` low, and the gap becomes two word clocks. Reads in consecutive
 cycles form one seamless train and keep the gate open.
@@ -311,9 +347,10 @@ The logic takes a host command only in a cycle with ``host_ready`` high, and
 the host must hold or repeat any command given while it is low.
 ``host_ready`` is low before ``done``, after ``fail``, in traffic mode, while
 the sequencer holds the bus (bring-up and every tracking run, from the wait
-for a quiet bus to the framing check), while a host write is held, and in the
+for a quiet bus to the framing check), while a host write is held, in the
 one cycle after a one-cycle gap in the read commands (see the strobe gate
-above). It stays high during periodic ZQ, which moves the live codes only
+above), and in the word clocks after a write in which a read would open a
+gate on the write strobe (below). It stays high during periodic ZQ, which moves the live codes only
 between commands.
 
 A host write is held while a read command goes out in the same cycle (a host
@@ -321,9 +358,29 @@ read given with it, or the burst read that follows a host read by one cycle)
 and until the last read burst has passed the pads, which is taken as one word
 clock less than the latest lane's arrival cycle after the last read command.
 Otherwise its driver enable would turn the read's termination off and drive
-the line under the burst. ``host_ready`` is low while it is held. A host read
-given in the cycle after a write goes out at once, since its burst arrives
-after the write has left.
+the line under the burst. ``host_ready`` is low while it is held.
+
+A host read given soon after a write can meet a DRAM that answers before the
+controller's own write strobe has left the gates. ``wr_en`` falls eight word
+clocks after the write command, and the delayed copy of the write strobe
+reaches the gate up to 1.3 ns after the pads stop (``dly_code`` 127 at slow).
+The strobe path delay is the same for both strobes, so the hazard depends
+only on the DRAM's read latency ``L`` (register 0x0a, in word clocks from the
+clock edge at which the DRAM takes the command, the one after
+``dram_command`` shows it, to the start of its preamble) and on when the
+read's ``gate_en`` rises. In steps of 125 ps from the write command, a read
+given ``a`` word clocks after the write is taken when, on every lane,
+
+``16 a + 4 ((first_edge - 8) / 4) + 16 (L + 2) + 2 >= 16 * 8 + first_edge + 5``
+
+so that ``gate_en`` rises 625 ps or more after the last edge of the delayed
+write strobe. The 625 ps cover the released strobe's trip, the gate's setup
+time and the 125 ps of the measurement. With the rise as above a read is
+taken ``7 - L`` word clocks after the write at the earliest, so at ``L = 5`` a
+read given in the word clock after a write waits one cycle and from ``L = 6``
+on none waits. ``host_ready`` is low in those cycles, so a host write waits
+too. ``L`` must be the DRAM's own setting, since a larger value shortens the
+wait.
 
 Registers
 ---------
@@ -352,6 +409,7 @@ Address Name        Fields                                                    Re
 0x07    marker      [15:0] marker word, bit 0 first                           0x0f35
 0x08    latency     [5:0] host_read to read_valid in word clocks              2
 0x09    traffic     [15:0] traffic writes, [31:16] traffic read bursts        0
+0x0a    dram        [5:0] dram_latency, the DRAM's read latency ``L``         8
 0x10    t_clock     [19:0] time-out of the clock step                         1024
 0x11    t_zq        [19:0] time-out of each ZQ step                           4096
 0x12    t_gate      [19:0] gate window, at most 200                           64
@@ -363,14 +421,22 @@ Address Name        Fields                                                    Re
                     [15] its override
 +1      framing     [2:0] rotation, [7] override, [11:8] start,               0
                     [15] override, [21:16] latency, [23] override,
-                    [29:24] arrival, [30] early (read only), [31] override
+                    [29:24] arrival, [31] override
 +2      vref window [6:0] lowest and [14:8] highest passing code,             0
                     [22:16] dly_code of the window (read only)
 +3      dly window  [6:0] lowest and [14:8] highest passing code, [22:16]     0
                     probe offset in use (read only)
 +4      errors      [15:0] traffic errors, saturating, [16] the last          0
                     training train failed (read only)
++5      first edge  [9:0] ``first_edge`` in steps of 125 ps, [15] its        0
+                    override
 ======= =========== ========================================================= ============
+
+Against the previous map, register 0x0a (``dram_latency``, reset 8) is new,
+bit 30 of lane register +1, which held whether the first strobe
+edge came early in its word clock, reads 0, and lane register +5 is new. An
+enabled override of ``first_edge`` places the gate outside the gate step, as
+the override of ``arrival`` places the checks.
 
 Counts in the time-outs are word clocks. The gate window is the number of
 word clocks that the gate step waits for burst bits after its first read. The
@@ -432,8 +498,8 @@ Checks
 ``make lint`` runs ``verilator --lint-only -Wall`` on ``lodq_ctrl`` and a
 generic Yosys synthesis of it through ``read_slang``, which stops on any
 error, latch or second driver (``check -assert``). The one waiver, in
-``lodq_seq``, stands beside its reason. Yosys reports 26,711 generic cells,
-of which 4,751 are flip-flops (192 of them on the falling edge of
+``lodq_seq``, stands beside its reason. Yosys reports 29,842 generic cells,
+of which 5,070 are flip-flops (200 of them on the falling edge of
 ``clk_capture``). The largest parts are the sequencer with its lane state, the
 PRBS checkers with seven laps of ring history a lane, the write FIFO and the
 register block.
@@ -469,8 +535,8 @@ lodq_ctrl    bring-up on a digital stand-in of the byte (pass/fail eye in
 
 The stand-in has ideal timing and no noise, so these benches test the
 sequences and searches, not margins. The gate cannot reject a chattering idle
-strobe, because ``gate_en`` moves only on word clock edges and a chattering
-receiver would need it to rise inside the 250 ps preamble. The logic
+strobe, because ``gate_en`` rises about 1 to 1.6 ns before the first edge and
+a chattering receiver would need it to rise inside the 250 ps preamble. The logic
 testbench's ``read_spacing_chatter`` case shows this on the model and is a
 listed miss.
 
@@ -574,6 +640,18 @@ host_ready           typical          ``host_ready`` low until ``done``, never h
 track_centre         typical, first   tracking every 100 word clocks while the temperature rises
                      window at codes  75 degC: no fail, and every lane's delay code within a step
                      1 to 32          of the eye centre afterwards
+write_read_5         typical, DRAM    a host write and a host read given 1, 2 or 3 word clocks
+                     read latency 5,  after it (five pairs), the lanes 0 to 1.3 ns apart in strobe
+                     four lanes       phase: the read right and taken ``7 - L`` word clocks after
+                     idling low       the write at the earliest, exactly, the write aligned, and
+                                      eight deserialiser clocks a lane for every burst
+write_read_6         the same, read   the same
+                     latency 6
+launch_sweep         typical, four    four bring-ups with the DRAM's launch delayed by 0, 0.5, 1
+                     lanes idling low and 1.5 ns and the lanes' strobes 62.5 ps apart, so that the
+                                      first edges cover a word clock in 62.5 ps steps: after each,
+                                      16 host reads right, single and in trains of three, and a
+                                      write and a read after it
 ==================== ================ ==========================================================
 
 ``tests/cases/logic_vref_low.txt`` and ``logic_vref_high.txt`` are the typical
@@ -587,7 +665,8 @@ bits of both copies that are X or Z as ``unknown_outputs``.
 
 ``make logic`` (``python3 -m lodq.logic``) compiles both benches once, into
 ``$SIGNOFF_DIR`` under ``signoff`` and into ``build/logic`` otherwise, runs the
-cases and the reset test four at a time and prints the figures below with the
+cases and the reset test four at a time (``LODQ_JOBS`` at a time when it is
+set) and prints the figures below with the
 name and reason of every failed case. A case that fails and cannot be made to
 pass is listed in ``tb/logic/misses.txt`` with its reason, and is then printed
 and counted in ``misses`` instead of ``failures``. A case that cannot run (a
@@ -614,14 +693,15 @@ typical and 23 for 24 at slow, or in ``zq_range`` with the fast-like set.
 Results
 ~~~~~~~
 
-``make logic`` on this machine, on the model with the hand-written sets and
-with two cases running at a time, failed no case: failures 0, cases 24,
-misses 1, open_zq_flagged 1, unknown_outputs 0 (319 of the 353 output bits
-were unknown before reset), in 1,781 CPU seconds and about 16 minutes, while
-other jobs loaded the machine. The slowest cases were phase_sweep (188 CPU s),
-bringup_fast and insertion_sweep (177 each), bringup_slow (138),
-bringup_typical (120) and phase_sweep_slow (118). The listed miss is
-read_spacing_chatter, whose two chattering lanes read wrong at every spacing.
+``signoff sim signoff/lodq.toml logic`` on this machine, on the model with
+the hand-written sets and with two cases running at a time (``LODQ_JOBS=2``),
+failed no case: failures 0, cases 27, misses 1, open_zq_flagged 1,
+unknown_outputs 0, in 1,062 CPU seconds and about 10 minutes. The slowest
+cases were launch_sweep (101 CPU s), insertion_sweep (79), bringup_fast (78),
+phase_sweep (75) and bringup_typical and bringup_slow (71 each). The listed
+miss is read_spacing_chatter, whose two chattering lanes read wrong at every
+spacing. Every case that passed before the gate timing moved to quarters of
+a word clock passed again with the same codes, windows and figures.
 
 ============ ======= ====== ====== ======== ============== ================
 Set          pu, pd  vref   dly    window   eye centre     step at the code
@@ -657,3 +737,13 @@ lane was clocked eight times a burst. With des4 entries settling for 60 ps,
 capture_far read all 32 host bursts right on every lane, and capture_near, on
 the rising edge alone, read 194 of the 256 lane words wrong, some on every
 lane. In host_ready 60 host commands were served beside six tracking runs.
+
+In write_read_5 each read given in the word clock after a write was taken one
+cycle late, and reads given two or three word clocks after it at once. In
+write_read_6 every read was taken at once. Both cases read every burst right
+with eight deserialiser clocks a lane for each. The same case run in Icarus
+on the word-clock gate timing (``rtl/`` of commit f5cb887, with this state's
+bench and model) read up to six lanes wrong after each read given in the word clock after a write, and lanes 6
+and 7 were clocked 24 times for two bursts. In launch_sweep the lanes'
+measured first edges lay 0, 125, 250 and so on up to 1875 ps into their word
+clocks, two lanes at each, and all 68 host reads were right.

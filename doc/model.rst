@@ -129,6 +129,16 @@ dqs_gate (``dqs_gate_model``)
     and it adds no delay. With a chattering receiver it can only open while
     the strobe is driven low, which is the preamble.
 
+    The rising edge that ends a transparent low phase samples ``gate_en``,
+    with a setup and a hold time of 20 ps. A change of ``gate_en`` less than
+    20 ps before that edge makes the gate open or stay closed at random, and a
+    change less than 20 ps after it makes the edge take the new value at
+    random, which then gives a late rising clock edge (the gate opens) or a
+    runt (the gate closes after passing the edge, and the odd clock rises
+    with the even clock's fall). The draws come from a seed of ``101 + i`` on
+    lane ``i``, so a run repeats. A change outside the band is taken as
+    before.
+
 des4 (``des4_model``)
     Each half has four entries on a ring pointer that both share: the even
     entry at the pointer takes the decision clocked by a rising edge, the odd
@@ -165,7 +175,10 @@ DRAM (``dram_model``, ``dram_line_model``)
     launches sixteen bits a lane at 125 ps each with DQS_t high on the even
     bits. If no burst starts at the next edge, DQ is released 250 ps after it
     and the strobe 125 ps later (half a clock of postamble); if one does, it
-    follows seamlessly with no preamble. The pattern is taken with the
+    follows seamlessly with no preamble. ``+dram_launch_ps`` (``launch_ps``
+    in ``dram_model``, which a bench may change while no read is due) delays
+    the strobe and the data of every read burst, as a longer board or a later
+    DRAM would. The pattern is taken with the
     command: PRBS7 (``x^7 + x^6 + 1``, the new bit ``state[6] ^ state[5]``
     shifted in at the bottom and sent), zeros, the marker word (bit 0 first)
     or ones. Each lane's PRBS7 starts from its own state (7F, 1E, 5B, 33, 6A,
@@ -312,6 +325,7 @@ Plusarg                    Default     Meaning
 +dqs_extra_ps=LIST         0           extra strobe insertion delay a lane
 +dqs_drift_ps_per_us=LIST  0           strobe delay drift a lane, ps a us of simulated time
 +dram_read_latency=N       8           clk cycles from a read command to its preamble, 1 to 63
++dram_launch_ps=X          0           delay of the strobe and data of every read burst, 0 or more
 +marker=HEX                0F35        marker word, bit 0 first; its 16 rotations all differ
 ========================== =========== ============================================================
 
@@ -440,7 +454,8 @@ and runs the periodic loops against drift, at each corner. It first
 characterises the corner's blocks on transistors (``lodq.characterise``),
 which writes the parameter file into the run folder. It then compiles
 ``tb/bench/model_bench.sv`` with the model and the logic and runs it three
-times side by side, one Icarus process each. Every run brings the byte up at
+times side by side, one Icarus process each (at most ``LODQ_JOBS`` at once
+when it is set). Every run brings the byte up at
 the corner's supplies and temperature with the logic's reset settings, and
 the two runs at 60 ohm must end with the same codes and windows on every lane.
 

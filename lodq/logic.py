@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from lodq import icarus
-from lodq.spice import ROOT, cpu_seconds
+from lodq.spice import JOBS, ROOT, SpiceError, cpu_seconds, job_limit
 
 BENCH = ROOT / "tb" / "logic"
 CASES = BENCH / "cases.txt"
@@ -102,6 +102,11 @@ def tally(results, misses):
     return figures, lines
 
 
+def worker_count():
+    """Simulations at once: LODQ_JOBS when it is set, else four."""
+    return job_limit() if os.environ.get(JOBS) is not None else WORKERS
+
+
 def figures_or_none(text, name):
     try:
         return icarus.figures(text, name)
@@ -109,10 +114,11 @@ def figures_or_none(text, name):
         return {}
 
 
-def run_all(folder, cases, workers=WORKERS):
+def run_all(folder, cases, workers=None):
     """Compile both benches once, run every case and the reset test, workers at a time, and return each
     one's log and CPU seconds."""
     folder = Path(folder)
+    workers = workers or worker_count()
     bench = icarus.compile("lodq_logic_tb", icarus.sources(BENCH / "lodq_logic_tb.sv"), folder)
     reset = icarus.compile("lodq_reset_tb", icarus.RTL + [BENCH / "lodq_reset_tb.sv"], folder)
     jobs = [(name, bench, arguments) for name, arguments in cases.items()] + [("reset", reset, [])]
@@ -148,7 +154,7 @@ def main():
         reset = icarus.figures(texts["reset"], "reset")
         if "unknown_outputs" not in reset:
             raise LogicError("the reset test printed no unknown_outputs")
-    except (LogicError, icarus.IcarusError) as error:
+    except (LogicError, icarus.IcarusError, SpiceError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 

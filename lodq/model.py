@@ -8,7 +8,7 @@ import numpy as np
 
 from lodq import characterise, icarus, strobe
 from lodq.measure import MeasureError
-from lodq.spice import ROOT, Environment, SpiceError, cpu_seconds
+from lodq.spice import ROOT, Environment, SpiceError, cpu_seconds, job_limit
 
 BENCH = ROOT / "tb" / "bench" / "model_bench.sv"
 TOP = "model_bench"
@@ -328,12 +328,17 @@ def children_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def simulations():
+    """Icarus runs at once: SIMULATIONS, or fewer when LODQ_JOBS says so."""
+    return min(SIMULATIONS, job_limit())
+
+
 def simulate(folder, vvp, runs):
-    """Run the bench once for each entry of runs, SIMULATIONS at a time, and return each log's text and figures."""
-    results, queue, started = {}, list(runs.items()), []
+    """Run the bench once for each entry of runs, simulations() at a time, and return each log's text and figures."""
+    results, queue, started, limit = {}, list(runs.items()), [], simulations()
     try:
         while queue or started:
-            while queue and len(started) < SIMULATIONS:
+            while queue and len(started) < limit:
                 name, arguments = queue.pop(0)
                 log = folder / f"model_{name}.log"
                 started.append((name, log, *icarus.start(vvp, arguments, log)))

@@ -25,6 +25,7 @@ module dram_model #(parameter int LANES = 8) (
   step_sum_model #(.KERNEL(1)) u_strobe ();
 
   int latency;
+  real launch_ps;
   reg [15:0] marker;
   reg [6:0] prbs [0:LANES-1];
   reg due [0:QUEUE-1];
@@ -56,6 +57,8 @@ module dram_model #(parameter int LANES = 8) (
     for (int lane = 0; lane < LANES; lane++) prbs[lane] = prbs_start[lane % 8];
     latency = plus_int("dram_read_latency", 8);
     if (latency < 1 || latency >= QUEUE) $fatal(1, "+dram_read_latency=%0d is outside 1 to %0d", latency, QUEUE - 1);
+    launch_ps = plus_real("dram_launch_ps", 0.0);
+    if (launch_ps < 0.0) $fatal(1, "+dram_launch_ps=%0.1f is below zero", launch_ps);
     marker = 16'h0F35;
     void'($value$plusargs("marker=%h", marker));
     for (int slot = 0; slot < QUEUE; slot++) due[slot] = 1'b0;
@@ -97,8 +100,8 @@ module dram_model #(parameter int LANES = 8) (
     reg [15:0] lane_word [0:LANES-1];
     real at;
     if (!bursting) begin
-      dqs_drive <= 1'b1;
-      dqs_value <= 1'b0;
+      dqs_drive <= #(launch_ps) 1'b1;
+      dqs_value <= #(launch_ps) 1'b0;
     end
     for (int lane = 0; lane < LANES; lane++) begin
       lane_word[lane] = burst_word(lane, kind);
@@ -106,12 +109,12 @@ module dram_model #(parameter int LANES = 8) (
     end
     sent_count++;
     for (int index = 0; index < 16; index++) begin
-      at = PREAMBLE_PS + index * UI_PS;
+      at = launch_ps + PREAMBLE_PS + index * UI_PS;
       for (int lane = 0; lane < LANES; lane++) word[lane] = lane_word[lane][index];
       dq_value <= #(at) word;
       dqs_value <= #(at) index % 2 == 0;
     end
-    dq_drive <= #(PREAMBLE_PS) '1;
+    dq_drive <= #(launch_ps + PREAMBLE_PS) '1;
   endtask
 
   always @(posedge clk) begin
@@ -127,8 +130,8 @@ module dram_model #(parameter int LANES = 8) (
       burst(due_pattern[cycle % QUEUE]);
     end else if (bursting) begin
       // the last bit of the burst before ends 250 ps after this edge, the postamble 125 ps later
-      dq_drive <= #(PREAMBLE_PS) '0;
-      dqs_drive <= #(PREAMBLE_PS + UI_PS) 1'b0;
+      dq_drive <= #(launch_ps + PREAMBLE_PS) '0;
+      dqs_drive <= #(launch_ps + PREAMBLE_PS + UI_PS) 1'b0;
     end
     bursting = starting;
     cycle++;

@@ -69,7 +69,7 @@ module lodq_slice_model #(parameter int LANE = 0) (
 
   dqs_dly_model #(.LANE(LANE)) u_dly (.in(dqs_in), .code(dly_code), .vdd(vdd), .temp(temp), .strobe(strobe));
 
-  dqs_gate_model u_gate (.strobe(strobe), .gate_en(gate_en), .clk_even(clk_even), .clk_odd(clk_odd));
+  dqs_gate_model #(.LANE(LANE)) u_gate (.strobe(strobe), .gate_en(gate_en), .clk_even(clk_even), .clk_odd(clk_odd));
 
   // slicers and deserialiser
   wire q_even, q_odd, decided_even, decided_odd;

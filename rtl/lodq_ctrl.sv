@@ -49,6 +49,13 @@ module lodq_ctrl #(
 
     localparam int HIST = 63;
 
+    // wr_en stays high this many word clocks after a write command
+    localparam int WRITE_CLOCKS = 7;
+
+    // released strobe's trip after its last edge, the gate's setup time and the 111 ps by which the
+    // measured first edge can be late, in steps of 125 ps
+    localparam logic [11:0] QUIET = 12'd5;
+
     // reset release on the word clock
     logic [1:0] rst_sync;
     logic       rst_clk_n;
@@ -64,14 +71,15 @@ module lodq_ctrl #(
     logic [31:0]         timer_period;
     logic [6:0]          track_offset, drift_room, vref_dly_spacing, vref_step;
     logic [7:0]          zq_settle;
-    logic [5:0]          train_bursts;
+    logic [5:0]          train_bursts, dram_latency;
     logic [15:0]         marker;
     logic [20*7-1:0]     timeouts;
-    logic [LANES-1:0]    vref_ovr_en, dly_ovr_en, rot_ovr_en, start_ovr_en, lat_ovr_en, arr_ovr_en;
+    logic [LANES-1:0]    vref_ovr_en, dly_ovr_en, rot_ovr_en, start_ovr_en, lat_ovr_en, arr_ovr_en, edge_ovr_en;
     logic [7*LANES-1:0]  vref_ovr, dly_ovr;
     logic [3*LANES-1:0]  rot_ovr;
     logic [4*LANES-1:0]  start_ovr;
     logic [6*LANES-1:0]  lat_ovr, arr_ovr;
+    logic [10*LANES-1:0] edge_ovr;
 
     logic                busy, owns_bus, zq_open_flag, zq_busy;
     logic [3:0]          step;
@@ -83,7 +91,7 @@ module lodq_ctrl #(
     logic [3*LANES-1:0]  rotation;
     logic [4*LANES-1:0]  word_start;
     logic [6*LANES-1:0]  latency, arrival;
-    logic [LANES-1:0]    early;
+    logic [10*LANES-1:0] first_edge;
     logic [LANES-1:0]    failed;
     logic [16*LANES-1:0] traffic_errors, stream, word, host_word;
 
@@ -92,13 +100,13 @@ module lodq_ctrl #(
         .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
         .start, .periodic_en, .tracking_en, .traffic, .drv48, .odt120, .near_edge, .clear_errors,
         .timer_period, .track_offset, .drift_room, .vref_dly_spacing, .vref_step,
-        .zq_settle, .train_bursts, .marker, .timeouts,
-        .vref_ovr_en, .dly_ovr_en, .rot_ovr_en, .start_ovr_en, .lat_ovr_en, .arr_ovr_en,
-        .vref_ovr, .dly_ovr, .rot_ovr, .start_ovr, .lat_ovr, .arr_ovr,
+        .zq_settle, .train_bursts, .dram_latency, .marker, .timeouts,
+        .vref_ovr_en, .dly_ovr_en, .rot_ovr_en, .start_ovr_en, .lat_ovr_en, .arr_ovr_en, .edge_ovr_en,
+        .vref_ovr, .dly_ovr, .rot_ovr, .start_ovr, .lat_ovr, .arr_ovr, .edge_ovr,
         .busy(busy || zq_busy), .done, .fail, .cause, .step, .fail_lanes, .zq_open_flag,
         .pu_code, .pd_code, .pu_target, .pd_target, .pu_plain, .pu_swapped, .pd_plain, .pd_swapped,
         .host_latency, .traffic_writes, .traffic_reads,
-        .vref_code, .dly_code, .rotation, .word_start, .latency, .arrival, .early,
+        .vref_code, .dly_code, .rotation, .word_start, .latency, .arrival, .first_edge,
         .vref_lo, .vref_hi, .vref_dly, .dly_lo, .dly_hi, .track_offsets, .failed, .traffic_errors
     );
 
@@ -114,8 +122,8 @@ module lodq_ctrl #(
         .start, .periodic_en, .tracking_en, .timer_period,
         .track_offset, .drift_room, .vref_dly_spacing, .vref_step, .train_bursts,
         .marker, .timeouts,
-        .vref_ovr_en, .dly_ovr_en, .rot_ovr_en, .start_ovr_en, .lat_ovr_en, .arr_ovr_en,
-        .vref_ovr, .dly_ovr, .rot_ovr, .start_ovr, .lat_ovr, .arr_ovr,
+        .vref_ovr_en, .dly_ovr_en, .rot_ovr_en, .start_ovr_en, .lat_ovr_en, .arr_ovr_en, .edge_ovr_en,
+        .vref_ovr, .dly_ovr, .rot_ovr, .start_ovr, .lat_ovr, .arr_ovr, .edge_ovr,
         .busy, .owns_bus, .done, .fail, .cause, .step, .fail_lanes, .zq_open_flag,
         .txclk_beat, .rst_b(seq_rst_b), .rx_en(seq_rx_en),
         .zq_start, .zq_down_step, .zq_done, .zq_open, .zq_range, .zq_settled,
@@ -123,7 +131,7 @@ module lodq_ctrl #(
         .word_check(seq_word_check), .word_continue(seq_word_continue),
         .failed, .stream, .word,
         .vref_code(seq_vref), .dly_code(seq_dly), .rotation, .word_start, .latency, .arrival,
-        .early, .arrival_max, .read_latency,
+        .first_edge, .arrival_max, .read_latency,
         .vref_lo, .vref_hi, .vref_dly, .dly_lo, .dly_hi, .track_offsets
     );
 
@@ -141,6 +149,8 @@ module lodq_ctrl #(
     logic                host_ok, traffic_on;
     logic                host_read_now, host_read_last, host_write_now;
     logic                write_held, held_now, write_clear, one_gap;
+    logic [5:0]          write_age;
+    logic [LANES-1:0]    strobe_clear;
     logic [16*LANES-1:0] held_word;
     logic [5:0]          read_gap;
     logic [5:0]          traffic_count;
@@ -151,11 +161,11 @@ module lodq_ctrl #(
     logic [16*LANES-1:0] gen_word;
     logic [16*LANES-1:0] push_word;
 
-    // A read train that starts one word clock after another ends leaves the strobe gate no word
-    // clock edge to close on after the postamble and open on before the preamble, so a host
-    // command waits a cycle there and the gap becomes two word clocks.
+    // A read train that starts one word clock after another ends would raise gate_en within about
+    // 100 ps of the released strobe's trip after the first train, so a host command waits a cycle
+    // there and the gap becomes two word clocks.
     assign one_gap        = !read_hist[0] && read_hist[1];
-    assign host_ok        = done && !owns_bus && !traffic && !write_held && !one_gap;
+    assign host_ok        = done && !owns_bus && !traffic && !write_held && !one_gap && &strobe_clear;
     assign host_ready     = host_ok;
     assign traffic_on     = done && !owns_bus && traffic && !write_held;
     assign host_read_now  = host_read && host_ok;
@@ -185,6 +195,7 @@ module lodq_ctrl #(
         if (!rst_clk_n) begin
             host_read_last <= 1'b0;
             read_gap       <= '1;
+            write_age      <= '1;
             write_held     <= 1'b0;
             held_word      <= '0;
             traffic_count  <= '0;
@@ -198,6 +209,8 @@ module lodq_ctrl #(
             host_read_last <= host_read_now;
             if (read_now)            read_gap <= '0;
             else if (read_gap != '1) read_gap <= read_gap + 6'd1;
+            if (write_now)            write_age <= 6'd1;
+            else if (write_age != '1) write_age <= write_age + 6'd1;
             if (host_write && host_ok && !write_clear) begin
                 write_held <= 1'b1;
                 held_word  <= host_write_data;
@@ -218,10 +231,9 @@ module lodq_ctrl #(
             end
         end
 
-    // termination, driver and strobe gates
-    logic [7:0]       odt_count;
-    logic [3:0]       wr_count;
-    logic [LANES-1:0] gate_next;
+    // termination and driver
+    logic [7:0] odt_count;
+    logic [3:0] wr_count;
 
     always_ff @(posedge clk or negedge rst_clk_n)
         if (!rst_clk_n) begin
@@ -229,31 +241,113 @@ module lodq_ctrl #(
             wr_count  <= '0;
             odt_en    <= 1'b0;
             wr_en     <= 1'b0;
-            gate_en   <= '0;
         end else begin
             if (read_now)           odt_count <= 8'(arrival_max) + 8'd4;
             else if (odt_count != 0) odt_count <= odt_count - 8'd1;
-            if (write_now)          wr_count <= 4'd6;
+            if (write_now)          wr_count <= 4'(WRITE_CLOCKS - 1);
             else if (wr_count != 0) wr_count <= wr_count - 4'd1;
             // the termination is off while the driver is on, so that a write close behind a read keeps its swing
             odt_en  <= (read_now || odt_count != 0 || |gate_hold) && !(write_now || wr_count != 0);
             wr_en   <= write_now || wr_count != 0;
-            gate_en <= gate_next | gate_hold;
         end
 
     assign quiet = !read_now && !write_now && !write_held && odt_count == 0 && wr_count == 0 && !odt_en && !wr_en;
 
-    // the gate samples gate_en only between bursts and closes after eight falling edges, so
-    // gate_en must fall inside the last burst of a train. A read issued in cycle 0 whose first
-    // strobe edge shows in cycle c holds the gate over cycles c - 2 and c - 1, or over c - 2
-    // alone when that edge came early in its word clock.
-    for (genvar l = 0; l < LANES; l++) begin : gate
-        logic [5:0] first, second;
+    // The strobe gate takes gate_en only while the delayed strobe is low and its count of eight
+    // falling edges is at zero, so gate_en must rise before a train's first rising edge and fall
+    // inside its last burst. Each read command holds gate_en, in quarters of a word clock, from the
+    // quarter 1000 to 1500 ps before its first edge to the quarter nearest 1150 ps after it, from
+    // the lane's measured first edge. The plan made in one word clock is launched in the next but
+    // one on both edges of clk_capture.
+    logic [4*LANES-1:0] plan_next, plan;
+    logic               tick;
 
-        assign first  = (arrival[6*l +: 6] > 6'd3) ? arrival[6*l +: 6] - 6'd3 : 6'd0;
-        assign second = (arrival[6*l +: 6] > 6'd2) ? arrival[6*l +: 6] - 6'd2 : 6'd0;
-        assign gate_next[l] = reads[first] || (!early[l] && reads[second]);
+    for (genvar l = 0; l < LANES; l++) begin : gate
+        logic [9:0] edge_at;
+        logic [8:0] opens, closes;
+
+        assign edge_at = first_edge[10*l +: 10];
+        assign opens   = (edge_at < 10'd40) ? 9'd0 : 9'((edge_at - 10'd40) >> 2);
+        assign closes  = (edge_at < 10'd21) ? 9'd0 : 9'((edge_at - 10'd21) >> 2);
+
+        // a window spans four or five quarters, so only reads of two ages can cover a quarter
+        logic [8:0] age;
+        logic [3:0] after;
+        logic       older, newer;
+
+        assign age   = opens >> 2;
+        assign after = 4'b1111 << opens[1:0];
+        assign older = age <= 9'(HIST) && reads[6'(age)];
+        assign newer = age < 9'(HIST) && reads[6'(age + 9'd1)];
+
+        for (genvar q = 0; q < 4; q++) begin : quarter
+            assign plan_next[4*l + q] = gate_hold[l]
+                || (older && after[q] && {age, 2'(q)} < {2'd0, closes})
+                || (newer && {age, 2'(q)} + 11'd4 < {2'd0, closes});
+        end
+
+        // A read given within a few word clocks of a write would open the gate while the delayed
+        // write strobe still reaches it, as the DRAM can answer before wr_en falls. The strobe path
+        // delay is common to both, so from the DRAM's read latency and the lane's first edge the
+        // read waits until its gate opens QUIET after the write strobe's last edge. Times are in
+        // steps of 125 ps from the write command; the DRAM takes a read two word clocks after it
+        // is given and its first rising edge follows the preamble's start by 250 ps.
+        logic [11:0] opened, ended;
+
+        assign opened = 12'(write_age) * 12'd16 + (12'(opens) + 12'd8) * 12'd4
+                      + (12'(dram_latency) + 12'd2) * 12'd16 + 12'd2;
+        assign ended  = 12'(16 * (WRITE_CLOCKS + 1)) + 12'(edge_at) + QUIET;
+        assign strobe_clear[l] = opened >= ended;
     end
+
+    always_ff @(posedge clk or negedge rst_clk_n)
+        if (!rst_clk_n) begin
+            plan <= '0;
+            tick <= 1'b0;
+        end else begin
+            plan <= plan_next;
+            tick <= !tick;
+        end
+
+    // quarters 0 and 2 leave on rising edges of clk_capture and 1 and 3 on falling ones; gate_en is
+    // the exclusive-or of one flop on each edge, so it moves only on the edge that launches it
+    logic [1:0]         cap_sync;
+    logic               cap_rst_n, tick_seen, second_half;
+    logic [3*LANES-1:0] rest;
+    logic [LANES-1:0]   rise_flop, fall_flop;
+
+    always_ff @(posedge clk_capture or negedge rst_n)
+        if (!rst_n) cap_sync <= '0;
+        else        cap_sync <= {cap_sync[0], 1'b1};
+
+    assign cap_rst_n = cap_sync[1];
+
+    always_ff @(posedge clk_capture or negedge cap_rst_n)
+        if (!cap_rst_n) begin
+            tick_seen   <= 1'b0;
+            second_half <= 1'b0;
+            rest        <= '0;
+            rise_flop   <= '0;
+        end else begin
+            // tick has not yet moved at a rising edge shared with clk
+            tick_seen   <= tick;
+            second_half <= tick != tick_seen;
+            for (int l = 0; l < LANES; l++)
+                if (tick == tick_seen) begin
+                    rest[3*l +: 3] <= plan[4*l + 1 +: 3];
+                    rise_flop[l]   <= plan[4*l] ^ fall_flop[l];
+                end else begin
+                    rise_flop[l]   <= rest[3*l + 1] ^ fall_flop[l];
+                end
+        end
+
+    always_ff @(negedge clk_capture or negedge cap_rst_n)
+        if (!cap_rst_n) fall_flop <= '0;
+        else
+            for (int l = 0; l < LANES; l++)
+                fall_flop[l] <= (second_half ? rest[3*l + 2] : rest[3*l]) ^ rise_flop[l];
+
+    assign gate_en = rise_flop ^ fall_flop;
 
     // slice codes
     always_ff @(posedge clk or negedge rst_clk_n)

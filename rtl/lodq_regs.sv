@@ -26,6 +26,7 @@ module lodq_regs #(
     output logic [6:0]          vref_step,
     output logic [7:0]          zq_settle,
     output logic [5:0]          train_bursts,
+    output logic [5:0]          dram_latency,
     output logic [15:0]         marker,
     output logic [20*7-1:0]     timeouts,
 
@@ -41,6 +42,8 @@ module lodq_regs #(
     output logic [4*LANES-1:0]  start_ovr,
     output logic [6*LANES-1:0]  lat_ovr,
     output logic [6*LANES-1:0]  arr_ovr,
+    output logic [LANES-1:0]    edge_ovr_en,
+    output logic [10*LANES-1:0] edge_ovr,
 
     input  logic                busy,
     input  logic                done,
@@ -66,7 +69,7 @@ module lodq_regs #(
     input  logic [4*LANES-1:0]  word_start,
     input  logic [6*LANES-1:0]  latency,
     input  logic [6*LANES-1:0]  arrival,
-    input  logic [LANES-1:0]    early,
+    input  logic [10*LANES-1:0] first_edge,
     input  logic [7*LANES-1:0]  vref_lo,
     input  logic [7*LANES-1:0]  vref_hi,
     input  logic [7*LANES-1:0]  vref_dly,
@@ -87,6 +90,7 @@ module lodq_regs #(
     localparam logic [7:0] MARK     = 8'h07;
     localparam logic [7:0] LATENCY  = 8'h08;
     localparam logic [7:0] TRAFFIC  = 8'h09;
+    localparam logic [7:0] DRAM     = 8'h0a;
     localparam logic [7:0] TIMEOUT  = 8'h10;
     localparam logic [7:0] LANE     = 8'h40;
 
@@ -119,6 +123,7 @@ module lodq_regs #(
             vref_step        <= 7'd8;
             zq_settle        <= 8'd8;
             train_bursts     <= 6'd16;
+            dram_latency     <= 6'd8;
             marker           <= 16'h0f35;
             timeouts         <= TIMEOUT_RESET;
         end else begin
@@ -148,6 +153,7 @@ module lodq_regs #(
                         train_bursts <= reg_wdata[13:8];
                     end
                     MARK: marker <= reg_wdata[15:0];
+                    DRAM: dram_latency <= reg_wdata[5:0];
                     default:
                         for (int i = 0; i < 7; i++)
                             if (reg_addr == TIMEOUT + 8'(i)) timeouts[20*i +: 20] <= reg_wdata[19:0];
@@ -156,7 +162,7 @@ module lodq_regs #(
         end
 
     // lane registers, eight addresses a lane
-    logic [31:0] lane_word [LANES][5];
+    logic [31:0] lane_word [LANES][6];
 
     for (genvar l = 0; l < LANES; l++) begin : lane
         logic hit;
@@ -177,6 +183,8 @@ module lodq_regs #(
                 lat_ovr_en[l]       <= 1'b0;
                 arr_ovr[6*l +: 6]   <= '0;
                 arr_ovr_en[l]       <= 1'b0;
+                edge_ovr[10*l +: 10] <= '0;
+                edge_ovr_en[l]      <= 1'b0;
             end else if (hit && lane_reg == 3'd0) begin
                 vref_ovr[7*l +: 7] <= reg_wdata[6:0];
                 vref_ovr_en[l]     <= reg_wdata[7];
@@ -191,14 +199,18 @@ module lodq_regs #(
                 lat_ovr_en[l]       <= reg_wdata[23];
                 arr_ovr[6*l +: 6]   <= reg_wdata[29:24];
                 arr_ovr_en[l]       <= reg_wdata[31];
+            end else if (hit && lane_reg == 3'd5) begin
+                edge_ovr[10*l +: 10] <= reg_wdata[9:0];
+                edge_ovr_en[l]       <= reg_wdata[15];
             end
 
         assign lane_word[l][0] = {16'd0, dly_ovr_en[l], dly_code[7*l +: 7], vref_ovr_en[l], vref_code[7*l +: 7]};
-        assign lane_word[l][1] = {arr_ovr_en[l], early[l], arrival[6*l +: 6], lat_ovr_en[l], 1'b0, latency[6*l +: 6],
+        assign lane_word[l][1] = {arr_ovr_en[l], 1'b0, arrival[6*l +: 6], lat_ovr_en[l], 1'b0, latency[6*l +: 6],
                                   start_ovr_en[l], 3'd0, word_start[4*l +: 4], rot_ovr_en[l], 4'd0, rotation[3*l +: 3]};
         assign lane_word[l][2] = {9'd0, vref_dly[7*l +: 7], 1'b0, vref_hi[7*l +: 7], 1'b0, vref_lo[7*l +: 7]};
         assign lane_word[l][3] = {9'd0, track_offsets[7*l +: 7], 1'b0, dly_hi[7*l +: 7], 1'b0, dly_lo[7*l +: 7]};
         assign lane_word[l][4] = {15'd0, failed[l], traffic_errors[16*l +: 16]};
+        assign lane_word[l][5] = {16'd0, edge_ovr_en[l], 5'd0, first_edge[10*l +: 10]};
     end
 
     // reads give the value in use
@@ -219,10 +231,11 @@ module lodq_regs #(
             MARK:     read_value = {16'd0, marker};
             LATENCY:  read_value = {26'd0, host_latency};
             TRAFFIC:  read_value = {traffic_reads, traffic_writes};
+            DRAM:     read_value = {26'd0, dram_latency};
             default: begin
                 for (int i = 0; i < 7; i++)
                     if (reg_addr == TIMEOUT + 8'(i)) read_value = {12'd0, timeouts[20*i +: 20]};
-                if (lane_hit && lane_reg <= 3'd4)
+                if (lane_hit && lane_reg <= 3'd5)
                     read_value = lane_word[lane_index][lane_reg];
             end
         endcase

@@ -30,6 +30,8 @@ module lodq_seq #(
     input  logic [4*LANES-1:0]  start_ovr,
     input  logic [6*LANES-1:0]  lat_ovr,
     input  logic [6*LANES-1:0]  arr_ovr,
+    input  logic [LANES-1:0]    edge_ovr_en,
+    input  logic [10*LANES-1:0] edge_ovr,
 
     output logic                busy,
     output logic                owns_bus,
@@ -69,7 +71,7 @@ module lodq_seq #(
     output logic [4*LANES-1:0]  word_start,
     output logic [6*LANES-1:0]  latency,
     output logic [6*LANES-1:0]  arrival,
-    output logic [LANES-1:0]    early,
+    output logic [10*LANES-1:0] first_edge,
     output logic [5:0]          arrival_max,
     output logic [5:0]          read_latency,
     output logic [7*LANES-1:0]  vref_lo,
@@ -256,10 +258,11 @@ module lodq_seq #(
     logic             lane_ok, lane_a, lane_b;
     logic [5:0]       lat_hi, lat_lo;
 
-    logic [LANES-1:0] pass_bits, ones_seen, zero_seen, marker_found, early_r;
+    logic [LANES-1:0] pass_bits, ones_seen, zero_seen, marker_found;
     logic [6*LANES-1:0] zero_cycle;
     logic [4*LANES-1:0] zero_bit, start_r;
     logic [6*LANES-1:0] arr_r;
+    logic [10*LANES-1:0] edge_r, edge_seen;
     logic             pass;
     logic [5:0]       zero_cycle_of [LANES];
     logic [3:0]       zero_bit_of [LANES];
@@ -287,6 +290,25 @@ module lodq_seq #(
         half = (hi > lo) ? 7'((hi - lo) >> 1) : 7'd0;
         if (track_offset != 0) return track_offset;
         return (half == 0) ? 7'd1 : half;
+    endfunction
+
+    function automatic logic [3:0] zeros(input logic [7:0] entries);
+        logic [3:0] count;
+        count = '0;
+        for (int b = 0; b < 8; b++) count = count + {3'd0, !entries[b]};
+        return count;
+    endfunction
+
+    // First strobe edge in steps of 125 ps after the start of the read command's word clock. The ring
+    // was full of ones, so the zeros of the first snapshot that holds any count the entries written
+    // since that edge, and the older snapshot was taken 2 ns before the cycle in which it shows.
+    function automatic logic [9:0] edge_of(input logic [5:0] cycle, input logic [15:0] entries);
+        logic [3:0]  older, newer;
+        logic [11:0] at;
+        older = zeros(entries[7:0]);
+        newer = zeros(entries[15:8]);
+        at    = (older != 0) ? 12'({cycle, 4'd0}) - 12'(older) : 12'({cycle, 4'd0}) + 12'd8 - 12'(newer);
+        return (at < 12'd16) ? 10'd0 : 10'(at - 12'd16);
     endfunction
 
     function automatic logic close(input logic [6:0] a, input logic [6:0] b);
@@ -885,14 +907,14 @@ module lodq_seq #(
 
         // the gate step holds the gate open until the lane has seen its first strobe edge
         assign gate_hold[l] = t_busy && t_wide && (state == GATE_ONES || !zero_seen[l]);
-        assign early[l]     = early_r[l];
 
         always_ff @(posedge clk or negedge rst_n)
             if (!rst_n) begin
                 ones_seen[l]          <= 1'b0;
                 zero_seen[l]          <= 1'b0;
                 marker_found[l]       <= 1'b0;
-                early_r[l]            <= 1'b0;
+                edge_r[10*l +: 10]    <= '0;
+                edge_seen[10*l +: 10] <= '0;
                 zero_cycle[6*l +: 6]  <= '0;
                 zero_bit[4*l +: 4]    <= '0;
                 start_r[4*l +: 4]     <= '0;
@@ -911,7 +933,9 @@ module lodq_seq #(
                         zero_seen[l]         <= 1'b1;
                         zero_cycle[6*l +: 6] <= (t_rel > 9'd63) ? 6'd63 : t_rel[5:0];
                         arr_r[6*l +: 6]      <= (t_rel > 9'd63) ? 6'd63 : t_rel[5:0];
-                        early_r[l]           <= (lane_stream[7:0] != 8'hff) || (lane_stream[15:8] == 8'h00);
+                        edge_seen[10*l +: 10] <= edge_of((t_rel > 9'd63) ? 6'd63 : t_rel[5:0], lane_stream);
+                        if (state != VREF_SWEEP)
+                            edge_r[10*l +: 10] <= edge_of((t_rel > 9'd63) ? 6'd63 : t_rel[5:0], lane_stream);
                         for (int b = 15; b >= 0; b--)
                             if (!lane_stream[b]) zero_bit[4*l +: 4] <= 4'(b);
                     end
@@ -922,10 +946,15 @@ module lodq_seq #(
                         start_r[4*l +: 4] <= t_rel[3:0];
                     end
                 end
+                // A VrefDQ point outside the eye can read the zeros burst as ones and show a later
+                // zero, which would open the gate late and leave its count of eight out of step with
+                // the bursts. The sweep therefore moves the gate only on trains that passed.
+                if (t_done && state == VREF_SWEEP && zero_seen[l] && !failed[l])
+                    edge_r[10*l +: 10] <= edge_seen[10*l +: 10];
                 if (state == RESET) begin
                     start_r[4*l +: 4] <= '0;
                     arr_r[6*l +: 6]   <= '0;
-                    early_r[l]        <= 1'b0;
+                    edge_r[10*l +: 10] <= '0;
                 end
             end
 
@@ -949,6 +978,7 @@ module lodq_seq #(
 
             latency[6*l +: 6] = (lat_ovr_en[l] && !frame_sweep) ? lat_ovr[6*l +: 6] : mine.lat;
             arrival[6*l +: 6] = (arr_ovr_en[l] && !gate_sweep) ? arr_ovr[6*l +: 6] : arr_r[6*l +: 6];
+            first_edge[10*l +: 10] = (edge_ovr_en[l] && !gate_sweep) ? edge_ovr[10*l +: 10] : edge_r[10*l +: 10];
         end
 
         assign vref_lo[7*l +: 7]  = mine.vlo;

@@ -113,3 +113,14 @@ def test_the_bench_tables_read():
     cases = logic.read_cases()
     assert "open_zq" in cases and len(cases) >= 10
     logic.read_misses(cases=cases)
+
+
+def test_worker_count_follows_lodq_jobs(monkeypatch):
+    monkeypatch.delenv("LODQ_JOBS", raising=False)
+    assert logic.worker_count() == logic.WORKERS
+    monkeypatch.setenv("LODQ_JOBS", "2")
+    assert logic.worker_count() == 2
+    for text in ("0", "two", ""):
+        monkeypatch.setenv("LODQ_JOBS", text)
+        with pytest.raises(logic.SpiceError):
+            logic.worker_count()

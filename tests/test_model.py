@@ -469,3 +469,13 @@ def test_bring_up_programs_the_drift_room(tmp_path):
     assert found["one"][1]["drift_room"] == found["two"][1]["drift_room"] == 37
     with pytest.raises(MeasureError, match="not 37"):
         model.bring_up(Corner(), CASES / "params_bench.txt", vvp, {"bad": {"wrong": 1}}, [])
+
+
+def test_simulations_follow_lodq_jobs(monkeypatch):
+    monkeypatch.delenv("LODQ_JOBS", raising=False)
+    assert model.simulations() == model.SIMULATIONS
+    monkeypatch.setenv("LODQ_JOBS", "2")
+    assert model.simulations() == 2
+    monkeypatch.setenv("LODQ_JOBS", "none")
+    with pytest.raises(model.SpiceError):
+        model.simulations()

@@ -34,6 +34,7 @@ module lodq_logic_tb;
   localparam logic [7:0] READS    = 8'h06;
   localparam logic [7:0] LATENCY  = 8'h08;
   localparam logic [7:0] TRAFFIC  = 8'h09;
+  localparam logic [7:0] DRAM     = 8'h0a;
   localparam logic [7:0] LANE     = 8'h40;
 
   localparam logic [31:0] START    = 32'h01;
@@ -966,6 +967,118 @@ module lodq_logic_tb;
     check_delay_codes();
   endtask
 
+  // A host write, then a host read given one to three word clocks after it, with a DRAM that answers within
+  // a few word clocks. The read is taken once the delayed write strobe has left the gates, 7 - L word
+  // clocks after the write at the earliest for a read latency of L.
+  task automatic read_after_write(input int given, input int dram_latency);
+    int          prior, latency_clocks, taken, due, got, earliest;
+    logic [31:0] value;
+    logic [15:0] sent;
+    string       label;
+    label = $sformatf("read given %0d after a write", given);
+    earliest = 7 - dram_latency > given ? 7 - dram_latency : given;
+    read_register(LATENCY, value);
+    latency_clocks = int'(value[5:0]);
+    idle(40);
+    for (int l = 0; l < LANES; l++) begin
+      start_count[l] = written_count[l];
+      des_edges[l]   = 0;
+    end
+    words[0] = write_word();
+    counting = 1;
+    @(negedge clk);
+    wait_ready();
+    prior           = model.u_dram.reads;
+    host_write      = 1'b1;
+    host_write_data = words[0];
+    taken = -1;
+    due   = -1;
+    got   = 0;
+    for (int cycle = 1; cycle <= given + latency_clocks + 24; cycle++) begin
+      @(negedge clk);
+      host_write = 1'b0;
+      host_read  = cycle >= given && taken < 0;
+      if (host_read && host_ready !== 1'b0) begin
+        taken = cycle;
+        due   = cycle + latency_clocks;
+      end
+      if (read_valid === 1'b1) begin
+        check(got == 0 && cycle == due, $sformatf("%s: read_valid in cycle %0d", label, cycle));
+        for (int l = 0; l < LANES; l++) begin
+          sent = model.u_dram.sent[l][(prior + 1) % LOG];
+          check(read_data[16*l +: 16] === sent, $sformatf("%s: lane %0d read %h, DRAM sent %h", label, l,
+                                                          read_data[16*l +: 16], sent));
+        end
+        got++;
+      end
+    end
+    host_read = 1'b0;
+    $display("%s: taken in cycle %0d", label, taken);
+    check(taken == earliest, $sformatf("%s: taken in cycle %0d, not %0d", label, taken, earliest));
+    check(got == 1, $sformatf("%s: %0d bursts marked valid", label, got));
+    written_check(label, 1);
+    counting = 0;
+    for (int l = 0; l < LANES; l++)
+      check(des_edges[l] == 8 * (model.u_dram.reads - prior),
+            $sformatf("%s: lane %0d deserialiser clocked %0d times for %0d bursts", label, l, des_edges[l],
+                      model.u_dram.reads - prior));
+    host_reads++;
+    host_writes++;
+  endtask
+
+  task automatic case_write_read();
+    int dram_latency;
+    int givens [5] = '{1, 2, 3, 1, 1};
+    if (!$value$plusargs("dram_read_latency=%d", dram_latency)) $fatal(1, "%s needs +dram_read_latency", case_name);
+    power_up();
+    write_register(TRAINING, QUICK_TRAINING);
+    write_register(READS, QUICK_READS);
+    write_register(DRAM, 32'(dram_latency));
+    bring_up(40000);
+    expect_done();
+    if (!done) verdict();
+    foreach (givens[g]) read_after_write(givens[g], dram_latency);
+    host_read_check("last read");
+  endtask
+
+  // The DRAM's launch moves by 500 ps between four bring-ups and the lanes' strobes lie 62.5 ps apart, so the
+  // first edges at the gates cover a word clock in 62.5 ps steps.
+  localparam int LAUNCH_STEPS = 4;
+
+  task automatic case_launch_sweep();
+    logic [31:0] framing, first;
+    power_up();
+    write_register(TRAINING, QUICK_TRAINING);
+    write_register(READS, QUICK_READS);
+    for (int step = 0; step < LAUNCH_STEPS; step++) begin
+      model.u_dram.launch_ps = 500.0 * step;
+      fixed_latency = -1;
+      write_register(CONTROL, START);
+      @(negedge clk);
+      cycles = 0;
+      while (!done && !fail && cycles < 40000) begin
+        @(negedge clk);
+        cycles++;
+      end
+      $display("launch %0.1f ps: done %0b fail %0b cause %0d after %0d word clocks", model.u_dram.launch_ps, done,
+               fail, cause, cycles);
+      expect_done();
+      if (!done) verdict();
+      for (int l = 0; l < LANES; l++) begin
+        read_register(lane_register(l, 1), framing);
+        read_register(lane_register(l, 5), first);
+        $display("launch %0.1f ps lane %0d: arrival %0d, first edge %0d ps, %0d ps into its word clock",
+                 model.u_dram.launch_ps, l, framing[29:24], 125 * first[9:0], (125 * first[9:0]) % 2000);
+      end
+      for (int r = 0; r < 4; r++) begin
+        host_read_check($sformatf("launch %0.1f ps, read %0d", model.u_dram.launch_ps, r));
+        host_reads_check($sformatf("launch %0.1f ps, reads %0d", model.u_dram.launch_ps, r), 3);
+      end
+      host_write_check($sformatf("launch %0.1f ps, write", model.u_dram.launch_ps), 1);
+      host_read_check($sformatf("launch %0.1f ps, read after the write", model.u_dram.launch_ps));
+    end
+  endtask
+
   // watchdog, in simulated time
   real limit_us = 400.0;
 
@@ -1001,6 +1114,8 @@ module lodq_logic_tb;
     else if (case_name == "collision") case_collision();
     else if (case_name == "host_ready") case_host_ready();
     else if (case_name == "track_centre") case_track_centre();
+    else if (case_name == "write_read_5" || case_name == "write_read_6") case_write_read();
+    else if (case_name == "launch_sweep") case_launch_sweep();
     else $fatal(1, "unknown case %s", case_name);
     verdict();
   end

@@ -61,11 +61,16 @@ module lodq_ctrl_tb;
         end
     endtask
 
+    // Icarus answered $isunknown wrongly on one concatenation of every output, though each output
+    // alone was known, so each is checked by itself
     function automatic bit outputs_known();
-        return !$isunknown({reg_rdata, done, fail, cause, read_data, host_ready, read_valid, rst_b, txd,
-                            wr_en, drv48, odt_en, odt120, rx_en, pu_code, pd_code, zq_pu_try,
-                            zq_pd_try, zq_en, zq_sel, zq_swap, vref_code, dly_code, gate_en,
-                            dram_command, dram_pattern});
+        return !$isunknown(reg_rdata) && !$isunknown(done) && !$isunknown(fail) && !$isunknown(cause)
+            && !$isunknown(read_data) && !$isunknown(host_ready) && !$isunknown(read_valid) && !$isunknown(rst_b)
+            && !$isunknown(txd) && !$isunknown(wr_en) && !$isunknown(drv48) && !$isunknown(odt_en)
+            && !$isunknown(odt120) && !$isunknown(rx_en) && !$isunknown(pu_code) && !$isunknown(pd_code)
+            && !$isunknown(zq_pu_try) && !$isunknown(zq_pd_try) && !$isunknown(zq_en) && !$isunknown(zq_sel)
+            && !$isunknown(zq_swap) && !$isunknown(vref_code) && !$isunknown(dly_code) && !$isunknown(gate_en)
+            && !$isunknown(dram_command) && !$isunknown(dram_pattern);
     endfunction
 
     task automatic reg_wr(input logic [7:0] a, input logic [31:0] d);

@@ -173,9 +173,10 @@ rounds toward the weaker leg; finer trim near 240 ohm belongs with the wider tri
 
 
 The logic bench (`logic`, `python3 -m lodq.logic`) closes the logic's loops around the model with parameter sets of its
-own in tests/cases/. It ran 24 cases with no failure and one listed miss (reads with a chattering idle strobe between
-them, which a gate that moves on word-clock edges cannot reject; tb/logic/misses.txt), flagged the open ZQ resistor,
-and its reset test showed no unknown output (`signoff sim signoff/lodq.toml logic`, 1588 CPU s). The planted slip in
+own in tests/cases/. It ran 27 cases with no failure and one listed miss (reads with a chattering idle strobe between
+them, which a gate enable that moves in 500 ps steps cannot reject; tb/logic/misses.txt), flagged the open ZQ resistor,
+and its reset test showed no unknown output (`signoff sim signoff/lodq.toml logic`, 1062 CPU s with two cases at a
+time). The planted slip in
 tests/faults/logic_zq_rounding.patch makes it fail. doc/logic.rst is the logic's reference and doc/model.rst the
 model's.
 
