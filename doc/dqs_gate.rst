@@ -249,6 +249,34 @@ fast by 0.7 s. At slow the start-up wave of the delay lines leaves the gate
 inputs at 0.959 ns, 41 ps before the first ``gate_en`` rises, and the last
 falling edge of the second read reaches them 117 ps before the run stops.
 
+The ``dqs_idle`` and ``gate_count`` benches and the ``dqs_rx`` bench's idle
+headroom row came after those runs. They were run at 0.30 fF on their own,
+by ``signoff sim signoff/lodq.toml BENCH --corner NAME -D
+estimates=circuits/estimates_wires.spice`` (runs wires_idle_NAME,
+wires_count_NAME and wires_new_NAME, schematics), and every one of their
+rows holds at every corner.
+
+============================== ======= ========== ========== ==========
+Figure at 0.30 fF              Limit   Typical    Slow       Fast
+============================== ======= ========== ========== ==========
+dqs_idle edges and steps       0       0          0          0
+dqs_idle gate opens, preamble  1       1          1          1
+Biased edges of a read                 4          6          2
+Bias-on rising edge early, ps          13.4       16.4       11.3
+Bias-on falling edge late, ps          19.5       23.7       17.0
+gate_count edges and steps     0       0          0          0
+gate_count edges a burst       16      16         16         16
+gate_count idle levels         2       2          2          2
+Judged burst arrival, ps               940.7      1239.8     783.9
+dqs_rx idle headroom, mV       54      65.3       80.9       67.0
+============================== ======= ========== ========== ==========
+
+At 0.30 fF the dqs_idle bench first stopped at slow before the first
+delayed edge after the preamble had passed the gate, so its run was
+lengthened by 350 ps, and gate_count first placed its early fall from the
+arrivals at 0.15 fF, 66 ps ahead of the burst at slow, which led to its probe
+deck (doc/failures/dqs_gate.rst).
+
 Idle bias
 ---------
 
@@ -369,10 +397,13 @@ receive chains hang on the pads, each with its own ``gate_en``, which rises
 a quarter word before the DRAM's launch and falls after the judged burst's
 first rising edge at the gate by the time in the table. The judged burst's
 eighth falling edge follows that rising edge by 15 UI. The arrival of that
-edge at the gate, from the DRAM's launch, is taken per corner from the
-designed chain of the gate bench at the lane's codes (runs
-gate_codes_typical, gate_codes_slow and gate_codes_fast, schematics), and
-the bench stops if a fall misses its place against the edges it measures.
+edge at the gate, from the DRAM's launch, comes from a first deck with one
+unshifted chain and the same read, run up to 1.8 ns after the launch. The
+bench stops if a fall then misses its place against the edges that the
+second deck measures. The runs below placed the falls from per-corner
+arrivals taken from the gate bench (872.9, 1132.5 and 742.6 ps), which at
+0.30 fF of wire load put the early fall up to 66 ps ahead of the burst, so
+the probe deck replaced them.
 
 ========= ================== =============================================
 Chain     gate_en falls      Place that the bench requires

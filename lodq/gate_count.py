@@ -11,9 +11,10 @@ JUDGED = READ + gate.WORD
 # bench's.
 STOP = READ + gate.BURSTS * gate.WORD + gate.POSTAMBLE + gate.TAIL + 0.4e-9
 
-# launch of the judged burst at the DRAM to its first rising edge at the gate inputs, at the lane's codes
-# (designed chain of the dqs_gate bench, runs gate_codes_typical, gate_codes_slow and gate_codes_fast)
-ARRIVAL = {"typical": 872.9e-12, "slow": 1132.5e-12, "fast": 742.6e-12}
+# A first deck with one unshifted chain runs until the judged burst's first rising edge has reached the gate
+# on the slowest path seen (1.13 ns after the launch at slow, 1.24 ns with the wire load doubled), and gives
+# that edge's arrival, from which the second deck places every fall of gate_en.
+PROBE_STOP = JUDGED + 1.8e-9
 
 # fall of gate_en after the judged burst's first rising edge at the gate, whose eighth falling edge is 15 UI later
 FALLS = {"early": 40e-12, "middle": 1000e-12, "late": 15 * UI - 60e-12, "low": 1000e-12}
@@ -34,10 +35,25 @@ class CountError(RuntimeError):
     pass
 
 
-def falls(corner):
-    if corner not in ARRIVAL:
-        raise CountError(f"no strobe arrival for corner {corner!r}")
-    return {name: JUDGED + ARRIVAL[corner] + after for name, after in FALLS.items()}
+def falls(arrival):
+    """Fall of each chain's gate_en, from the judged burst's arrival at the gate after the DRAM's launch."""
+    if not 0.0 < arrival < gate.WORD:
+        raise CountError(f"the judged burst reaches the gate {arrival * 1e12:.0f} ps after its launch, "
+                         "outside 0 to 16 UI")
+    return {name: JUDGED + arrival + after for name, after in FALLS.items()}
+
+
+def arrival(data, vdd, name="probe"):
+    """Launch of the judged burst to its first rising edge at the gate inputs, from the probe deck."""
+    time = data["time"]
+    pad = data["v(dqs_t)"] - data["v(dqs_c)"]
+    pad_rises = measure.crossings(time, pad, gate.PAD_THRESHOLD, "rise", "strobe pad")
+    first_pad = gate.first_after(pad_rises, READ, "strobe pad rise")
+    rises = measure.crossings(time, data[f"v(dly_{name})"], vdd / 2, "rise", "delayed strobe")
+    rises = rises[rises > first_pad]
+    if rises.size < 9:
+        raise measure.MeasureError(f"the probe deck shows {rises.size} delayed rising edges of the read, not 9")
+    return float(rises[8]) - JUDGED
 
 
 def placement(name, fall, spans):
@@ -52,12 +68,22 @@ def placement(name, fall, spans):
     return after, last - fall
 
 
-def deck(vdd, vddq, codes, netlist, corner):
+def probe_deck(vdd, vddq, codes, netlist):
+    """One read on the strobe pads and one unshifted chain, its gate_en held high."""
+    lines = gate.pads(vdd, vddq, codes, netlist, reads=[READ], write=False)
+    lines += gate.gate_en_source("gate_en_probe", [(READ - gate.WORD / 4, PROBE_STOP)], vdd)
+    chain_lines, chain_save = gate.chain("probe", 0.0, "gate_en_probe")
+    lines += chain_lines
+    lines.append(f".tran {gate.STEP} {PROBE_STOP:.6g} uic")
+    return "\n".join(lines), ["v(dqs_t)", "v(dqs_c)"] + chain_save
+
+
+def deck(vdd, vddq, codes, netlist, placed):
     """One read on the strobe pads, and one receive chain for each fall of gate_en."""
     lines = gate.pads(vdd, vddq, codes, netlist, reads=[READ], write=False)
     save = ["v(dqs_t)", "v(dqs_c)"]
     rise = READ - gate.WORD / 4
-    for name, fall in falls(corner).items():
+    for name, fall in placed.items():
         node = f"gate_en_{name}"
         lines += gate.gate_en_source(node, [(rise, fall)], vdd)
         chain_lines, chain_save = gate.chain(name, SHIFTS[name], node)
@@ -67,11 +93,11 @@ def deck(vdd, vddq, codes, netlist, corner):
     return "\n".join(lines), save
 
 
-def judge(data, vdd, corner):
+def judge(data, vdd, placed):
     time = data["time"]
     pad = data["v(dqs_t)"] - data["v(dqs_c)"]
     figures, levels = {}, []
-    for name, fall in falls(corner).items():
+    for name, fall in placed.items():
         result = gate.judge_chain(time, pad, data[f"v(dly_{name})"], data[f"v(strobe_{name})"],
                                   data[f"v(strobe_b_{name})"],
                                   [data[f"v(xdes_even_{name}.div_a)"], data[f"v(xdes_even_{name}.div_b)"]],
@@ -100,9 +126,13 @@ def main():
         environment = Environment()
         environment.folder.mkdir(parents=True, exist_ok=True)
         vdd, vddq = environment.params["vdd"], environment.params["vddq"]
-        body, save = deck(vdd, vddq, gate.LANE_CODES[corner], environment.netlist.read_text(), corner)
-        data = run(environment, "gate_count", body, save)
-        figures = judge(data, vdd, corner)
+        netlist = environment.netlist.read_text()
+        body, save = probe_deck(vdd, vddq, gate.LANE_CODES[corner], netlist)
+        reached = arrival(run(environment, "gate_count_probe", body, save), vdd)
+        placed = falls(reached)
+        body, save = deck(vdd, vddq, gate.LANE_CODES[corner], netlist, placed)
+        figures = judge(run(environment, "gate_count", body, save), vdd, placed)
+        figures["arrival_ps"] = reached * 1e12
     except (SpiceError, CountError, gate.GateError, measure.MeasureError) as error:
         print(f"gate_count bench failed: {error}", file=sys.stderr)
         return 1

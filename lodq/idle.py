@@ -35,7 +35,7 @@ NOISE_SEED = 1
 GATE_EN = SETTLE + IDLE_UI * UI
 DRIVE = GATE_EN + 2 * UI
 PREAMBLE = 2 * UI
-STOP = DRIVE + PREAMBLE + 1.25e-9
+STOP = DRIVE + PREAMBLE + 1.6e-9
 
 # a chain idles high while its dqs_rx output stays above this share of the supply
 HIGH = 0.8

@@ -10,7 +10,6 @@ UI = gate.UI
 PAD_DELAY = 300e-12
 DELAY = 450e-12
 GATE_DELAY = 20e-12
-CORNER = "fast"
 
 
 def chain_data(name, extra_strobe=(), idle_high=False):
@@ -38,22 +37,39 @@ def chain_data(name, extra_strobe=(), idle_high=False):
     return data
 
 
-def bench_data(monkeypatch, extra_strobe=()):
-    # the arrival that these waveforms give: pad delay, path delay and half of a 10 ps edge
-    monkeypatch.setitem(gate_count.ARRIVAL, CORNER, PAD_DELAY + DELAY + 5e-12)
+# the arrival that these waveforms give: pad delay, path delay and half of a 10 ps edge
+ARRIVAL = PAD_DELAY + DELAY + 5e-12
+
+
+def bench_data(extra_strobe=()):
     data = {}
     for name in gate_count.FALLS:
         data.update(chain_data(name, extra_strobe if name == "late" else (), name != "low"))
     return data
 
 
-def test_falls_in_order_and_unknown_corner_fails(monkeypatch):
-    monkeypatch.setitem(gate_count.ARRIVAL, CORNER, 700e-12)
-    falls = gate_count.falls(CORNER)
+def test_falls_in_order_and_an_impossible_arrival_fails():
+    falls = gate_count.falls(700e-12)
     assert falls["early"] < falls["middle"] < falls["late"]
     assert falls["late"] - falls["early"] == pytest.approx(15 * UI - 100e-12)
+    assert falls["early"] == pytest.approx(gate_count.JUDGED + 740e-12)
     with pytest.raises(gate_count.CountError):
-        gate_count.falls("nokit")
+        gate_count.falls(-10e-12)
+    with pytest.raises(gate_count.CountError):
+        gate_count.falls(2.5e-9)
+
+
+def test_arrival_known_answer():
+    data = chain_data("probe")
+    assert gate_count.arrival(data, VDD) == pytest.approx(ARRIVAL, abs=1e-12)
+
+
+def test_arrival_of_a_short_run_fails():
+    data = chain_data("probe")
+    keep = data["time"] < gate_count.JUDGED + 300e-12
+    data = {name: value[keep] for name, value in data.items()}
+    with pytest.raises(measure.MeasureError):
+        gate_count.arrival(data, VDD)
 
 
 def test_placement_known_answer_and_misses():
@@ -73,8 +89,8 @@ def test_placement_known_answer_and_misses():
         gate_count.placement("early", first + 15 * UI - 60e-12, spans)
 
 
-def test_judge_clean_chains(monkeypatch):
-    figures = gate_count.judge(bench_data(monkeypatch), VDD, CORNER)
+def test_judge_clean_chains():
+    figures = gate_count.judge(bench_data(), VDD, gate_count.falls(ARRIVAL))
     for name in gate_count.FALLS:
         assert figures[f"{name}_closed_edges"] == 0
         assert figures[f"{name}_closed_steps"] == 0
@@ -87,30 +103,29 @@ def test_judge_clean_chains(monkeypatch):
     assert figures["late_fall_before_last_ps"] == pytest.approx(60, abs=1)
 
 
-def test_judge_counts_an_edge_after_the_burst(monkeypatch):
+def test_judge_counts_an_edge_after_the_burst():
     late = gate_count.READ + gate.BURSTS * gate.WORD + 1.2e-9
-    figures = gate_count.judge(bench_data(monkeypatch, extra_strobe=[late]), VDD, CORNER)
+    figures = gate_count.judge(bench_data(extra_strobe=[late]), VDD, gate_count.falls(ARRIVAL))
     assert figures["late_closed_edges"] == 1
     assert figures["early_closed_edges"] == 0
 
 
-def test_judge_missing_vector_fails(monkeypatch):
-    data = bench_data(monkeypatch)
+def test_judge_missing_vector_fails():
+    data = bench_data()
     del data["v(dly_middle)"]
     with pytest.raises(KeyError):
-        gate_count.judge(data, VDD, CORNER)
+        gate_count.judge(data, VDD, gate_count.falls(ARRIVAL))
 
 
-def test_judge_flat_strobe_fails(monkeypatch):
-    data = bench_data(monkeypatch)
+def test_judge_flat_strobe_fails():
+    data = bench_data()
     data["v(dly_early)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
-        gate_count.judge(data, VDD, CORNER)
+        gate_count.judge(data, VDD, gate_count.falls(ARRIVAL))
 
 
-def test_deck_has_four_chains_and_no_write(monkeypatch):
-    monkeypatch.setitem(gate_count.ARRIVAL, CORNER, 700e-12)
-    body, save = gate_count.deck(0.7, 0.7, {"pu": 2, "pd": 1, "dly": 60}, leg_netlist(), CORNER)
+def test_deck_has_four_chains_and_no_write():
+    body, save = gate_count.deck(0.7, 0.7, {"pu": 2, "pd": 1, "dly": 60}, leg_netlist(), gate_count.falls(700e-12))
     lines = body.split("\n")
     gates = [line for line in lines if line.startswith("xgate_")]
     assert len(gates) == 4
@@ -119,7 +134,7 @@ def test_deck_has_four_chains_and_no_write(monkeypatch):
     assert "v(gate_en_late)" in save
 
 
-def test_one_idle_level_is_one_polarity(monkeypatch):
-    data = bench_data(monkeypatch)
+def test_one_idle_level_is_one_polarity():
+    data = bench_data()
     data.update(chain_data("low", (), True))
-    assert gate_count.judge(data, VDD, CORNER)["idle_polarities"] == 1
+    assert gate_count.judge(data, VDD, gate_count.falls(ARRIVAL))["idle_polarities"] == 1

@@ -200,3 +200,17 @@ Lane codes and the idle bias
   ended smoothly at 200 ps it stopped at 196 ps. The same deck without the
   holds ran through, so the preset was left out of the bench.
 
+- The first count bench placed each fall of ``gate_en`` from a per-corner
+  arrival of the judged burst taken from the gate bench at 0.15 fF. With
+  the wire load doubled the arrival grew by 68, 107 and 41 ps at typical,
+  slow and fast, and the early fall landed 25, 66 and 1 ps ahead of the
+  burst, so the bench stopped (runs wires_new_NAME). A first deck with one
+  chain now measures the arrival at the run's own load and codes, which
+  added about 25 % to the bench's CPU.
+
+- At 0.30 fF the dqs_idle bench at slow stopped 15 ps after the first
+  delayed rising edge of its strobe pulse reached the gate, before the gate
+  passed it, so the bench judged that the gate had not opened in the
+  preamble (run wires_new_slow). Its run now lasts 1.6 ns after the
+  preamble instead of 1.25 ns.
+

@@ -215,11 +215,11 @@ the gate opens on the delayed strobe. They clock the lead-in burst, and the case
 (review_idle_bias_edges). Before the bias, the gate bench at the delay code 46 stopped at typical because the designed
 chain's released strobe still sat between the rails when the bench sampled it (doc/failures/dqs_gate.rst).
 
-The `gate_count` bench runs the first read of the gate bench with four chains, whose `gate_en` falls 40 ps after the
-judged burst's first rising edge at the gate, 1000 ps after it, and 60 ps before its eighth falling edge, and one
-chain shifted 120 mV on dqs_rx's input pair, beyond the idle bias, so that it idles low. Every chain gave 16 edges in each burst and no edge or
-divider step while closed at every corner (runs count3_NAME, 238 to 294 CPU s). These figures come from `signoff sim` runs,
-one bench at one corner, on this state (schematics), not from CI.
+The `gate_count` bench runs the first read of the gate bench with four chains. In three of them `gate_en` falls 40 ps
+after the judged burst's first rising edge at the gate, 1000 ps after it, and 60 ps before its eighth falling edge,
+and a fourth chain is shifted 120 mV on dqs_rx's input pair, beyond the idle bias, so that it idles low. Every chain
+gave 16 edges in each burst and no edge or divider step while closed at every corner (runs count3_NAME, 238 to 294 CPU
+s). These figures come from `signoff sim` runs, one bench at one corner, on this state (schematics), not from CI.
 
 ### Planted faults
 
