@@ -11,7 +11,7 @@ vpad_c pad_top pad_c_src pulse(0 0.3 {start-9p} 18p 18p 107p 250p)
 vpad_t pad_top pad_t_src pulse(0 0.3 {start+116p} 18p 18p 107p 250p)
 rpad_t pad_t_src dqs_t 200
 rpad_c pad_c_src dqs_c 200
-xdqs dqs_t dqs_c vdd 0 dqs_out vdd 0 dqs_rx dvt_na_p={receiver_offset}
+xdqs dqs_t dqs_c vdd dqs_out vdd 0 dqs_rx dvt_na_p={receiver_offset}
 
 * stand-in for dqs_dly at its shortest code, strobe_b one inverter later
 nsplit_n split dqs_out 0 0 nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)}

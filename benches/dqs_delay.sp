@@ -11,7 +11,7 @@ vstrobe_c strobe_cm strobe_c_src pulse(-100m 100m {lead} 18p 18p 107p {period})
 rstrobe_t strobe_t_src dqs_t 200
 rstrobe_c strobe_c_src dqs_c 200
 venable enable 0 {vdd}
-xrx dqs_t dqs_c enable 0 in vdds 0 dqs_rx
+xrx dqs_t dqs_c enable in vdds 0 dqs_rx
 
 * code, c0 to c3 step once a pitch and c4 to c6 hold the coarse rows of a run
 vcode0 code0 0 pulse({vdd*fine} {vdd} {lead+pitch-settle} 20p 20p {pitch-20p} {2*pitch})
@@ -45,11 +45,8 @@ cdes_odd clock_odd 0 {1f*cscale}
 
 * The operating point of the long inverter chain does not converge from zero,
 * so every tap, foot and latch starts at its level with the strobe low, and
-* the receiver output is held low until the operating point is found. The idle
-* bias nodes of dqs_rx start at ground, since without them the operating point
-* failed at typical in one of the sweep's runs.
+* the receiver output is held low until the operating point is found.
 .ic v(in)=0
-.nodeset v(xrx.idle_x)=0 v(xrx.dummy_x)=0
 .nodeset v(xdly.line0)={vdd} v(xdly.line1)=0 v(xdly.line2)={vdd} v(xdly.line3)=0 v(xdly.line4)={vdd}
 + v(xdly.line5)=0 v(xdly.line6)={vdd} v(xdly.line7)=0 v(xdly.line8)={vdd} v(xdly.line9)=0
 + v(xdly.line10)={vdd} v(xdly.line11)=0 v(xdly.line12)={vdd} v(xdly.line13)=0 v(xdly.line14)={vdd}

@@ -1,4 +1,4 @@
-dqs_rx against rx_amp, delay skew, duty cycle, the idle strobe and the idle bias
+dqs_rx against rx_amp, delay skew, duty cycle and the idle strobe
 
 * supplies
 vdd vdd 0 {vdd}
@@ -33,28 +33,16 @@ xslice_odd outp outn strobe_b q_odd q_odd_b vdd_slicer 0 slicer
 * strobe path loaded with a copy of the first inverter of dqs_dly
 * The whole line is left out because its operating point needs a nodeset on
 * every tap, and only its first stage loads dqs_rx.
-xdqs dqs_t dqs_c en 0 out vdds 0 dqs_rx
+xdqs dqs_t dqs_c en out vdds 0 dqs_rx
 nload_p out_b out vdd_load vdd_load pmos_lvt l=20n nfin=5 asej={asd(5)} adej={asd(5)} psej={psd(5)} pdej={psd(5)}
 nload_n out_b out 0 0 nmos_lvt l=20n nfin=4 asej={asd(4)} adej={asd(4)} psej={psd(4)} pdej={psd(4)}
 
 * idle strobe, both pads held at vddq by 60 ohm termination
 ridle_t vddq idle_t 60
 ridle_c vddq idle_c 60
-xidle idle_t idle_c en 0 idle_out vdds_idle 0 dqs_rx
+xidle idle_t idle_c en idle_out vdds_idle 0 dqs_rx
 nidle_p idle_out_b idle_out vdd_load vdd_load pmos_lvt l=20n nfin=5 asej={asd(5)} adej={asd(5)} psej={psd(5)} pdej={psd(5)}
 nidle_n idle_out_b idle_out 0 0 nmos_lvt l=20n nfin=4 asej={asd(4)} adej={asd(4)} psej={psd(4)} pdej={psd(4)}
-
-* trip at the idle common mode without and with the idle bias, out loaded as above
-vtrip_cm trip_cm 0 {vddq}
-vtrip trip_d 0 0
-btrip_t trip_t 0 v=v(trip_cm)+v(trip_d)/2
-btrip_c trip_c 0 v=v(trip_cm)-v(trip_d)/2
-xtrip_off trip_t trip_c en 0 trip_off vdds_idle 0 dqs_rx
-xtrip_on trip_t trip_c en en trip_on vdds_idle 0 dqs_rx
-ntrip_off_p trip_off_b trip_off vdd_load vdd_load pmos_lvt l=20n nfin=5 asej={asd(5)} adej={asd(5)} psej={psd(5)} pdej={psd(5)}
-ntrip_off_n trip_off_b trip_off 0 0 nmos_lvt l=20n nfin=4 asej={asd(4)} adej={asd(4)} psej={psd(4)} pdej={psd(4)}
-ntrip_on_p trip_on_b trip_on vdd_load vdd_load pmos_lvt l=20n nfin=5 asej={asd(5)} adej={asd(5)} psej={psd(5)} pdej={psd(5)}
-ntrip_on_n trip_on_b trip_on 0 0 nmos_lvt l=20n nfin=4 asej={asd(4)} adej={asd(4)} psej={psd(4)} pdej={psd(4)}
 
 .control
 * strobe crossing at both ends of its common-mode range
@@ -115,19 +103,5 @@ foreach side low high
   end
   let k = k + 1
 end
-
-* trips from a sweep of the pad difference, in mV of input
-dc vtrip -0.15 0.15 0.25m
-let half = v(vdds_idle)[0]/2
-meas dc trip_plain when v(trip_off)=$&half cross=1 > /dev/null
-meas dc trip_idle when v(trip_on)=$&half cross=1 > /dev/null
-let dqs_rx_trip_mv = trip_plain*1e3
-let dqs_rx_trip_idle_mv = trip_idle*1e3
-let dqs_rx_idle_shift_mv = (trip_plain - trip_idle)*1e3
-let dqs_rx_idle_headroom_mv = -trip_idle*1e3
-echo dqs_rx_trip_mv = $&dqs_rx_trip_mv
-echo dqs_rx_trip_idle_mv = $&dqs_rx_trip_idle_mv
-echo dqs_rx_idle_shift_mv = $&dqs_rx_idle_shift_mv
-echo dqs_rx_idle_headroom_mv = $&dqs_rx_idle_headroom_mv
 .endc
 .end

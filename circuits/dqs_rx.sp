@@ -1,4 +1,4 @@
-.subckt dqs_rx inp inn en idle out vdd vss params: dvt_na_p=0 dvt_na_n=0 dvt_nconv_p=0 dvt_nconv_n=0 dvt_nload_d=0 dvt_nload_m=0
+.subckt dqs_rx inp inn en out vdd vss params: dvt_na_p=0 dvt_na_n=0 dvt_nconv_p=0 dvt_nconv_n=0 dvt_nload_d=0 dvt_nload_m=0
 
 * enable
 nen_p en_b en vdd vdd pmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ switches the bias only
@@ -18,15 +18,6 @@ na_p npath_n inp src_na vss nmos_lvt l=20n nfin=8 asej={asd(8)} adej={asd(8)} ps
 na_n npath_p inn src_na vss nmos_lvt l=20n nfin=8 asej={asd(8)} adej={asd(8)} psej={psd(8)} pdej={psd(8)} delvtrand={dvt_na_n} $ matches na_p
 rnpath_p vdd npath_p {15.5k*rscale}
 rnpath_n vdd npath_n {15.5k*rscale}
-
-* idle bias
-* While idle is high, a copy of the reference current is drawn from npath_n, which moves the trip toward a
-* negative input so that a released strobe at 0 V rests with out high. The dummy pair keeps npath_p loaded
-* like npath_n, so the strobe edges do not move while idle is low.
-nidle_sw npath_n idle idle_x vss nmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ a switch, smallest load on npath_n
-nidle_src idle_x bias_n vss vss nmos_lvt l=20n nfin=4 asej={asd(4)} adej={asd(4)} psej={psd(4)} pdej={psd(4)} $ two thirds of the tail, which moves the trip 62 to 74 mV, more than 4.5 sigma of the pair
-ndummy_sw npath_p vss dummy_x vss nmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ never on, matches nidle_sw on npath_p
-ndummy_src dummy_x bias_n vss vss nmos_lvt l=20n nfin=4 asej={asd(4)} adej={asd(4)} psej={psd(4)} pdej={psd(4)} $ matches nidle_src
 
 * converter to cmos
 * The balanced level of conv sits below the inverter threshold, which acts as
@@ -49,8 +40,6 @@ cbias_n bias_n vss {cwire*cscale}
 csrc_na src_na vss {cwire*cscale}
 cnpath_p npath_p vss {cwire*cscale}
 cnpath_n npath_n vss {cwire*cscale}
-cidle_x idle_x vss {cwire*cscale}
-cdummy_x dummy_x vss {cwire*cscale}
 csrc_conv src_conv vss {cwire*cscale}
 cconv conv vss {cwire*cscale}
 cmirror mirror vss {cwire*cscale}

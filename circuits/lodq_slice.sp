@@ -36,7 +36,7 @@ xdac vref_top vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 
 xrx dq vref rx_en rx_p rx_n vdd vss rx_amp
 
 * read strobe
-xdqs_rx dqs_t dqs_c rx_en gate_closed dqs_in vdds vss dqs_rx
+xdqs_rx dqs_t dqs_c rx_en dqs_in vdds vss dqs_rx
 xdly dqs_in dly_code0 dly_code1 dly_code2 dly_code3 dly_code4 dly_code5 dly_code6 strobe_dly strobe_dly_b vdds vss dqs_dly
 xgate strobe_dly strobe_dly_b gate_en rst_b strobe strobe_b gate_closed vdds vss dqs_gate
 

@@ -76,7 +76,7 @@ pod_leg_pu     on c0 c1 c2 c3 c4 pad vddq vss
 pod_leg_pd     on c0 c1 c2 c3 c4 pad vddq vss
 zq_cmp         zq zqi sel swap clk out vdd vddq vss
 rx_amp         inp inn en outp outn vdd vss
-dqs_rx         inp inn en idle out vdd vss
+dqs_rx         inp inn en out vdd vss
 vref_boost     clk en top vddq vss
 vref_dac       top c0 c1 c2 c3 c4 c5 c6 vref vdd vss
 slicer         inp inn clk q qb vdd vss
@@ -139,10 +139,7 @@ rx_amp
 
 dqs_rx
     A copy of the input stage of rx_amp with a CMOS output, ``out`` high
-    when ``inp`` (DQS_t) is above ``inn`` (DQS_c). While ``idle`` is high
-    the trip moves 62 to 74 mV below 0 V of input, so that a released
-    strobe rests with ``out`` high. The slice drives ``idle`` from the
-    strobe gate's ``closed`` output.
+    when ``inp`` (DQS_t) is above ``inn`` (DQS_c).
 
 vref_boost
     A charge pump clocked by ``clk`` that holds ``top`` between 0.70 and

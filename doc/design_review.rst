@@ -444,14 +444,10 @@ parameter sets and the dqs_delay figures, and nothing was simulated.
      - dqs_rx gets an idle bias of about 50 mV toward idle high while the
        gate is closed, removed when it opens, so that every part within 4.5
        sigma idles high; a fixed bias would cost 6.6 ps of each strobe edge.
-       Built from the gate's ``closed`` output, with a trip shift of 62 to
-       74 mV. The bias leaves only when the delayed strobe opens the gate, so
-       the first two to five edges of a read still pass with it.
-     - Bench ``dqs_idle`` at every corner, with the trip planted at 0 V and
-       1 mV either side and seeded noise of 2 mV rms on the pads: no false
-       edge or step, every receiver idling high, the gate opening in the
-       preamble. Bench ``dqs_rx`` row dqs_rx_idle_headroom. Logic bench case
-       read_spacing_chatter on the model with the bias (pending,
+       Not built yet.
+     - dqs_gate bench with the trip planted at 0 V and 1 mV either side and a
+       seeded 2 mV noise source on the input pair, no false edge; logic bench
+       case read_spacing_chatter passes on the model with the bias (pending,
        review_strobe_chatter).
    * - 39
      - A host read in the word clock after a write can open the gate on the

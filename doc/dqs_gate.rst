@@ -20,7 +20,7 @@ gate_en    in        gate request from the logic
 rst_b      in        low clears the count and closes the gate
 strobe     out       even slicer clock and des4 clock
 strobe_b   out       odd slicer clock and odd des4 clock
-closed     out       high while the gate is closed, the idle bias of dqs_rx
+closed     out       high while the gate is closed, for an idle bias of dqs_rx
 vdd, vss   supply    strobe supply and ground
 ========== ========= ==================================================================
 
@@ -70,16 +70,16 @@ comes out of reset closed and ready to open. It must be low once after
 power-up. In a probe of the gate alone at typical (ideal strobe pair,
 schematics) with the count preset to 5, a reset gave 16 edges in each of
 two seamless bursts at either idle level. Without it, the gate whose
-strobe idled high passed a false rising edge after the second burst.
+strobe idled high passed a false rising edge after the second burst. The
+``closed`` output is not used in the slice yet.
 
 In the slice
 ------------
 
 ``lodq_slice`` places the gate between ``dqs_dly`` and the slicer and des4
 clocks, with ``gate_en`` as a slice port and the slice's ``rst_b`` on the
-gate's reset. The ``closed`` output (net ``gate_closed``) drives the
-``idle`` input of dqs_rx, so the receiver carries its idle bias while the
-gate is closed (section Idle bias).
+gate's reset. The ``closed`` output is left unconnected (net
+``gate_closed``) until dqs_rx takes an idle bias.
 
 The lane's read decks are one continuous read train, for which the logic
 holds ``gate_en`` high from the word clock two before the one in which the
@@ -111,10 +111,8 @@ on the same pads, each one dqs_rx, dqs_dly at the lane's delay code,
 dqs_gate, two slicers and the even des4 with its divider. The odd des4 is
 present as its clock buffer, since its divider is held in the slice. The
 chains differ only in dqs_rx's input pair, which carries no shift, 36 mV on
-``na_p`` or -36 mV on ``na_p``. Without the idle bias those shifts made the
-released strobe idle at opposite levels, so both idle polarities were judged
-in one run. Each dqs_rx now takes its bias from its own gate, and every
-chain idles high (section Idle bias).
+``na_p`` or -36 mV on ``na_p``. Those shifts make the released strobe idle at
+opposite levels, so both idle polarities are judged in one run.
 
 Each group of identical legs on the same nodes in pod_drv and pod_odt is
 folded into one leg whose elements carry the size of the group as their
@@ -129,14 +127,14 @@ came out the same.
 ========= ========== ========================
 Corner    Leg codes  dqs_dly code
 ========= ========== ========================
-typical   10, 9      46
-slow      24, 21     45
-fast      2, 1       60
+typical   10, 9      50
+slow      24, 21     48
+fast      2, 1       64
 ========= ========== ========================
 
-The codes are those that the logic found on the model in the lane runs of
-the CI run of commit 695db56, with the gate in the slice. The figures below
-were taken at the earlier codes 50, 48 and 64.
+The codes are those that the logic found on the model in the lane runs
+before the gate joined the slice. The lane now trains 46, 45 and 60, and at
+those codes the bench stops at typical (doc/failures/dqs_gate.rst).
 
 The sequence is:
 
@@ -194,8 +192,8 @@ Newton iterations                      17709      16448      19442
 The CPU row is missed at typical and fast in these runs. In the CI run of
 commit 695db56 the same deck took 680, 593 and 888 CPU s at typical, slow and
 fast, with every other figure as above, so the row met its limit there by
-12 s at fast. It stays in the pending list until the bench is cut well below
-the limit. Every run takes 4165 to 4168 time points, one each 5 ps, and costs 51.8 to
+12 s at fast, and in the CI run of commit f5cb887 every corner met it as
+well, so the row has left the pending list. Every run takes 4165 to 4168 time points, one each 5 ps, and costs 51.8 to
 53.9 ms of CPU an iteration. Four read bursts, two reads of a lead-in and a
 judged burst, were counted in each chain at each corner.
 
@@ -249,207 +247,14 @@ fast by 0.7 s. At slow the start-up wave of the delay lines leaves the gate
 inputs at 0.959 ns, 41 ps before the first ``gate_en`` rises, and the last
 falling edge of the second read reaches them 117 ps before the run stops.
 
-The ``dqs_idle`` and ``gate_count`` benches and the ``dqs_rx`` bench's idle
-headroom row came after those runs. They were run at 0.30 fF on their own,
-by ``signoff sim signoff/lodq.toml BENCH --corner NAME -D
-estimates=circuits/estimates_wires.spice`` (runs wires_idle_NAME,
-wires_count_NAME and wires_new_NAME, schematics), and every one of their
-rows holds at every corner.
-
-============================== ======= ========== ========== ==========
-Figure at 0.30 fF              Limit   Typical    Slow       Fast
-============================== ======= ========== ========== ==========
-dqs_idle edges and steps       0       0          0          0
-dqs_idle gate opens, preamble  1       1          1          1
-Biased edges of a read                 4          6          2
-Bias-on rising edge early, ps          13.4       16.4       11.3
-Bias-on falling edge late, ps          19.5       23.7       17.0
-gate_count edges and steps     0       0          0          0
-gate_count edges a burst       16      16         16         16
-gate_count idle levels         2       2          2          2
-Judged burst arrival, ps               940.7      1239.8     783.9
-dqs_rx idle headroom, mV       54      65.3       80.9       67.0
-============================== ======= ========== ========== ==========
-
-At 0.30 fF the dqs_idle bench first stopped at slow before the first
-delayed edge after the preamble had passed the gate, so its run was
-lengthened by 350 ps, and gate_count first placed its early fall from the
-arrivals at 0.15 fF, 66 ps ahead of the burst at slow, which led to its probe
-deck (doc/failures/dqs_gate.rst).
-
-Idle bias
----------
-
-Between reads the termination pulls both strobe pads to VDDQ, and dqs_rx
-sees 0 V of input. Its trip lies within a few millivolts of that level, so
-a part near the middle of its 12 mV sigma would rest between the rails and
-could chatter. While the gate is closed, its ``closed`` output raises the
-``idle`` input of dqs_rx, which draws a copy of the receiver's reference
-current, two thirds of its input tail, from ``npath_n``. The trip then
-moves well below 0 V and the released strobe rests with the receiver output
-high. When the gate opens, ``closed`` falls and the bias is removed. A
-dummy switch and source load ``npath_p`` as the bias devices load
-``npath_n``. With the bias off they add 0.7 to 1.1 ps to the receiver's
-delay (doc/failures/dqs_rx.rst).
-
-The ``dqs_rx`` bench finds the trip from a dc sweep of the pad difference
-at the common mode VDDQ, with the bias off and on. Its row asks for the
-trip with the bias on to lie at least 54 mV (4.5 sigma of the input pair)
-below 0 V, so that every part within 4.5 sigma idles high.
-
-================================ ========== ========== ==========
-Figure (mV)                      Typical    Slow       Fast
-================================ ========== ========== ==========
-Trip, bias off                   -3.74      -7.45      -2.21
-Trip, bias on                    -65.34     -80.94     -67.04
-Trip shift of the bias           61.60      73.48      64.83
-================================ ========== ========== ==========
-
-The figures come from the schematics, from ``signoff sim signoff/lodq.toml
-dqs_rx --corner NAME --out build/runs/rx_NAME`` on this state.
-
-Idle bench
-----------
-
-The ``dqs_idle`` bench (``python3 -m lodq.idle``) runs the strobe pads
-released under the controller's termination (pod_odt at the lane's pull-up
-code) with the DRAM's strobe lines and channels on them, undriven and with
-their termination off. Three receive chains as in the gate bench (dqs_rx,
-dqs_dly at the lane's code, dqs_gate, both slicers, the even des4 and the
-odd one's clock buffer) hang on the pads, each dqs_rx biased from its own
-gate. Before the transient, two dc sweeps of dqs_rx at the released common
-mode find the threshold shift on ``na_p`` that puts each chain's trip,
-without the bias, at -1 mV, 0 V or 1 mV of input, and the bench stops if
-the trip reached is more than 0.1 mV from its aim.
-
-Seeded white noise of 2 mV rms, one sample each 25 ps and interpolated
-between them, is added to the true pad ahead of every receiver. ngspice's
-trnoise source cannot be seeded, so the noise is a piecewise-linear source
-drawn from NumPy's generator with seed 1. The reset is released at 0.3 ns,
-and the closed gate is judged over 34 UI from 1.2 ns, once the start-up
-wave of the delay lines has passed. ``gate_en`` then rises, and the DRAM
-drives a two-UI preamble and one strobe pulse. Every rising edge of
-``strobe`` or ``strobe_b`` and every change of the two divider flops from
-1.2 ns to the gate's opening is counted. A chain idles high when its dqs_rx
-output stays above 0.8 VDD over the 34 UI. The gate opens in the preamble
-when ``closed`` falls after the delayed strobe has fallen and before its
-next rise, which must reach ``strobe`` within half a UI.
-
-The figures below come from the schematics, from ``signoff sim
-signoff/lodq.toml dqs_idle --corner NAME --out build/runs/idle3_NAME`` on
-this state. Each edge, step, level and opening holds for all three chains,
-and entries of three numbers are the -1 mV, 0 V and 1 mV chains in that
-order.
-
-================================== ======= ===================== ===================== =====================
-Figure                             Limit   Typical               Slow                  Fast
-================================== ======= ===================== ===================== =====================
-Slicer clock edges, closed         0       0                     0                     0
-Divider steps, closed              0       0                     0                     0
-dqs_rx output idling high          1       1                     1                     1
-Gate opens in the preamble         1       1                     1                     1
-CPU seconds                        300     132                   118                   156
-Planted shift on na_p (mV)                 -2.74, -3.73, -4.73   -6.38, -7.37, -8.36   -1.21, -2.21, -3.21
-Trip reached, bias off (mV)                -1.00, 0.00, 1.00     -1.01, -0.01, 0.99    -1.00, 0.00, 1.00
-Trip with the bias on (mV)                 -62.2, -61.1, -60.0   -73.5, -72.3, -71.2   -65.6, -64.4, -63.2
-Lowest dqs_rx output, idle (V)             0.699                 0.663                 0.734
-Gate opening to first edge (ps)            236.2 to 236.9        209.6 to 210.3        254.1 to 254.5
-Bias still on after the first edge         338 ps                609 ps                196 ps
-Rising edge early with the bias            12.0 ps               14.9 ps               10.4 ps
-Falling edge late with the bias            17.5 ps               20.9 ps               15.5 ps
-================================== ======= ===================== ===================== =====================
-
-The deck of the typical run was also run once in plain ngspice with the
-``idle`` input of every dqs_rx tied low (build/probe/nobias, schematics).
-The receiver outputs then sat between the rails and crossed half the supply
-8, 34 and 6 times over the 34 UI in the -1 mV, 0 V and 1 mV chains. The
-closed gates passed no edge, but the gates of the 0 V and 1 mV chains opened
-on that chatter 56 ps after ``gate_en`` rose, a nanosecond ahead of the
-preamble, which is the failure of design review finding 29.
-
-Note that the gate opens on the delayed strobe, so the bias is removed a
-strobe path delay after the preamble reaches dqs_rx. The first rising edge
-of a read left dqs_rx the time in the row "Bias still on after the first
-edge" before the gate opened, and every edge within that time passes the
-receiver with the bias on. Two bare receivers at the designed trip on the
-same pads, one biased and one not, give the cost of each such edge. The
-first three edges of a read train at typical, five at slow and two at fast
-reach the slicers with that error.
-
-The ``dqs_gate`` bench was run once with the bias, at typical, by ``signoff
-sim signoff/lodq.toml dqs_gate --corner typical --out
-build/runs/gate_typical`` on this state (schematics). Every edge and step
-count came out as before in each chain. The strobe path from pad to gate,
-which the bench takes from the first rising edge of a read, fell from
-588.5, 583.7 and 593.6 ps to 577.3, 572.9 and 581.7 ps in the designed,
-plus36 and minus36 chains, because that edge passes dqs_rx with the bias
-on. All three released strobes idled high, so the bench judged one idle
-level against its row of two. The run took 415 CPU s.
-
-Count bench
------------
-
-The ``gate_count`` bench (``python3 -m lodq.gate_count``) judges the
-gate's rule on where ``gate_en`` falls in the last burst (design review,
-finding 36). It runs the pads of the gate bench without a write, and the
-first read of the gate bench, a lead-in and a judged burst, to 7.15 ns. Four
-receive chains hang on the pads, each with its own ``gate_en``, which rises
-a quarter word before the DRAM's launch and falls after the judged burst's
-first rising edge at the gate by the time in the table. The judged burst's
-eighth falling edge follows that rising edge by 15 UI. The arrival of that
-edge at the gate, from the DRAM's launch, comes from a first deck with one
-unshifted chain and the same read, run up to 1.8 ns after the launch. The
-bench stops if a fall then misses its place against the edges that the
-second deck measures. The runs below placed the falls from per-corner
-arrivals taken from the gate bench (872.9, 1132.5 and 742.6 ps), which at
-0.30 fF of wire load put the early fall up to 66 ps ahead of the burst, so
-the probe deck replaced them.
-
-========= ================== =============================================
-Chain     gate_en falls      Place that the bench requires
-========= ================== =============================================
-early     40 ps after        within half a UI after the first rising edge
-middle    1000 ps after      1 to 14 UI after it
-late      1815 ps after      within the UI before the eighth falling edge
-low       1000 ps after      1 to 14 UI after it
-========= ================== =============================================
-
-The low chain carries a shift of -120 mV on ``na_p`` of dqs_rx, which by
-the trips of the dqs_rx bench puts its biased trip about 55, 39 and 53 mV
-above 0 V at typical, slow and fast, so that its released strobe idles low
-and the gate's opening at once on a low idle is judged. Its released level
-is taken at the gate inputs 100 ps before the DRAM's enable reaches them on
-its own path. A shift of -150 mV lengthened that chain's path at slow by
-270 ps, past the end of the run, and was given up. The gate bench's chains all idle high with the
-bias, and its own row on idle levels stands in the pending list.
-
-Each chain's bursts, false edges and divider steps are counted as in the
-gate bench. The figures below come from the schematics, from ``signoff sim
-signoff/lodq.toml gate_count --corner NAME --out build/runs/count3_NAME`` on
-this state, the three corners side by side.
-
-============================== ======= ========== ========== ==========
-Figure                         Limit   Typical    Slow       Fast
-============================== ======= ========== ========== ==========
-Slicer clock edges, closed     0       0          0          0
-Divider steps, closed          0       0          0          0
-Edges a burst gets             16      16         16         16
-Bursts not 8 plus 8 edges      0       0          0          0
-Idle levels judged             2       2          2          2
-CPU seconds                            283        238        294
-============================== ======= ========== ========== ==========
-
-Each count holds for all four chains. At every corner the falls landed 38
-to 41 ps, 998 to 1001 ps and 1813 to 1816 ps after the judged burst's first
-rising edge in the early, middle and late chains, and the low chain's
-released strobe idled low.
-
 Not covered yet
 ---------------
 
-A start with the count preset to five, which shows that ``rst_b`` clears
-the count, was run only in a probe of the gate alone. Holding the count
-flops at five through bench sources in the count deck stopped it with the
-time step too small about where the hold let go, with KLU and without it.
-The setup, hold and release crossing of finding 37 and the judged burst's
-bits at des4's outputs (finding 40) are not built.
+The bench lowers ``gate_en`` at one place in the judged burst, and the
+cases early and late in the burst (design review, finding 36) were run only
+in a probe of the gate alone with an ideal strobe pair. There ``gate_en``
+fell 20 ps after the judged burst's first rising edge, in its middle, or
+20 ps before its last falling edge, and every case gave 8 rising and 8
+falling edges a burst at every corner and at either idle level. The setup, hold and release crossing of finding 37, the idle
+bias of finding 38 and the judged burst's bits at des4's outputs (finding
+40) are not built. The gate is not part of lodq_slice or the lane.

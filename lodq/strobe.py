@@ -188,7 +188,7 @@ def deck(plan, pad, vdd):
     lines += [f"vdqs_t dqs_t_source 0 {pwl(times, true)}", "rdqs_t dqs_t_source dqs_t 200",
               f"vdqs_c dqs_c_source 0 {pwl(times, complement)}", "rdqs_c dqs_c_source dqs_c 200"]
     lines += ["vdata_p data_p 0 dc {vdd*0.65}", "vdata_n data_n 0 dc {vdd*0.6}",
-              "xrx dqs_t dqs_c en 0 dqs_in vdds 0 dqs_rx",
+              "xrx dqs_t dqs_c en dqs_in vdds 0 dqs_rx",
               "xdly dqs_in c0 c1 c2 c3 c4 c5 c6 strobe_dly strobe_dly_b vdds 0 dqs_dly",
               "xgate strobe_dly strobe_dly_b gate_en gate_rst_b strobe strobe_b gate_closed vdds 0 dqs_gate"] + LOADS
 

@@ -187,9 +187,29 @@ Lane codes and the idle bias
   gate_codes_typical, schematics). That chain's dqs_rx trip lies 3.7 mV
   below 0 V at typical, and the released pad difference was still settling
   through it. At the earlier code the sample fell at a time where it had
-  already passed. This is the hazard of design review finding 38. With the
-  idle bias of dqs_rx in place the same deck gave every count as before and
-  every chain idling high (run gate_typical, schematics).
+  already passed. This is the hazard of design review finding 38. The
+  bench keeps the codes 50, 48 and 64.
+
+- An idle bias of dqs_rx was built for finding 38 (commits 24c7ad8 to
+  325c65c). While the gate is closed, its ``closed`` output switched a copy
+  of two thirds of the receiver's tail current onto one load, which moved
+  the trip 62 to 74 mV below 0 V. A dummy pair kept the other load matched
+  and added 0.7 to 1.1 ps to the receiver. With it the gate bench at the
+  codes 46, 45 and 60 passed every edge and step count with every chain
+  idling high, a new ``dqs_idle`` bench (trips planted at -1, 0 and +1 mV
+  under 2 mV rms of seeded noise) gave no false edge at any corner, and a
+  ``gate_count`` bench judged falls of ``gate_en`` early, in the middle and
+  late in the last burst and a chain idling low, all met at every corner at
+  0.15 and 0.30 fF (runs count3_NAME, wires_count_NAME, wires_idle_NAME,
+  schematics). The bias leaves only when the delayed strobe opens the gate,
+  so the first 2 to 5 edges of a read passed the receiver with it, rising
+  edges 10 to 15 ps early and falling edges 15 to 21 ps late. In the CI run
+  of commit 325c65c the lane at typical and fast met every row, but at slow
+  the three read decks gave read latencies of 3.010, 3.010 and 3.301 UI,
+  more apart than the lane allows, and the lane stopped. The cause was not
+  found, and those biased first edges are the likely one. The slice
+  was taken back to the receiver without the bias, and the bias waits for a
+  removal at the receiver itself once ``gate_en`` is high.
 
 - A start with the count preset to five was tried in the count bench, with
   current sources holding the master, slave and output nodes of the four
@@ -198,19 +218,4 @@ Lane codes and the idle bias
   with the time step too small at 95.7 ps at a row decoder node of another
   chain's delay line under KLU, and at 100 ps without KLU. With a fade that
   ended smoothly at 200 ps it stopped at 196 ps. The same deck without the
-  holds ran through, so the preset was left out of the bench.
-
-- The first count bench placed each fall of ``gate_en`` from a per-corner
-  arrival of the judged burst taken from the gate bench at 0.15 fF. With
-  the wire load doubled the arrival grew by 68, 107 and 41 ps at typical,
-  slow and fast, and the early fall landed 25, 66 and 1 ps ahead of the
-  burst, so the bench stopped (runs wires_new_NAME). A first deck with one
-  chain now measures the arrival at the run's own load and codes, which
-  added about 25 % to the bench's CPU.
-
-- At 0.30 fF the dqs_idle bench at slow stopped 15 ps after the first
-  delayed rising edge of its strobe pulse reached the gate, before the gate
-  passed it, so the bench judged that the gate had not opened in the
-  preamble (run wires_new_slow). Its run now lasts 1.6 ns after the
-  preamble instead of 1.25 ns.
-
+  holds ran through.

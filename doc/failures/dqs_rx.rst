@@ -26,35 +26,3 @@ dqs_rx design failures
   -9 mV at slow, but the duty cycle moved to 48.1 %. That offset cancels the
   slower rise of the converter output through the mirror, so the 4-fin
   mirror was kept.
-
-- The first idle bias drew three fins of the reference current from
-  ``npath_n``. A dc sweep of dqs_rx alone at the released common mode
-  (VDDQ on both inputs, schematics) moved the trip by 40.7, 48.2 and
-  41.6 mV at typical, slow and fast, to -44.5, -55.7 and -43.8 mV. A part
-  4.5 sigma (54 mV) to the other side would then have idled low at typical
-  and fast. Four fins move it by 61.6, 73.5 and 64.8 mV.
-
-- The bias switch and its dummy add one fin of drain junction to each of
-  ``npath_p`` and ``npath_n``. With the bias off, the dqs_rx bench gave the
-  strobe 0.9, 1.1 and 0.7 ps more delay at typical, slow and fast than
-  before, and the skew against rx_amp at slow grew from 1.56 to 2.72 ps
-  (its row allows 5 ps). The duty cycle stayed within 0.06 % of its old
-  value. This is not mended. The same dummy pair on the n path of rx_amp
-  would restore the match, at the cost of moving the data path's figures.
-
-- The bias is switched by the gate, which works on the delayed strobe, so it
-  is removed only a strobe path delay after the preamble has reached
-  dqs_rx. In the dqs_idle bench the first rising edge of a read left dqs_rx
-  338 ps (typical) and 609 ps (slow) before the gate opened. The first three
-  to five edges of every read train therefore pass dqs_rx with the bias on,
-  the rising ones 12 to 15 ps early and the falling ones 17 to 21 ps late
-  (bare receivers on the same pads). This is not mended. A bias removed at
-  the receiver, once ``gate_en`` is high and dqs_rx has seen the preamble,
-  would leave the two UI of the preamble for the receiver to settle.
-
-- With the bias devices in place the ``dqs_delay`` bench stopped at typical.
-  The operating point of one of its sweep's runs failed in gmin and source
-  stepping with a singular matrix at the output device of dqs_rx, whose
-  output the deck holds low with ``.ic``. Nodesets of 0 V on the two new
-  internal nodes (``idle_x`` and ``dummy_x``) let every run of the sweep
-  find its operating point, and the bench carries them.

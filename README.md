@@ -205,21 +205,11 @@ loaded machine can miss the row at fast. The lane's read decks hold `gate_en` hi
 over their continuous read train, so the fall of `gate_en` inside a last burst is judged by this bench and by the
 logic bench on the model.
 
-While the gate is closed its `closed` output puts an idle bias on dqs_rx, which moves the receiver's trip 62 to 74 mV
-below 0 V of input, so that every part within 4.5 sigma of its input pair rests high on the released strobe
-(doc/dqs_gate.rst, section Idle bias). The `dqs_idle` bench holds three chains whose trip without the bias is planted
-at -1 mV, 0 V and 1 mV under 2 mV rms of seeded noise, and counts no false edge or divider step at any corner. With
-the bias every chain of the gate bench idles high, so its row on idle levels (at least 2) is missed and stands in
-`signoff/pending`. The first two to five edges of a read still pass dqs_rx with the bias on, 10 to 21 ps off, because
-the gate opens on the delayed strobe. They clock the lead-in burst, and the case is listed in `signoff/pending`
-(review_idle_bias_edges). Before the bias, the gate bench at the delay code 46 stopped at typical because the designed
-chain's released strobe still sat between the rails when the bench sampled it (doc/failures/dqs_gate.rst).
-
-The `gate_count` bench runs the first read of the gate bench with four chains. In three of them `gate_en` falls 40 ps
-after the judged burst's first rising edge at the gate, 1000 ps after it, and 60 ps before its eighth falling edge,
-and a fourth chain is shifted 120 mV on dqs_rx's input pair, beyond the idle bias, so that it idles low. Every chain
-gave 16 edges in each burst and no edge or divider step while closed at every corner (runs count3_NAME, 238 to 294 CPU
-s). These figures come from `signoff sim` runs, one bench at one corner, on this state (schematics), not from CI.
+An idle bias on dqs_rx from the gate's `closed` output (design review finding 38) was built, with a `dqs_idle` bench
+and a `gate_count` bench for where `gate_en` may fall, and every row of both held at every corner at 0.15 and 0.30
+fF. With the bias in the slice the lane's three read decks at slow disagreed on the read latency (3.010, 3.010 and
+3.301 UI) in the CI run of commit 325c65c, so the slice was taken back to the receiver without it. The circuit,
+benches and figures are in the history from commit 24c7ad8 on, and the failure in doc/failures/dqs_gate.rst.
 
 ### Planted faults
 
