@@ -314,10 +314,18 @@ module lodq_logic_tb;
   endtask
 
   // a run of seamless host reads, which share one lead-in read
+  task automatic burst_check(input string label, input int index);
+    logic [15:0] sent;
+    for (int l = 0; l < LANES; l++) begin
+      sent = model.u_dram.sent[l][index % LOG];
+      check(read_data[16*l +: 16] === sent, $sformatf("%s: lane %0d read %h, DRAM sent %h", label, l,
+                                                      read_data[16*l +: 16], sent));
+    end
+  endtask
+
   task automatic host_reads_check(input string label, input int count);
     int          base, prior, waited, latency_clocks, got;
     logic [31:0] value;
-    logic [15:0] sent;
     read_register(LATENCY, value);
     latency_clocks = int'(value[5:0]);
     @(negedge clk);
@@ -339,11 +347,7 @@ module lodq_logic_tb;
           if (fixed_latency < 0) fixed_latency = waited;
           check(waited == fixed_latency, $sformatf("%s: latency %0d, earlier reads %0d", label, waited, fixed_latency));
         end
-        for (int l = 0; l < LANES; l++) begin
-          sent = model.u_dram.sent[l][(base + 1 + got) % LOG];
-          check(read_data[16*l +: 16] === sent, $sformatf("%s: burst %0d lane %0d read %h, DRAM sent %h", label, got, l,
-                                                          read_data[16*l +: 16], sent));
-        end
+        burst_check($sformatf("%s: burst %0d", label, got), base + 1 + got);
         got++;
       end else begin
         check(got == 0, $sformatf("%s: read_valid fell after %0d of %0d bursts", label, got, count));
@@ -756,7 +760,6 @@ module lodq_logic_tb;
   task automatic spaced_reads(input int spacing);
     int          prior, latency_clocks, got, taken, index [2], due [2];
     logic [31:0] value;
-    logic [15:0] sent;
     string       label;
     label = $sformatf("reads %0d apart", spacing);
     read_register(LATENCY, value);
@@ -784,11 +787,7 @@ module lodq_logic_tb;
       if (read_valid === 1'b1) begin
         check(got < 2 && cycle == due[got < 2 ? got : 1], $sformatf("%s: read_valid in cycle %0d", label, cycle));
         if (got < 2)
-          for (int l = 0; l < LANES; l++) begin
-            sent = model.u_dram.sent[l][index[got] % LOG];
-            check(read_data[16*l +: 16] === sent, $sformatf("%s: burst %0d lane %0d read %h, DRAM sent %h", label, got,
-                                                            l, read_data[16*l +: 16], sent));
-          end
+          burst_check($sformatf("%s: burst %0d", label, got), index[got]);
         got++;
       end
     end
@@ -851,7 +850,6 @@ module lodq_logic_tb;
   task automatic collide(input int write_after_read);
     logic [16*LANES-1:0] word;
     logic [31:0]         value;
-    logic [15:0]         sent;
     int                  prior, prior_writes, latency_clocks, read_cycle, write_cycle, got;
     string               label;
     label = $sformatf("write %0d cycles after a read", write_after_read);
@@ -878,11 +876,7 @@ module lodq_logic_tb;
       if (read_valid === 1'b1) begin
         check(cycle + 1 == read_cycle + latency_clocks, $sformatf("%s: read_valid %0d cycles after the read", label,
                                                                   cycle + 1 - read_cycle));
-        for (int l = 0; l < LANES; l++) begin
-          sent = model.u_dram.sent[l][(prior + 1) % LOG];
-          check(read_data[16*l +: 16] === sent, $sformatf("%s: lane %0d read %h, DRAM sent %h", label, l,
-                                                          read_data[16*l +: 16], sent));
-        end
+        burst_check(label, prior + 1);
         got++;
       end
     end
@@ -973,7 +967,6 @@ module lodq_logic_tb;
   task automatic read_after_write(input int given, input int dram_latency);
     int          prior, latency_clocks, taken, due, got, earliest;
     logic [31:0] value;
-    logic [15:0] sent;
     string       label;
     label = $sformatf("read given %0d after a write", given);
     earliest = 7 - dram_latency > given ? 7 - dram_latency : given;
@@ -1004,11 +997,7 @@ module lodq_logic_tb;
       end
       if (read_valid === 1'b1) begin
         check(got == 0 && cycle == due, $sformatf("%s: read_valid in cycle %0d", label, cycle));
-        for (int l = 0; l < LANES; l++) begin
-          sent = model.u_dram.sent[l][(prior + 1) % LOG];
-          check(read_data[16*l +: 16] === sent, $sformatf("%s: lane %0d read %h, DRAM sent %h", label, l,
-                                                          read_data[16*l +: 16], sent));
-        end
+        burst_check(label, prior + 1);
         got++;
       end
     end
