@@ -4,21 +4,28 @@ CORNER ?= typical
 
 .PHONY: setup test lane bench signoff plots lint unit
 
-setup:
+# the Python packages, installed again only when requirements.txt changes
+SETUP = build/setup.done
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build
+	touch $@
 
 # the pytest tests, the logic's lint and synthesis, its unit benches and the model's own benches
-test: lint unit model-test
+test: $(SETUP) lint unit model-test
 	$(PYTHON) -m pytest -q tests
 
-lane:
+lane: $(SETUP)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=zq CORNER=slow
-bench:
+bench: $(SETUP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: $(SETUP)
 	signoff run $(CONFIG)
 
 # every transistor bench again with the wire load doubled (each row at its own corners), then the
@@ -27,16 +34,16 @@ BASE ?= build/signoff/lodq/spec
 WIRE_BENCHES = ser4 pod_predrv legs zq_cmp zq rx_amp dqs_rx vref_dac slicer offset des4 des4_reset \
   dqs_delay dqs_drift dqs_gate channel dram lane model
 .PHONY: wires wires-report
-wires:
+wires: $(SETUP)
 	signoff sim $(CONFIG) $(WIRE_BENCHES) -D estimates=circuits/estimates_wires.spice --out build/wires
 	$(MAKE) wires-report
 
-wires-report:
+wires-report: $(SETUP)
 	test -f $(BASE)/values.csv || { echo "no run at 0.15 fF in $(BASE): run make signoff first"; exit 1; }
 	test -f build/wires/spec/values.csv || { echo "no run at 0.30 fF in build/wires: run make wires first"; exit 1; }
 	$(PYTHON) -m lodq.wire_loads $(BASE) build/wires/spec --out doc/wire_loads.rst
 
-plots:
+plots: $(SETUP)
 	$(PYTHON) -m lodq.plots
 
 RTL = rtl/lodq_ctrl.sv rtl/lodq_seq.sv rtl/lodq_zq.sv rtl/lodq_prbs.sv rtl/lodq_regs.sv rtl/lodq_gear.sv
@@ -70,10 +77,10 @@ model-test:
 
 # characterisation and the logic on the model at one corner: make model CORNER=slow
 .PHONY: model
-model:
+model: $(SETUP)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the logic's self-checking testbench on the model, and its reset test
 .PHONY: logic
-logic:
+logic: $(SETUP)
 	$(PYTHON) -m lodq.logic

@@ -305,10 +305,12 @@ Verilator, Yosys with read_slang and the ASAP7 kit under `$PDK_ROOT`. Only a `si
 that list after the run.
 
 ```
-make setup   # the Python packages in requirements.txt (NumPy, pytest, matplotlib)
 make test    # the logic's lint and synthesis, its unit benches, the model's benches and the pytest tests
 make lane    # the lane at the typical corner, through signoff sim
 ```
+
+Each target that runs Python installs the packages of requirements.txt (NumPy, pytest, matplotlib) first, once, so
+these two commands do the whole set-up on a fresh machine. `make setup` installs them alone.
 
 `make bench BENCH=zq CORNER=slow` runs one bench at one corner, `make logic` the logic bench, `make model
 CORNER=slow` the model bench, and `make signoff` the whole sign-off, as CI does in `.ci/run`. After the sign-off, CI
