@@ -178,8 +178,12 @@ dqs_gate
 Bench models
 ------------
 
-The channel and the DRAM model are board parts in ``benches/``. Their
-elements do not follow rscale or cscale.
+The channel and the DRAM model are board parts in ``benches/``. The
+channel's elements follow no corner. The DRAM model's leg and termination
+resistors are fixed, but its transistors take the corner's process and
+temperature, its supplies sit at the corner's VDDQ and its wire loads follow
+cscale, so the DRAM end moves with the controller's corner. A real DRAM
+would not, and no run here crosses the two.
 
 ============== ===================================================================
 Model          Ports

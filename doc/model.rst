@@ -468,6 +468,13 @@ fixed    60 ohm      the same with periodic ZQ alone
 odt120   120 ohm     nothing
 ======== =========== ==========================================================
 
+Only two parts of the model drift over the ramps: the strobe path's delay
+(dqs_rx and dqs_dly, through their supply and temperature coefficients) and
+the legs' resistance. The amplifier, the slicers, the VrefDQ ladder, the
+channel and the DRAM end keep the values characterised at the corner, so the
+ramps show how far the sampling point and the legs move, and nothing of how
+the eye itself changes with temperature or supply.
+
 When bring-up at 60 ohm ends in fail, the bench prints the bring-up figures
 and the cause, skips the ramps and ends normally, so that
 ``bringup_failures`` reads 1. The rows over the ramps then have no figure

@@ -22,3 +22,14 @@ ser4 failures
   30 ps was left. d2 and d3 now wait in latches, and d0 and d1 are selected
   only in the half txclk cycle after their capture. The setup margin at that
   corner grew to about 130 ps, at the cost of one more ck cycle of latency.
+
+- The divider register's output stage (two fins a side, sized for four
+  gates) drives about 21 fins on ``div_q``: the divider's own nor (3), the
+  txclk buffer (4), the capture clock buffer (4), the enables of the two
+  hold latches (4) and the two nand selects of d0 and d1 (6). Its edge is
+  therefore slower than the comment beside it suggests. It was left as it
+  is, because every ``ser4`` row holds at every corner with the wire loads
+  doubled as well (doc/wire_loads.rst), and a resize would move the
+  latency that the lane and the logic's write timing were measured with. A
+  buffer on ``div_q`` for the select nands belongs with the next change of
+  the serialiser.
