@@ -111,8 +111,6 @@ cdes_odd clock_odd 0 {1f*cscale}
 + v(q_even_b)=0 v(q_odd)={vdd} v(q_odd_b)=0
 
 .control
-let rise_ps = vector(128)*0
-let fall_ps = vector(128)*0
 let worst_skew = 0
 let worst_duty = 0
 let delay_first = 0
@@ -122,6 +120,7 @@ let worst_drift = 0
 let rise_one = 0
 let fall_one = 0
 let time_step = 2p
+let bench_errors = 0
 
 * bursts of four strobe cycles at code 0 and 127
 foreach code 0 127
@@ -138,16 +137,25 @@ foreach code 0 127
   tran 1p $&span 0 $&time_step
   set plotname = $curplot
   let half = v(vdds)[0]/2
+  let pad_r = -1
+  let tap_r = -1
   meas tran pad_r when v(dqs_t)=v(dqs_c) rise=1 > /dev/null
   meas tran tap_r when v(xdly.line15)=$&half rise=1 > /dev/null
   foreach pulse 1 4
     setplot $plotname
+    let in_r = -1
+    let in_f = -1
+    let out_r = -1
+    let out_f = -1
+    let outb_r = -1
+    let outb_f = -1
     meas tran in_r when v(in)=$&half rise=$pulse > /dev/null
     meas tran in_f when v(in)=$&half fall=$pulse > /dev/null
     meas tran out_r when v(out)=$&half rise=$pulse > /dev/null
     meas tran out_f when v(out)=$&half fall=$pulse > /dev/null
     meas tran outb_r when v(outb)=$&half rise=$pulse > /dev/null
     meas tran outb_f when v(outb)=$&half fall=$pulse > /dev/null
+    let lost = (pad_r lt 0) + (tap_r lt 0) + (in_r lt 0) + (in_f lt 0) + (out_r lt 0) + (out_f lt 0) + (outb_r lt 0) + (outb_f lt 0)
     let skew_now = abs(outb_f - out_r)
     let skew_now = (abs(outb_r - out_f) gt skew_now)*abs(outb_r - out_f) + (abs(outb_r - out_f) le skew_now)*skew_now
     let duty_now = abs((out_f - out_r) - (in_f - in_r))
@@ -155,6 +163,11 @@ foreach code 0 127
     let fall_now = out_f - in_f
     let reach_now = tap_r - pad_r
     setplot const
+    let code_lost = {$plotname}.lost
+    if code_lost gt 0
+      echo "Error: edge $pulse at code $code is missing on the pads, tap 15, in, out or outb"
+      let bench_errors = bench_errors + 1
+    end
     let worst_skew = ({$plotname}.skew_now gt worst_skew)*{$plotname}.skew_now + ({$plotname}.skew_now le worst_skew)*worst_skew
     let worst_duty = ({$plotname}.duty_now gt worst_duty)*{$plotname}.duty_now + ({$plotname}.duty_now le worst_duty)*worst_duty
     if $pulse = 1
@@ -200,53 +213,40 @@ foreach row 0 1 2 3 4 5 6 7
   let half = v(vdds)[0]/2
   foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     setplot $plotname
-    meas tran in_r when v(in)=$&half rise=$n > /dev/null
-    meas tran in_f when v(in)=$&half fall=$n > /dev/null
-    meas tran out_r when v(out)=$&half rise=$n > /dev/null
-    meas tran out_f when v(out)=$&half fall=$n > /dev/null
-    meas tran outb_r when v(outb)=$&half rise=$n > /dev/null
-    meas tran outb_f when v(outb)=$&half fall=$n > /dev/null
+    let tap_f = -1
     meas tran tap_f when v(xdly.line15)=$&half fall=$n > /dev/null
-    if tap_f gt 60p + $n*const.step_pitch - 90p
-      echo "Error: a pulse of coarse row $row was still on the fine taps when the code stepped"
-    end
-    let skew_now = abs(outb_f - out_r)
-    let skew_now = (abs(outb_r - out_f) gt skew_now)*abs(outb_r - out_f) + (abs(outb_r - out_f) le skew_now)*skew_now
-    let duty_now = abs((out_f - out_r) - (in_f - in_r))
-    let rise_now = (out_r - in_r)*1e12
-    let fall_now = (out_f - in_f)*1e12
     setplot const
-    let index = 16*$row + $n - 1
-    let rise_ps[index] = {$plotname}.rise_now
-    let fall_ps[index] = {$plotname}.fall_now
-    let worst_skew = ({$plotname}.skew_now gt worst_skew)*{$plotname}.skew_now + ({$plotname}.skew_now le worst_skew)*worst_skew
-    let worst_duty = ({$plotname}.duty_now gt worst_duty)*{$plotname}.duty_now + ({$plotname}.duty_now le worst_duty)*worst_duty
-    let rise_now = {$plotname}.rise_now
-    let fall_now = {$plotname}.fall_now
-    echo "code $&index rise $&rise_now ps fall $&fall_now ps"
+    let tap_last = {$plotname}.tap_f
+    if tap_last lt 0
+      echo "Error: tap 15 has no falling edge $n in the run of coarse row $row"
+      let bench_errors = bench_errors + 1
+    end
+    if tap_last gt 60p + $n*step_pitch - 90p
+      echo "Error: a pulse of coarse row $row was still on the fine taps when the code stepped"
+      let bench_errors = bench_errors + 1
+    end
   end
+  setplot $plotname
+  source benches/dqs_delay_measure.spi
   destroy $plotname
 end
 
-* figures, each the worse of the two strobe edges
+* figures of both code runs and the sweep, each the worse of the two strobe edges
 setplot const
-let rise_steps = rise_ps[1,127] - rise_ps[0,126]
-let fall_steps = fall_ps[1,127] - fall_ps[0,126]
-let range_min = rise_ps[127] - rise_ps[0]
-let range_min = (fall_ps[127] - fall_ps[0] lt range_min)*(fall_ps[127] - fall_ps[0]) + (fall_ps[127] - fall_ps[0] ge range_min)*range_min
-let step_max = (vecmax(fall_steps) gt vecmax(rise_steps))*vecmax(fall_steps) + (vecmax(fall_steps) le vecmax(rise_steps))*vecmax(rise_steps)
-let backward = mean(rise_steps lt 0)*127 + mean(fall_steps lt 0)*127
-let delay_zero = (fall_ps[0] gt rise_ps[0])*fall_ps[0] + (fall_ps[0] le rise_ps[0])*rise_ps[0]
-let skew_ps = worst_skew*1e12
-let duty_pct = worst_duty/250p*100
-let drift_ps = worst_drift*1e12
-echo "dly0_ps = $&delay_zero"
-echo "range_ps = $&range_min"
-echo "step_ps = $&step_max"
-echo "reversals = $&backward"
-echo "skew_ps = $&skew_ps"
-echo "duty_error_pct = $&duty_pct"
-echo "idle_shift_ps = $&drift_ps"
+if bench_errors + measure_errors gt 0
+  echo "Error: dqs_delay lost edges, so it gives no delay, skew, duty or shift figures"
+else
+  let worst_skew = (vecmax(code_skew) gt worst_skew)*vecmax(code_skew) + (vecmax(code_skew) le worst_skew)*worst_skew
+  let worst_duty = (vecmax(code_duty) gt worst_duty)*vecmax(code_duty) + (vecmax(code_duty) le worst_duty)*worst_duty
+  let delay_zero = (fall_ps[0] gt rise_ps[0])*fall_ps[0] + (fall_ps[0] le rise_ps[0])*rise_ps[0]
+  let skew_ps = worst_skew*1e12
+  let duty_pct = worst_duty/250p*100
+  let drift_ps = worst_drift*1e12
+  echo "dly0_ps = $&delay_zero"
+  echo "skew_ps = $&skew_ps"
+  echo "duty_error_pct = $&duty_pct"
+  echo "idle_shift_ps = $&drift_ps"
+end
 rusage time
 .endc
 .end

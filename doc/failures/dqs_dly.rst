@@ -56,3 +56,22 @@ dqs_dly design failures
   0.25 and 0.43 ps at codes 1 and 4, where a 1 ps step gives about 2 ps,
   and read the insertion delay 9 ps long. The step now scales with the
   code 0 delay, which gives about 2 ps at fast and 3 ps at slow.
+
+- The dqs_delay bench read every edge of its code sweep with a meas, and a
+  meas that finds no crossing keeps the value of the last one that did.
+  A code whose out pulse was lost would have taken the edge of the code
+  before it, and nothing in the sweep checked that an edge was found. No
+  run of the bench is known to have lost an edge (its typical run before
+  the change had no failed meas).
+  The sweep's measurement now sits in benches/dqs_delay_measure.spi, which
+  the bench and the tests in tests/test_dqs_delay.py run alike. Every edge
+  starts at -1 before its meas, a code counts only with all six edges found
+  in their order, and the figures are printed only when every code has
+  its delays.
+
+- A first form of that guard tested the other plot's vector directly, as
+  in ``if {$plotname}.tap_f lt 0``. ngspice 45 resolves such a name in
+  ``let`` but not in ``if``, where it warns that the vector is not
+  available and takes the condition as false, so the check never fired.
+  The vector is now copied into the const plot with ``let`` and tested
+  there.
