@@ -29,9 +29,13 @@ PROBE = 1.2e-9
 SHAPE = (0.69, 0.74)
 TOLERANCE = 1e-3
 
-# specification ranges, and the first lane's pad eye at fast (lane bench, 0.784 UI) for the range row
+# specification ranges
 VDD_RANGE = (0.665, 0.735)
 TEMP_RANGE = (0.0, 100.0)
+
+# The range row takes the pad eye at fast from an earlier run, not from this bench: the lane's read eye
+# width at the DQ pad in the first lane's CI run, published with commit 1f96c45. That run did not record
+# the commit it ran. The CI run of commit 695db56 read 0.760 UI.
 EYE_FAST_UI = 0.784
 MIN_RANGE_UI = 1.0
 
