@@ -43,28 +43,32 @@ def source(name, node, points, level):
     return f"{name} {node} pwl({body})"
 
 
-def sources(rise, fall, rows=range(ROWS), outb=True, vdds=True, lost=(), inverted=False):
+def sources(rise, fall, rows=range(ROWS), outb=True, vdds=True, lost=(), inverted=False, skew=None):
     """Strobe edges of each coarse row's run, with rise and fall in ps at every code.
 
     Each row's out and outb come from its own pair of sources in series, live only while the deck's
-    param row names that row. Codes in lost give no out pulse.
+    param row names that row. Codes in lost give no out pulse, and skew moves outb's falling and
+    rising edge of a code by a pair of times in ps.
     """
+    skew = skew or {}
     starts = [FIRST + pulse * PERIOD for pulse in range(PULSES)]
     lines = [f"vsupply vdds 0 {VDD}" if vdds else "",
              source("vin", "in 0", ramps([at + shift for at in starts for shift in (0, WIDTH)], True), VDD),
              "rin in 0 1meg", "rout out_0 0 1meg", "routb outb_0 0 1meg"]
     for row in range(ROWS):
         lines.append(f".param level{row} = {{row == {row} ? {VDD} : 0}}")
-        edges = []
+        edges, complement = [], []
         for pulse, at in enumerate(starts):
             code = PULSES * row + pulse
             if row in rows and code not in lost:
                 edges += [at + rise[code] * 1e-12, at + WIDTH + fall[code] * 1e-12]
+                late = skew.get(code, (0.0, 0.0))
+                complement += [edges[-2] + late[0] * 1e-12, edges[-1] + late[1] * 1e-12]
         upper = "out" if row == ROWS - 1 else f"out_{row + 1}"
         lines.append(source(f"vout{row}", f"{upper} out_{row}", ramps(edges, not inverted), f"level{row}"))
         if outb:
             upper = "outb" if row == ROWS - 1 else f"outb_{row + 1}"
-            lines.append(source(f"voutb{row}", f"{upper} outb_{row}", ramps(edges, inverted), f"level{row}"))
+            lines.append(source(f"voutb{row}", f"{upper} outb_{row}", ramps(complement, inverted), f"level{row}"))
     return "\n".join(lines) + "\n"
 
 
@@ -87,6 +91,10 @@ def figures(log):
 def delays(log):
     return {int(code): (float(rise), float(fall))
             for code, rise, fall in re.findall(r"(?m)^code (\d+) rise (\S+) ps fall (\S+) ps\s*$", log)}
+
+
+def worst(log):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(skew_worst_ps|duty_worst_ps) = (\S+)\s*$", log)}
 
 
 def clean(log):
@@ -135,6 +143,27 @@ def test_largest_step_in_both_orders(tmp_path, worse, codes):
     other = staircase(110, 3.0, {64: 3.5})
     rise, fall = (stepped, other) if worse == "rise" else (other, stepped)
     assert clean(simulate(tmp_path, sources(rise, fall)))["step_ps"] == pytest.approx(8.0, abs=1e-6)
+
+
+# worst skew and duty change of the sweep, read from its tables
+@pytest.mark.parametrize("side", [0, 1], ids=["outb_fall", "outb_rise"])
+@pytest.mark.parametrize("codes", [(100, 5), (5, 100)], ids=["largest_last", "largest_first"])
+def test_worst_skew_on_either_outb_edge(tmp_path, side, codes):
+    largest, other = codes
+    planted = {largest: (-2.5, 1.5) if side == 0 else (1.5, -2.5), other: (2.0, 0.5)}
+    log = simulate(tmp_path, sources(staircase(100, 3.0), staircase(110, 3.0), skew=planted), "dqs_delay_worst.sp")
+    assert not FAULTS.search(log)
+    assert worst(log)["skew_worst_ps"] == pytest.approx(2.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall, duty", [
+    (staircase(100, 3.0), staircase(112, 3.2), 12 + 0.2 * 127),
+    (staircase(100, 3.2), staircase(140, 3.0), 40.0),
+    (staircase(140, 3.0), staircase(100, 3.2), 40.0)], ids=["largest_last", "largest_first", "narrower"])
+def test_worst_duty_change(tmp_path, rise, fall, duty):
+    log = simulate(tmp_path, sources(rise, fall), "dqs_delay_worst.sp")
+    assert not FAULTS.search(log)
+    assert worst(log)["duty_worst_ps"] == pytest.approx(duty, abs=1e-6)
 
 
 # reversals next to both ends of the code range
