@@ -103,7 +103,7 @@ def clean(log):
 
 
 def failed(log):
-    assert FAULTS.search(log)
+    assert re.search(r"(?m)^Error: dqs_delay ", log)
     assert figures(log) == {}
 
 
@@ -208,3 +208,9 @@ def test_a_row_left_out_of_the_sweep_fails(tmp_path):
     log = simulate(tmp_path, sources(staircase(100, 3.0), staircase(110, 3.0)), deck="dqs_delay_row_skipped.sp")
     failed(log)
     assert "no delay at some codes" in log
+
+
+def test_a_sweep_without_its_first_row_fails(tmp_path):
+    log = simulate(tmp_path, sources(staircase(100, 3.0), staircase(110, 3.0)), deck="dqs_delay_first_row_skipped.sp")
+    failed(log)
+    assert "measured before row 0" in log
