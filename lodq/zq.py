@@ -15,6 +15,9 @@ FIRST_EDGE = 0.1e-9
 EDGES = 2
 READ_DELAY = 0.5e-9
 EDGE = 20e-12
+# a 5 ps cap holds the comparator threshold within 3 uV of a 2 ps run at every corner, with and without
+# the 36 mV shift, while 8 ps moves it by 0.2 mV at fast
+MAX_STEP = 5e-12
 SHIFT = 0.036
 # pad levels of the I-V print, as fractions of vddq, and the legs of each calibrated setting
 CURVE_FRACTIONS = (0.2, 0.5, 0.8, 1.1)
@@ -111,8 +114,7 @@ def decision_deck(sel, swap, pu, pd, dvt_a=0.0, dvt_b=0.0):
         f"rext zq 0 {TARGET_OHM:g}",
         f"xcal en clk sel swap out {pins} zq vdd vddq 0 zq_cal dvt_a={dvt_a:g} dvt_b={dvt_b:g}",
         "xload out vdd 0 rtl_load",
-        "* steps longer than 2 ps stall on the gate current of devices held near 0 V",
-        f".tran 2p {read_times()[-1] + 0.05e-9:.6g}",
+        f".tran 2p {read_times()[-1] + 0.05e-9:.6g} 0 {MAX_STEP:.6g}",
     ]
     return "\n".join(lines)
 
