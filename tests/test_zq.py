@@ -86,6 +86,25 @@ def out_wave(levels, vdd=0.7):
     return time, value
 
 
+def test_code_bits_known_answer():
+    assert zq.code_bits("pu", 24) == (["pu0", "pu1", "pu2", "pu3", "pu4"], [0, 0, 0, 1, 1])
+    assert zq.code_bits("pd", 6)[1] == [0, 1, 1, 0, 0]
+
+
+def test_decision_deck_caps_step_and_runs_past_last_read():
+    deck = zq.decision_deck(1, 0, 24, 6)
+    tran = [line.split() for line in deck.split("\n") if line.startswith(".tran")]
+    assert len(tran) == 1
+    step, stop, start, largest = (float(word[:-1]) * 1e-12 if word.endswith("p") else float(word) for word in tran[0][1:])
+    assert step == pytest.approx(2e-12)
+    assert start == 0
+    assert largest == pytest.approx(5e-12)
+    assert zq.read_times()[-1] < stop < zq.read_times()[-1] + 0.1e-9
+    assert "vpd1 pd1_source 0 dc {vdd}" in deck
+    assert "vpd0 pd0_source 0 dc 0" in deck
+    assert "vsel sel_source 0 dc {vdd}" in deck
+
+
 def test_decision_reads_last_edge():
     assert zq.decision(*out_wave([0, 1]), 0.7) is True
     assert zq.decision(*out_wave([1, 0]), 0.7) is False
