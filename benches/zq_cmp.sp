@@ -43,7 +43,8 @@ xload_plain_i out_plain_i vdd 0 rtl_load
 xload_swap_i out_swap_i vdd 0 rtl_load
 
 .control
-tran 2p 6.4n
+* a step cap above 5 ps moves the decision threshold at fast
+tran 2p 6.4n 0 5p
 
 * decisions, read just before the next rising edge
 meas tran zq_plain_1_v find v(out_plain) at=2.3n
