@@ -15,8 +15,8 @@ FIRST_EDGE = 0.1e-9
 EDGES = 2
 READ_DELAY = 0.5e-9
 EDGE = 20e-12
-# a 5 ps cap holds the comparator threshold within 3 uV of a 2 ps run at every corner, with and without
-# the 36 mV shift, while 8 ps moves it by 0.2 mV at fast
+# a 5 ps cap holds the comparator threshold within 3 uV of a 2 ps run at every corner, while 8 ps
+# moves it by 0.2 mV at fast
 MAX_STEP = 5e-12
 SHIFT = 0.036
 # pad levels of the I-V print, as fractions of vddq, and the legs of each calibrated setting

@@ -24,11 +24,11 @@ ZQ comparator and calibration
   cap the step at 5 ps. A bisection of the comparator threshold with its
   inputs behind 120 ohm kept it within 3 uV of the 2 ps value at every
   corner, and swapped with 36 mV on one device at slow and fast, while 8 ps
-  moved it by 0.2 mV at fast and 10 ps by 1.3 mV. The old bench (commit 63f0445) and the
-  new one (commit 5623cc8) were run side by side with `signoff sim` at each
-  corner on the schematics. They gave the same codes in all 20 searches, the
-  same leg and curve figures and no stopped run, in 252.0 against 115.6 CPU s
-  at slow, 246.8 against 117.1 at typical and 253.0 against 125.1 at fast.
-  The zq_cmp testbench (commit 530dde6) went from 7.7 to 8.1 CPU s a corner
-  to 3.6 to 3.9 for the whole `signoff sim` command, with the same decisions
-  and clk_to_out within 0.2 ps.
+  moved it by 0.2 mV at fast and 10 ps by 1.3 mV. The old bench (commit
+  63f0445) and the new one (commit 5623cc8) were run side by side with
+  `signoff sim` at each corner on the schematics. They gave the same codes
+  in all 20 searches, the same leg and curve figures and no stopped run, in
+  252.0 against 115.6 CPU s at slow, 246.8 against 117.1 at typical and
+  253.0 against 125.1 at fast. The zq_cmp testbench (commit 530dde6) went
+  from 7.7 to 8.1 CPU s a corner to 3.6 to 3.9 for the whole `signoff sim`
+  command, with the same decisions and clk_to_out within 0.2 ps.
