@@ -1,6 +1,6 @@
 des4 word pairing after reset releases at eight strobe phases and on an idle strobe
 
-.param release=1000p start=250p receiver_offset=0
+.param release=500p start=250p receiver_offset=0
 
 * supplies, ramped so that every latch starts from a plain operating point
 vdd vdd 0 pwl(0 0 100p {vdd})
@@ -89,8 +89,8 @@ end
 * eight releases 31.25 ps apart, then two while the strobe is idle
 * The idle runs plant 36 mV of offset in dqs_rx with either sign, so that its
 * output rests high in one and low in the other.
-compose releases values 1000p 1031.25p 1062.5p 1093.75p 1125p 1156.25p 1187.5p 1218.75p 500p 500p
-compose starts values 250p 250p 250p 250p 250p 250p 250p 250p 750p 750p
+compose releases values 500p 531.25p 562.5p 593.75p 625p 656.25p 687.5p 718.75p 250p 250p
+compose starts values 250p 250p 250p 250p 250p 250p 250p 250p 500p 500p
 * compose takes no negative value, so the last offset is set on its own line.
 compose offsets values 0 0 0 0 0 0 0 0 36m 36m
 let offsets[9] = -36m
@@ -106,10 +106,10 @@ while run lt runs
   alterparam start = $&start
   alterparam receiver_offset = $&receiver_offset
   reset
-  tran 2p 4.2n 0 2p
+  tran 2p 3.7n 0 5p
   linearize v(rclk) v(even0) v(even1) v(even2) v(even3) v(odd0) v(odd1) v(odd2) v(odd3) v(vdd)
   let last = length(time) - 1
-  if time[last] lt 4.2n - 1p
+  if time[last] lt 3.7n - 1p
     echo des4_reset bench: transient ended early
     quit 1
   end
