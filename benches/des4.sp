@@ -75,7 +75,8 @@ nlodd3_n odd3_b odd3 0 0 nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej=
 nlodd3_p odd3_b odd3 vdd vdd pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)}
 
 .control
-tran 1p 8.2n 0 1p
+* steps of up to 3 ps give the figures of a 1 ps step, read on a 1 ps grid
+tran 1p 8.2n 0 3p
 linearize v(rclk) v(even0) v(even1) v(even2) v(even3) v(odd0) v(odd1) v(odd2) v(odd3) v(vdd_des) vdes#branch v(xdes_even.ck) v(xdes_odd.ck) v(xdes_even.data) v(xdes_odd.data)
 
 compose db values 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1

@@ -106,6 +106,9 @@ while run lt runs
   alterparam start = $&start
   alterparam receiver_offset = $&receiver_offset
   reset
+
+* The step may grow to 5 ps, which moves edges by up to 3.3 ps against a 2 ps step.
+* A pairing change moves the words by whole bits of 125 ps.
   tran 2p 3.7n 0 5p
   linearize v(rclk) v(even0) v(even1) v(even2) v(even3) v(odd0) v(odd1) v(odd2) v(odd3) v(vdd)
   let last = length(time) - 1
