@@ -39,3 +39,29 @@ Deserialiser design failures
   the strobe started. With the receiver offset planted at -36 mV this read
   as a pairing change at the typical corner. Those runs now skip the first
   word pair.
+
+- The des4_reset bench was the costliest bench of the block. Its 2 ps step
+  ceiling set nearly every time point (one 4.2 ns run at slow took 2413
+  points and 7840 Newton iterations), and every run spent 1000 ps before its
+  release. The ceiling is now 5 ps, the eight releases come one strobe
+  period after the strobe starts (500 ps to 718.75 ps) rather than three,
+  the idle runs release at 250 ps with the strobe from 500 ps, and the runs
+  end at 3.7 ns, about 80 ps after the last rclk rise that is read (3.62 ns
+  at slow). A run at slow now takes 3650 to 3780 iterations. With the 5 ps
+  ceiling the edges of one run at slow moved by at most 1.9 ps against a
+  1 ps step (0.3 ps with the 2 ps ceiling), and at fast by up to 3.3 ps
+  against the 2 ps ceiling, far less than the 125 ps by which a pairing
+  change shifts the words. Run side by side at
+  slow (``signoff sim signoff/lodq.toml des4_reset --corner slow``, schematics),
+  commit 63f0445 took 377.5 CPU s and commit 51625d8 took 196.0 s. Both
+  printed 10 releases, no pairing change and an odd_offset_ui of -1 in
+  every run, and the new bench printed the same at typical (182.1 s) and
+  fast (174.7 s).
+
+- The des4 bench stepped at 1 ps. With a 3 ps ceiling and its figures still
+  read on a 1 ps grid, one run at slow took 11451 Newton iterations in place
+  of 26268. Side by side at slow (``signoff sim signoff/lodq.toml des4
+  --corner slow``, schematics) commit 63f0445 took 131.7 CPU s and commit
+  51625d8 took 60.9 s with the same figures, and 0.13 % more energy per bit.
+  At typical and fast, wck_setup came out 1 ps lower, din_setup and
+  din_hold at fast 1 ps higher, and the energy 0.3 % and 0.5 % higher.
