@@ -19,7 +19,7 @@ module lodq_zq_tb;
 
     // the pull-up node rises with its code, the pull-down node falls with its
     // code, and the offset shifts both thresholds by opposite amounts plain and swapped
-    int pu_edge, pd_edge, offset;
+    int pu_edge, pd_edge, offset, skew;
     bit resistor_open, chatter;
 
     always @(posedge clk) begin
@@ -27,9 +27,9 @@ module lodq_zq_tb;
         if (chatter)
             zq_out = ~zq_out;
         else if (!zq_sel)
-            zq_out = resistor_open ? 1'b1 : (int'(zq_pu_try) > pu_edge + (zq_swap ? -offset : offset));
+            zq_out = resistor_open ? 1'b1 : (int'(zq_pu_try) > pu_edge + (zq_swap ? skew - offset : offset));
         else
-            zq_out = int'(zq_pd_try) <= pd_edge + (zq_swap ? -offset : offset);
+            zq_out = int'(zq_pd_try) <= pd_edge + (zq_swap ? skew - offset : offset);
     end
 
     task automatic check(input bit ok, input string what);
@@ -59,21 +59,27 @@ module lodq_zq_tb;
         @(negedge clk);
     endtask
 
-    task automatic calibrate(input int pu, input int pd, input int off, input string name);
+    // a skew of one leaves plain and swapped an odd sum apart, which the mean must round half up
+    task automatic calibrate(input int pu, input int pd, input int off, input int odd, input string name);
         bit finished, was_open, was_range;
+        int pu_want, pd_want;
         pu_edge = pu;
         pd_edge = pd;
         offset  = off;
+        skew    = odd;
+        pu_want = (2 * pu + odd + 1) / 2;
+        pd_want = (2 * pd + odd + 1) / 2;
         run(2000, finished, was_open, was_range);
         check(finished && !was_open && !was_range, {name, ": search ends cleanly"});
-        check(pu_plain == 5'(pu + off) && pu_swapped == 5'(pu - off),
+        check(pu_plain == 5'(pu + off) && pu_swapped == 5'(pu + odd - off),
               $sformatf("%s: pull-up plain %0d swapped %0d, expected %0d and %0d", name, pu_plain, pu_swapped,
-                        pu + off, pu - off));
-        check(pd_plain == 5'(pd + off) && pd_swapped == 5'(pd - off),
+                        pu + off, pu + odd - off));
+        check(pd_plain == 5'(pd + off) && pd_swapped == 5'(pd + odd - off),
               $sformatf("%s: pull-down plain %0d swapped %0d, expected %0d and %0d", name, pd_plain, pd_swapped,
-                        pd + off, pd - off));
-        check(pu_target == 5'(pu) && pd_target == 5'(pd),
-              $sformatf("%s: targets %0d %0d, expected %0d %0d", name, pu_target, pd_target, pu, pd));
+                        pd + off, pd + odd - off));
+        check(pu_target == 5'(pu_want) && pd_target == 5'(pd_want),
+              $sformatf("%s: targets %0d %0d, expected %0d %0d, the rounded mean of plain and swapped", name,
+                        pu_target, pd_target, pu_want, pd_want));
     endtask
 
     // live codes move one code at a time and only while quiet
@@ -98,13 +104,16 @@ module lodq_zq_tb;
         #3000;
         rst_n = 1'b1;
 
-        calibrate(20, 11, 0, "no offset");
-        calibrate(13, 22, 3, "offset 3");
-        calibrate(24, 7, 5, "offset 5");
+        calibrate(20, 11, 0, 0, "no offset");
+        calibrate(13, 22, 3, 0, "offset 3");
+        calibrate(24, 7, 5, 0, "offset 5");
+        calibrate(20, 11, 2, 1, "odd sum, offset 2");
+        calibrate(9, 24, -3, -1, "odd sum, offset -3");
+        calibrate(15, 15, 0, 1, "odd sum, no offset");
 
         // an offset that the swap cancels, with the live codes held while not quiet
         quiet = 1'b0;
-        calibrate(18, 14, 4, "held");
+        calibrate(18, 14, 4, 0, "held");
         pu_hold = pu_code;
         pd_hold = pd_code;
         repeat (40) @(negedge clk);
@@ -126,6 +135,7 @@ module lodq_zq_tb;
         pd_edge = 40;
         pu_edge = 16;
         offset  = 0;
+        skew    = 0;
         run(2000, finished, was_open, was_range);
         check(finished && was_range, "pull-down range end flagged");
 
