@@ -39,7 +39,7 @@ known while ``rst_n`` is low whether the clocks run or not.
 ================ ========== =================================================
 Crossing         Scheme     Note
 ================ ========== =================================================
-clk to txclk     4-entry    one 128-bit word for all lanes, gray-coded
+clk to txclk     8-entry    one 128-bit word for all lanes, gray-coded
                  FIFO       pointers, two-stage synchronisers
 clk_capture to   same       the snapshots of one word clock are taken
 clk              source     together on its rising edge, the last falling-edge
@@ -114,6 +114,16 @@ crossed before its own slot and consecutive writes leave without a gap. All
 lanes share the FIFO and therefore leave on the same slot. Between words
 ``txd`` is all ones, the released level of a POD line. ``wr_en`` is high from
 the cycle after the write for seven word clocks, which covers the crossing.
+
+The FIFO holds eight words. Writes in every word clock drain at the rate they
+arrive, since ``txclk`` and ``clk`` come from one source, and the word clock
+then sees at most four words in the FIFO, because its copy of the read pointer
+lags by the synchronisers and the first slot's wait. ``host_ready`` and the
+traffic loop still stop while the FIFO is full, so that no write is dropped
+should the clocks ever drift apart. A run of host writes may therefore be of
+any length. With the former four entries, a run of five or more writes one
+word clock apart lost one word at half of the ``txclk`` phases in the
+``write_runs`` case below, while its DRAM command was still sent.
 
 Read path
 ---------
@@ -652,6 +662,10 @@ launch_sweep         typical, four    four bring-ups with the DRAM's launch dela
                                       first edges cover a word clock in 62.5 ps steps: after each,
                                       16 host reads right, single and in trains of three, and a
                                       write and a read after it
+write_runs           typical          runs of 1, 5, 9 and 16 host writes one word clock apart at
+                                      20 ``txclk`` phases 100 ps apart (ck held once between
+                                      them): every run taken without waiting, one DRAM write
+                                      command a word, and every word aligned at the DRAM
 ==================== ================ ==========================================================
 
 ``tests/cases/logic_vref_low.txt`` and ``logic_vref_high.txt`` are the typical

@@ -148,7 +148,7 @@ module lodq_ctrl #(
     // host and traffic commands
     logic                host_ok, traffic_on;
     logic                host_read_now, host_read_last, host_write_now;
-    logic                write_held, held_now, write_clear, one_gap;
+    logic                write_held, held_now, write_clear, one_gap, wr_full;
     logic [5:0]          write_age;
     logic [LANES-1:0]    strobe_clear;
     logic [16*LANES-1:0] held_word;
@@ -165,9 +165,9 @@ module lodq_ctrl #(
     // 100 ps of the released strobe's trip after the first train, so a host command waits a cycle
     // there and the gap becomes two word clocks.
     assign one_gap        = !read_hist[0] && read_hist[1];
-    assign host_ok        = done && !owns_bus && !traffic && !write_held && !one_gap && &strobe_clear;
+    assign host_ok        = done && !owns_bus && !traffic && !write_held && !one_gap && &strobe_clear && !wr_full;
     assign host_ready     = host_ok;
-    assign traffic_on     = done && !owns_bus && traffic && !write_held;
+    assign traffic_on     = done && !owns_bus && traffic && !write_held && !wr_full;
     assign host_read_now  = host_read && host_ok;
     assign host_write_now = host_write && host_ok && write_clear;
 
@@ -366,7 +366,7 @@ module lodq_ctrl #(
     // gearboxes
     lodq_gear #(.LANES(LANES)) gear (
         .clk, .clk_capture, .txclk, .rst_n,
-        .wr_push(write_now), .wr_word(push_word), .txd, .txclk_beat,
+        .wr_push(write_now), .wr_word(push_word), .wr_full, .txd, .txclk_beat,
         .rxd_even, .rxd_odd, .rotation, .start(word_start), .near_edge,
         .stream, .word, .host_word
     );

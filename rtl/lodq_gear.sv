@@ -10,6 +10,7 @@ module lodq_gear #(
 
     input  logic                wr_push,
     input  logic [16*LANES-1:0] wr_word,
+    output logic                wr_full,
     output logic [4*LANES-1:0]  txd,
     output logic                txclk_beat,
 
@@ -46,28 +47,33 @@ module lodq_gear #(
     assign cap_rst_n = cap_rst_sync[1];
 
     // write fifo, clk to txclk
-    logic [W-1:0] fifo [4];
-    logic [2:0]   wr_bin, wr_gray, rd_bin, rd_gray;
-    logic [2:0]   wr_gray_tx1, wr_gray_tx, rd_gray_clk1, rd_gray_clk;
+    // Eight entries hold a run of writes one word clock apart, which peaks at four words seen from the
+    // word clock, and wr_full takes host_ready down should the clocks ever drift apart.
+    localparam int DEPTH = 8;
+
+    logic [W-1:0] fifo [DEPTH];
+    logic [3:0]   wr_bin, wr_gray, rd_bin, rd_gray;
+    logic [3:0]   wr_gray_tx1, wr_gray_tx, rd_gray_clk1, rd_gray_clk;
     logic         full, empty;
 
-    function automatic logic [2:0] gray(input logic [2:0] b);
+    function automatic logic [3:0] gray(input logic [3:0] b);
         return b ^ (b >> 1);
     endfunction
 
-    assign full = (wr_gray == {~rd_gray_clk[2:1], rd_gray_clk[0]});
+    assign full    = (wr_gray == {~rd_gray_clk[3:2], rd_gray_clk[1:0]});
+    assign wr_full = full;
 
     always_ff @(posedge clk or negedge clk_rst_n)
         if (!clk_rst_n) begin
             wr_bin  <= '0;
             wr_gray <= '0;
         end else if (wr_push && !full) begin
-            wr_bin  <= wr_bin + 3'd1;
-            wr_gray <= gray(wr_bin + 3'd1);
+            wr_bin  <= wr_bin + 4'd1;
+            wr_gray <= gray(wr_bin + 4'd1);
         end
 
     always_ff @(posedge clk)
-        if (wr_push && !full) fifo[wr_bin[1:0]] <= wr_word;
+        if (wr_push && !full) fifo[wr_bin[2:0]] <= wr_word;
 
     always_ff @(posedge clk or negedge clk_rst_n)
         if (!clk_rst_n) {rd_gray_clk, rd_gray_clk1} <= '0;
@@ -112,9 +118,9 @@ module lodq_gear #(
             txd  <= nibble[slot];
             if (slot == 2'd3) begin
                 if (!empty && (primed || sending)) begin
-                    current <= fifo[rd_bin[1:0]];
-                    rd_bin  <= rd_bin + 3'd1;
-                    rd_gray <= gray(rd_bin + 3'd1);
+                    current <= fifo[rd_bin[2:0]];
+                    rd_bin  <= rd_bin + 4'd1;
+                    rd_gray <= gray(rd_bin + 4'd1);
                     sending <= 1'b1;
                     primed  <= 1'b0;
                 end else begin

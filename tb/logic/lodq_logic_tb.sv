@@ -77,16 +77,20 @@ module lodq_logic_tb;
   always #1000 clk = ~clk;
   always #500 clk_capture = ~clk_capture;
 
-  initial forever begin
-    #125;
-    if (clocks_on) ck_i = ~ck_i;
-  end
+  // ck_pause holds both ck phases once, which moves txclk against the word clock
+  real ck_pause = 0.0;
 
   initial begin
-    #62.5;
+    #125;
     forever begin
-      #125;
+      if (clocks_on) ck_i = ~ck_i;
+      #62.5;
       if (clocks_on) ck_q = ~ck_q;
+      #62.5;
+      if (ck_pause > 0.0) begin
+        #(ck_pause);
+        ck_pause = 0.0;
+      end
     end
   end
 
@@ -374,10 +378,14 @@ module lodq_logic_tb;
     return word;
   endfunction
 
-  logic [16*LANES-1:0] words [4];
+  localparam int RUN = 16;
+
+  logic [16*LANES-1:0] words [RUN];
   int                  start_count [LANES];
 
   task automatic host_write_check(input string label, input int count);
+    int prior;
+    prior = model.u_dram.writes;
     for (int l = 0; l < LANES; l++) start_count[l] = written_count[l];
     for (int w = 0; w < count; w++) begin
       words[w] = write_word();
@@ -389,6 +397,8 @@ module lodq_logic_tb;
     @(negedge clk);
     host_write = 1'b0;
     written_check(label, count);
+    check(model.u_dram.writes == prior + count, $sformatf("%s: %0d write commands for %0d host writes", label,
+                                                           model.u_dram.writes - prior, count));
     host_writes += count;
   endtask
 
@@ -1068,6 +1078,32 @@ module lodq_logic_tb;
     end
   endtask
 
+  // Runs of host writes one word clock apart, from 1 to 16 words, at txclk phases 100 ps apart over a word slot,
+  // each compared word by word at the DRAM. Each phase is reached by holding ck once while the bus is idle.
+  localparam int TX_PHASES = 20;
+
+  int write_waits = 0;
+
+  always @(posedge clk) if (host_write === 1'b1 && host_ready !== 1'b1) write_waits++;
+
+  task automatic case_write_runs();
+    int lengths [4] = '{1, 5, 9, RUN};
+    int waits;
+    run_bringup(1, 0);
+    for (int phase = 0; phase < TX_PHASES; phase++) begin
+      if (phase > 0) ck_pause = 100.0;
+      idle(4);
+      foreach (lengths[n]) begin
+        waits = write_waits;
+        host_write_check($sformatf("txclk phase %0d ps, run of %0d", 100 * phase, lengths[n]), lengths[n]);
+        check(write_waits == waits, $sformatf("txclk phase %0d ps: a run of %0d writes waited %0d cycles for host_ready",
+                                              100 * phase, lengths[n], write_waits - waits));
+      end
+    end
+    $display("write_runs: %0d txclk phases, %0d host writes", TX_PHASES, host_writes);
+    host_read_check("read after the runs");
+  endtask
+
   // watchdog, in simulated time
   real limit_us = 400.0;
 
@@ -1105,6 +1141,7 @@ module lodq_logic_tb;
     else if (case_name == "track_centre") case_track_centre();
     else if (case_name == "write_read_5" || case_name == "write_read_6") case_write_read();
     else if (case_name == "launch_sweep") case_launch_sweep();
+    else if (case_name == "write_runs") case_write_runs();
     else $fatal(1, "unknown case %s", case_name);
     verdict();
   end

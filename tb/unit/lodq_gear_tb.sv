@@ -9,7 +9,7 @@ module lodq_gear_tb;
     logic                wr_push = 1'b0;
     logic [16*LANES-1:0] wr_word = '0;
     logic [4*LANES-1:0]  txd;
-    logic                txclk_beat;
+    logic                txclk_beat, wr_full;
     logic [4*LANES-1:0]  rxd_even = '0, rxd_odd = '0;
     logic [3*LANES-1:0]  rotation = '0;
     logic [4*LANES-1:0]  start = '0;
@@ -20,9 +20,18 @@ module lodq_gear_tb;
 
     always #1000 clk = ~clk;
     always #500 clk_capture = ~clk_capture;
+    // tx_pause holds txclk once, moving its phase against clk
+    int tx_pause = 0;
+
     initial begin
         #130;
-        forever #250 txclk = ~txclk;
+        forever begin
+            #250 txclk = ~txclk;
+            if (tx_pause != 0) begin
+                #(tx_pause);
+                tx_pause = 0;
+            end
+        end
     end
 
     lodq_gear #(.LANES(LANES)) dut (.*);
@@ -95,6 +104,50 @@ module lodq_gear_tb;
         end
     end
 
+    // fifo occupancy as the word clock sees it
+    int peak = 0, fills = 0;
+
+    function automatic logic [3:0] binary(input logic [3:0] g);
+        return {g[3], g[3] ^ g[2], g[3] ^ g[2] ^ g[1], g[3] ^ g[2] ^ g[1] ^ g[0]};
+    endfunction
+
+    always @(posedge clk) begin
+        #1;
+        if (int'(4'(dut.wr_bin - binary(dut.rd_gray_clk))) > peak) peak = int'(4'(dut.wr_bin - binary(dut.rd_gray_clk)));
+        if (wr_full) fills++;
+    end
+
+    logic [15:0] run_words [16];
+
+    task automatic run_check(input int count, input int shift);
+        int first;
+        bit matched, idle_high;
+        sent_bits = 0;
+        fills     = 0;
+        for (int k = 0; k < count; k++) begin
+            @(negedge clk);
+            run_words[k] = 16'($urandom) & 16'h7ffe;
+            wr_push = 1'b1;
+            for (int l = 0; l < LANES; l++) wr_word[16*l +: 16] = run_words[k] ^ 16'(l * 16'h0110);
+        end
+        @(negedge clk);
+        wr_push = 1'b0;
+        repeat (20) @(negedge clk);
+        check(fills == 0, $sformatf("phase %0d: fifo full in %0d cycles of a run", shift, fills));
+        for (int l = 0; l < LANES; l++) begin
+            first = -1;
+            for (int i = 0; i < sent_bits && first < 0; i++) if (!serial[l][i]) first = i;
+            matched = first >= 0 && first + 16 * count <= sent_bits;
+            for (int k = 0; k < count && matched; k++)
+                for (int b = 0; b < 16; b++)
+                    if (serial[l][first + 16 * k + b] != ((run_words[k] ^ 16'(l * 16'h0110)) >> b & 1)) matched = 0;
+            idle_high = 1;
+            for (int i = first + 16 * count; matched && i < sent_bits; i++) if (!serial[l][i]) idle_high = 0;
+            check(matched && idle_high, $sformatf("phase %0d lane %0d: the run of %0d words left broken", shift, l,
+                                                  count));
+        end
+    endtask
+
     logic [15:0] sent [3];
     int          position [LANES];
     int          first, matched, kept;
@@ -133,6 +186,16 @@ module lodq_gear_tb;
                 if (!serial[l][i]) matched = 0;
             check(matched == 1, $sformatf("lane %0d idles high after the words", l));
         end
+
+        // runs of 16 words one word clock apart at 20 txclk phases over a word slot: none lost, none
+        // repeated, and the fifo never full
+        for (int shift = 0; shift < 20; shift++) begin
+            tx_pause = 100;
+            repeat (6) @(negedge clk);
+            run_check(16, shift);
+        end
+        $display("case runs: 20 phases of 16 writes, at most %0d words in the fifo seen from the word clock", peak);
+        check(peak <= 6, $sformatf("runs: %0d words in the fifo seen from the word clock", peak));
 
         // read assembly at every capture cut and word start
         for (int j = 0; j < 8; j++) begin
