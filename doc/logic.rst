@@ -65,7 +65,7 @@ reg_wdata[31:0]     in     register write data
 reg_write           in     write strobe, one ``clk`` cycle
 reg_rdata[31:0]     out    register addressed in the previous cycle
 done, fail          out    bring-up ended well, or with ``cause``
-cause[3:0]          out    cause code, 0 while none
+cause[4:0]          out    cause code, 0 while none
 host_write          in     one 16-bit word a lane to write this cycle
 host_write_data     in     ``[16*8-1:0]``, bit 0 first on the wire
 host_read           in     read one BL16 burst
@@ -276,12 +276,18 @@ the status register.
    strong (``zq_out`` high), once plain and once with ``zq_swap`` high. The
    result is the rounded mean, ``(plain + swapped + 1) / 2``. Each decision
    is taken ``zq_settle`` cycles after the trial code changes and must
-   repeat on the next cycle. Both searches at code 0 or both at code 31 end
-   in ``zq_open`` and set the open flag.
+   repeat on the next cycle. Both searches at code 31 mean that even the
+   strongest leg is weaker than the resistor, and end in ``zq_pu_weak``. When
+   both end at code 0, code 0 itself is tried, once plain and once swapped.
+   The legs hold code 0 weaker than 240 ohm at every corner, so with the
+   resistor in place the pad lies below VDDQ/2 there. A pad above VDDQ/2 in
+   both trials is an open resistor and ends in ``zq_open`` with the open
+   flag set. Otherwise code 1 is already stronger than the resistor, and the
+   step ends in ``zq_pu_strong``.
 4. **ZQ pull-down.** The same with ``zq_sel`` high, the pull-up result on
-   ``zq_pu_try``, and ``zq_out`` low meaning too strong. Both searches at the
-   same end give ``zq_range``. The live codes then step one code a cycle to
-   the results.
+   ``zq_pu_try``, and ``zq_out`` low meaning too strong. Both searches at code
+   31 end in ``zq_pd_weak``, and both at code 0 in ``zq_pd_strong``. The live
+   codes then step one code a cycle to the results.
 5. **Strobe gate.** A train of ones with the gate held open for the gate
    time-out fills the ring with ones. A train of zeros follows, its gate held
    open until each lane shows its first zero, which gives the lane's arrival
@@ -406,8 +412,8 @@ Address Name        Fields                                                    Re
 0x00    control     [0] start (write 1), [1] periodic_en, [2] tracking_en,    0
                     [3] traffic, [4] drv48, [5] odt120, [8] clear traffic
                     counts (write 1), [9] near_edge
-0x01    status      [0] busy, [1] done, [2] fail, [7:4] cause, [11:8] step,   0
-                    [12] ZQ open, [23:16] lanes that failed
+0x01    status      [0] busy, [1] done, [2] fail, [11:8] step, [12] ZQ open,  0
+                    [23:16] lanes that failed, [28:24] cause
 0x02    zq_live     [4:0] pu_code, [12:8] pd_code, [20:16] pull-up target,    0x10101010
                     [28:24] pull-down target
 0x03    zq_found    [4:0] pull-up plain, [12:8] pull-up swapped,              0
@@ -438,7 +444,7 @@ Address Name        Fields                                                    Re
                     probe offset in use (read only)
 +4      errors      [15:0] traffic errors, saturating, [16] the last          0
                     training train failed (read only)
-+5      first edge  [9:0] ``first_edge`` in steps of 125 ps, [15] its        0
++5      first edge  [9:0] ``first_edge`` in steps of 125 ps, [15] its         0
                     override
 ======= =========== ========================================================= ============
 
@@ -480,9 +486,10 @@ Code Name           Meaning
 0    none
 1    clock          ``txclk`` did not toggle within its time-out
 2    zq_timeout     a ZQ step, at bring-up or periodic, ran past its time-out
-3    zq_open        both pull-up searches ended at the same end of the range
-                    (an open or shorted ZQ resistor)
-4    zq_range       both pull-down searches ended at the same end of the range
+3    zq_open        both pull-up searches ended at code 0 and the pad stayed
+                    above VDDQ/2 at code 0, plain and swapped (an open ZQ
+                    resistor)
+4    zq_pu_weak     both pull-up searches ended at code 31
 5    gate           no ones or no burst bits within the gate window
 6    vref_none      no passing VrefDQ point at any delay code
 7    vref_range     the widest VrefDQ window touches code 0 or 127
@@ -496,11 +503,23 @@ Code Name           Meaning
 14   frame_timeout  word framing ran past its time-out
 15   track_timeout  a tracking run, with its framing check, ran past its
                     time-out
+16   zq_pu_strong   both pull-up searches ended at code 0 with the pad below
+                    VDDQ/2 at code 0 in either trial
+17   zq_pd_weak     both pull-down searches ended at code 31
+18   zq_pd_strong   both pull-down searches ended at code 0
 ==== ============== ==========================================================
 
+The cause field is five bits wide, in the status register and on the
+``cause`` port. Against the previous map, the cause moved from bits 7:4 of
+the status register to bits 28:24, code 4 no longer stands for a pull-down at
+either end (``zq_range``), and codes 16 to 18 are new. A pull-up leg out of
+trim range at either end was formerly reported as ``zq_open``.
+
 A comparator decision that never repeats leaves the ZQ search running until
-the ZQ time-out, so it ends in ``zq_timeout``. A ``txclk`` that never starts
-ends in ``clock``.
+the ZQ time-out, so it ends in ``zq_timeout``. The search is stopped when the
+sequencer fails, and every start begins a new search from its first trial,
+so a later bring-up never takes the result of a search that timed out. A
+``txclk`` that never starts ends in ``clock``.
 
 Checks
 ------
@@ -598,6 +617,21 @@ open_zq              typical, no      fail with ``zq_open`` and the open flag in
                      resistor         register
 zq_timeout           typical, no      fail with ``zq_timeout``
                      decision repeats
+zq_pu_weak           typical, pull-up fail with ``zq_pu_weak``, the open flag clear and the cause in
+                     legs 1.7 times   the status register
+                     weaker
+zq_pu_strong         typical, pull-up fail with ``zq_pu_strong``, the same
+                     legs at 0.6768
+zq_pd_weak           typical, pull-   fail with ``zq_pd_weak``, the same
+                     down legs 1.7
+                     times weaker
+zq_pd_strong         typical, pull-   fail with ``zq_pd_strong``, the same
+                     down legs at 0.7
+zq_restart           typical          the comparator stops repeating once the pull-down search
+                                      begins, so ZQ times out with the pull-up found at 25
+                                      degC; a second bring-up at 100 degC with a settled
+                                      comparator must leave both live codes bracketing their
+                                      targets at 100 degC, which the stale pull-up code does not
 clock                typical, no ck_i fail with ``clock``
 vref_low             ladder bottom    fail with ``vref_range``, every lane's window at code 0
                      inside the eye
@@ -670,7 +704,13 @@ write_runs           typical          runs of 1, 5, 9 and 16 host writes one wor
 
 ``tests/cases/logic_vref_low.txt`` and ``logic_vref_high.txt`` are the typical
 hand set with the ladder's ratio table moved, to 0.55 to 0.959 and to 0.20 to
-0.62 of its top.
+0.62 of its top. The four ``logic_zq_*.txt`` sets are the typical hand set
+with one leg table scaled: the pull-up legs 1.7 times weaker (code 31 at 259
+ohm) and at 0.6768 of their resistance (code 0 at 246.5 ohm, code 1 at 233.6
+ohm), and the pull-down legs 1.7 times weaker (code 31 at 288 ohm) and at 0.7
+(code 0 at 232 ohm, stronger than the 240 ohm pull-up). The pull-up set with
+strong legs still holds code 0 weaker than 240 ohm, as the legs do at every
+corner, which is what tells it apart from an open resistor.
 
 The reset test, ``tb/logic/lodq_reset_tb.sv``, holds two copies of
 ``lodq_ctrl`` with every input unknown from power-up, one with its clocks

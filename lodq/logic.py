@@ -14,6 +14,8 @@ WORKERS = 4
 
 VERDICT = re.compile(r"^case (\S+) (?:(passed)|failed: (.+))$")
 OPEN_ZQ_CASE = "open_zq"
+SEQUENCER = ROOT / "rtl" / "lodq_seq.sv"
+CAUSE = re.compile(r"^\s*localparam logic \[4:0\] CAUSE_(\w+)\s*=\s*5'd(\d+);\s*$")
 
 
 class LogicError(RuntimeError):
@@ -64,6 +66,28 @@ def read_misses(path=MISSES, cases=None):
             raise LogicError(f"{path}: the miss {name} is no case of the bench")
         misses[name] = " ".join(words)
     return misses
+
+
+def rtl_causes(path=SEQUENCER):
+    """The sequencer's cause codes as {code: name}; a CAUSE_ line that does not parse, or a code or name given
+    twice, fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"{path}: no such file")
+    causes = {0: "none"}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if "CAUSE_" not in line or "localparam" not in line:
+            continue
+        match = CAUSE.match(line)
+        if match is None:
+            raise LogicError(f"{path}:{number}: cause code not understood: {line.strip()}")
+        name, code = match[1].lower(), int(match[2])
+        if code in causes or name in causes.values():
+            raise LogicError(f"{path}:{number}: cause {code} ({name}) given twice")
+        causes[code] = name
+    if len(causes) == 1:
+        raise LogicError(f"{path}: no cause codes")
+    return causes
 
 
 def verdict(text, name):

@@ -305,9 +305,10 @@ def drift_room(values):
 # runs
 
 # cause codes of the logic's status register
-CAUSES = {0: "none", 1: "clock", 2: "zq_timeout", 3: "zq_open", 4: "zq_range", 5: "gate", 6: "vref_none",
+CAUSES = {0: "none", 1: "clock", 2: "zq_timeout", 3: "zq_open", 4: "zq_pu_weak", 5: "gate", 6: "vref_none",
           7: "vref_range", 8: "centre_none", 9: "centre_range", 10: "frame", 11: "track_range", 12: "vref_timeout",
-          13: "centre_timeout", 14: "frame_timeout", 15: "track_timeout"}
+          13: "centre_timeout", 14: "frame_timeout", 15: "track_timeout", 16: "zq_pu_strong", 17: "zq_pd_weak",
+          18: "zq_pd_strong"}
 
 LANE_FIGURES = ("vref_code", "dly_code", "parity", "vref_low", "vref_high", "dly_low", "dly_high")
 

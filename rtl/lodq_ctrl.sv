@@ -13,7 +13,7 @@ module lodq_ctrl #(
     output logic [31:0]         reg_rdata,
     output logic                done,
     output logic                fail,
-    output logic [3:0]          cause,
+    output logic [4:0]          cause,
 
     input  logic                host_write,
     input  logic [16*LANES-1:0] host_write_data,
@@ -112,7 +112,8 @@ module lodq_ctrl #(
 
     // sequencer
     logic                txclk_beat, seq_rst_b, seq_rx_en;
-    logic                zq_start, zq_down_step, zq_done, zq_open, zq_range, zq_settled;
+    logic                zq_start, zq_stop, zq_down_step, zq_done, zq_open, zq_settled;
+    logic [1:0]          zq_pu_end, zq_pd_end;
     logic                quiet, train_read, check_clear;
     logic [1:0]          train_pattern;
     logic [LANES-1:0]    gate_hold, entry_check, seq_word_check, seq_word_continue;
@@ -126,7 +127,7 @@ module lodq_ctrl #(
         .vref_ovr, .dly_ovr, .rot_ovr, .start_ovr, .lat_ovr, .arr_ovr, .edge_ovr,
         .busy, .owns_bus, .done, .fail, .cause, .step, .fail_lanes, .zq_open_flag,
         .txclk_beat, .rst_b(seq_rst_b), .rx_en(seq_rx_en),
-        .zq_start, .zq_down_step, .zq_done, .zq_open, .zq_range, .zq_settled,
+        .zq_start, .zq_stop, .zq_down_step, .zq_done, .zq_open, .zq_pu_end, .zq_pd_end, .zq_settled,
         .bus_quiet(quiet), .train_read, .train_pattern, .gate_hold, .check_clear, .entry_check,
         .word_check(seq_word_check), .word_continue(seq_word_continue),
         .failed, .stream, .word,
@@ -137,12 +138,12 @@ module lodq_ctrl #(
 
     lodq_zq zq (
         .clk, .rst_n(rst_clk_n),
-        .start(zq_start), .settle(zq_settle), .zq_out, .quiet,
+        .start(zq_start), .stop(zq_stop), .settle(zq_settle), .zq_out, .quiet,
         .zq_en, .zq_sel, .zq_swap, .zq_pu_try, .zq_pd_try,
         .pu_code, .pd_code, .pu_target, .pd_target,
         .pu_plain, .pu_swapped, .pd_plain, .pd_swapped,
         .busy(zq_busy), .down_step(zq_down_step), .done(zq_done), .open(zq_open),
-        .range_end(zq_range), .settled(zq_settled)
+        .pu_end(zq_pu_end), .pd_end(zq_pd_end), .settled(zq_settled)
     );
 
     // host and traffic commands

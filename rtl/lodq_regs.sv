@@ -48,7 +48,7 @@ module lodq_regs #(
     input  logic                busy,
     input  logic                done,
     input  logic                fail,
-    input  logic [3:0]          cause,
+    input  logic [4:0]          cause,
     input  logic [3:0]          step,
     input  logic [LANES-1:0]    fail_lanes,
     input  logic                zq_open_flag,
@@ -220,8 +220,8 @@ module lodq_regs #(
         read_value = '0;
         case (reg_addr)
             CONTROL:  read_value = {22'd0, near_edge, 3'd0, odt120, drv48, traffic, tracking_en, periodic_en, 1'b0};
-            STATUS:   read_value = {8'd0, 8'(fail_lanes), 3'd0, zq_open_flag, step,
-                                    cause, 1'b0, fail, done, busy};
+            STATUS:   read_value = {3'd0, cause, 8'(fail_lanes), 3'd0, zq_open_flag, step,
+                                    5'd0, fail, done, busy};
             ZQ_LIVE:  read_value = {3'd0, pd_target, 3'd0, pu_target, 3'd0, pd_code, 3'd0, pu_code};
             ZQ_FOUND: read_value = {3'd0, pd_swapped, 3'd0, pd_plain, 3'd0, pu_swapped, 3'd0, pu_plain};
             PERIOD:   read_value = timer_period;

@@ -37,7 +37,7 @@ module lodq_seq #(
     output logic                owns_bus,
     output logic                done,
     output logic                fail,
-    output logic [3:0]          cause,
+    output logic [4:0]          cause,
     output logic [3:0]          step,
     output logic [LANES-1:0]    fail_lanes,
     output logic                zq_open_flag,
@@ -47,10 +47,12 @@ module lodq_seq #(
     output logic                rx_en,
 
     output logic                zq_start,
+    output logic                zq_stop,
     input  logic                zq_down_step,
     input  logic                zq_done,
     input  logic                zq_open,
-    input  logic                zq_range,
+    input  logic [1:0]          zq_pu_end,
+    input  logic [1:0]          zq_pd_end,
     input  logic                zq_settled,
 
     input  logic                bus_quiet,
@@ -82,21 +84,24 @@ module lodq_seq #(
     output logic [7*LANES-1:0]  track_offsets
 );
 
-    localparam logic [3:0] CAUSE_CLOCK          = 4'd1;
-    localparam logic [3:0] CAUSE_ZQ_TIMEOUT     = 4'd2;
-    localparam logic [3:0] CAUSE_ZQ_OPEN        = 4'd3;
-    localparam logic [3:0] CAUSE_ZQ_RANGE       = 4'd4;
-    localparam logic [3:0] CAUSE_GATE           = 4'd5;
-    localparam logic [3:0] CAUSE_VREF_NONE      = 4'd6;
-    localparam logic [3:0] CAUSE_VREF_RANGE     = 4'd7;
-    localparam logic [3:0] CAUSE_CENTRE_NONE    = 4'd8;
-    localparam logic [3:0] CAUSE_CENTRE_RANGE   = 4'd9;
-    localparam logic [3:0] CAUSE_FRAME          = 4'd10;
-    localparam logic [3:0] CAUSE_TRACK_RANGE    = 4'd11;
-    localparam logic [3:0] CAUSE_VREF_TIMEOUT   = 4'd12;
-    localparam logic [3:0] CAUSE_CENTRE_TIMEOUT = 4'd13;
-    localparam logic [3:0] CAUSE_FRAME_TIMEOUT  = 4'd14;
-    localparam logic [3:0] CAUSE_TRACK_TIMEOUT  = 4'd15;
+    localparam logic [4:0] CAUSE_CLOCK          = 5'd1;
+    localparam logic [4:0] CAUSE_ZQ_TIMEOUT     = 5'd2;
+    localparam logic [4:0] CAUSE_ZQ_OPEN        = 5'd3;
+    localparam logic [4:0] CAUSE_ZQ_PU_WEAK     = 5'd4;
+    localparam logic [4:0] CAUSE_GATE           = 5'd5;
+    localparam logic [4:0] CAUSE_VREF_NONE      = 5'd6;
+    localparam logic [4:0] CAUSE_VREF_RANGE     = 5'd7;
+    localparam logic [4:0] CAUSE_CENTRE_NONE    = 5'd8;
+    localparam logic [4:0] CAUSE_CENTRE_RANGE   = 5'd9;
+    localparam logic [4:0] CAUSE_FRAME          = 5'd10;
+    localparam logic [4:0] CAUSE_TRACK_RANGE    = 5'd11;
+    localparam logic [4:0] CAUSE_VREF_TIMEOUT   = 5'd12;
+    localparam logic [4:0] CAUSE_CENTRE_TIMEOUT = 5'd13;
+    localparam logic [4:0] CAUSE_FRAME_TIMEOUT  = 5'd14;
+    localparam logic [4:0] CAUSE_TRACK_TIMEOUT  = 5'd15;
+    localparam logic [4:0] CAUSE_ZQ_PU_STRONG   = 5'd16;
+    localparam logic [4:0] CAUSE_ZQ_PD_WEAK     = 5'd17;
+    localparam logic [4:0] CAUSE_ZQ_PD_STRONG   = 5'd18;
 
     localparam logic [1:0] PRBS7  = 2'd0;
     localparam logic [1:0] ZEROS  = 2'd1;
@@ -176,7 +181,7 @@ module lodq_seq #(
 
     // step and its time-out
     logic [19:0] step_limit, step_count;
-    logic [3:0]  step_timeout_cause;
+    logic [4:0]  step_timeout_cause;
     logic        step_has_limit;
 
     always_comb begin
@@ -604,10 +609,12 @@ module lodq_seq #(
                                 fail         <= 1'b1;
                                 cause        <= CAUSE_ZQ_OPEN;
                                 zq_open_flag <= 1'b1;
-                            end else if (zq_range) begin
+                            end else if (|{zq_pu_end, zq_pd_end}) begin
                                 state <= FAILED;
                                 fail  <= 1'b1;
-                                cause <= CAUSE_ZQ_RANGE;
+                                cause <= zq_pu_end[1] ? CAUSE_ZQ_PU_WEAK
+                                       : zq_pu_end[0] ? CAUSE_ZQ_PU_STRONG
+                                       : zq_pd_end[1] ? CAUSE_ZQ_PD_WEAK : CAUSE_ZQ_PD_STRONG;
                             end else if (state == ZQ_RUN) begin
                                 state <= ZQ_LIVE;
                             end else if (tracking_en) begin
@@ -865,6 +872,7 @@ module lodq_seq #(
         end
 
     assign done     = done_r && !fail;
+    assign zq_stop  = (state == FAILED);
     assign busy     = !(state == IDLE || state == READY || state == FAILED);
     assign owns_bus = busy && state != PER_ZQ;
 

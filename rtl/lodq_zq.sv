@@ -5,6 +5,7 @@ module lodq_zq (
     input  logic       rst_n,
 
     input  logic       start,
+    input  logic       stop,
     input  logic [7:0] settle,
     input  logic       zq_out,
     input  logic       quiet,
@@ -28,7 +29,8 @@ module lodq_zq (
     output logic       down_step,
     output logic       done,
     output logic       open,
-    output logic       range_end,
+    output logic [1:0] pu_end,
+    output logic [1:0] pd_end,
     output logic       settled
 );
 
@@ -40,6 +42,7 @@ module lodq_zq (
     logic [2:0] bit_index;
     logic [4:0] code, trial;
     logic       first_seen, first_value;
+    logic       probe, probe_high;
     logic       keep;
     logic [4:0] result;
 
@@ -71,25 +74,37 @@ module lodq_zq (
             code        <= '0;
             first_seen  <= 1'b0;
             first_value <= 1'b0;
+            probe       <= 1'b0;
+            probe_high  <= 1'b0;
             done        <= 1'b0;
             open        <= 1'b0;
-            range_end   <= 1'b0;
+            pu_end      <= '0;
+            pd_end      <= '0;
         end else begin
-            done      <= 1'b0;
-            open      <= 1'b0;
-            range_end <= 1'b0;
-            case (state)
-                IDLE:
-                    if (start) begin
-                        state      <= TRIAL;
-                        zq_en      <= 1'b1;
-                        zq_sel     <= 1'b0;
-                        zq_swap    <= 1'b0;
-                        code       <= '0;
-                        bit_index  <= 3'd4;
-                        zq_pu_try  <= 5'd16;
-                        wait_count <= settle;
-                    end
+            done   <= 1'b0;
+            open   <= 1'b0;
+            pu_end <= '0;
+            pd_end <= '0;
+
+            // a search left behind by a time-out ends here, so its result never reaches a later start
+            if (stop) begin
+                state   <= IDLE;
+                zq_en   <= 1'b0;
+                zq_sel  <= 1'b0;
+                zq_swap <= 1'b0;
+                probe   <= 1'b0;
+            end else if (start) begin
+                state      <= TRIAL;
+                zq_en      <= 1'b1;
+                zq_sel     <= 1'b0;
+                zq_swap    <= 1'b0;
+                probe      <= 1'b0;
+                code       <= '0;
+                bit_index  <= 3'd4;
+                zq_pu_try  <= 5'd16;
+                wait_count <= settle;
+            end else case (state)
+                IDLE: ;
 
                 TRIAL:
                     if (wait_count != 0) begin
@@ -106,7 +121,23 @@ module lodq_zq (
                         first_value <= out_sync[1];
                     end else begin
                         first_seen <= 1'b0;
-                        if (bit_index != 0) begin
+                        if (probe) begin
+                            // code 0 is weaker than 240 ohm, so only an open pad stays high there both ways
+                            if (!zq_swap) begin
+                                probe_high <= out_sync[1];
+                                zq_swap    <= 1'b1;
+                                wait_count <= settle;
+                                state      <= TRIAL;
+                            end else begin
+                                state   <= IDLE;
+                                zq_en   <= 1'b0;
+                                zq_swap <= 1'b0;
+                                probe   <= 1'b0;
+                                done    <= 1'b1;
+                                if (probe_high && out_sync[1]) open <= 1'b1;
+                                else                          pu_end <= 2'b01;
+                            end
+                        end else if (bit_index != 0) begin
                             code       <= result;
                             bit_index  <= bit_index - 3'd1;
                             state      <= TRIAL;
@@ -130,11 +161,14 @@ module lodq_zq (
                             end else if (!zq_sel) begin
                                 pu_swapped <= result;
                                 zq_swap    <= 1'b0;
-                                if (result == pu_plain && (result == 5'd0 || result == 5'd31)) begin
-                                    state <= IDLE;
-                                    zq_en <= 1'b0;
-                                    done  <= 1'b1;
-                                    open  <= 1'b1;
+                                if (result == pu_plain && result == 5'd0) begin
+                                    probe     <= 1'b1;
+                                    zq_pu_try <= 5'd0;
+                                end else if (result == pu_plain && result == 5'd31) begin
+                                    state  <= IDLE;
+                                    zq_en  <= 1'b0;
+                                    done   <= 1'b1;
+                                    pu_end <= 2'b10;
                                 end else begin
                                     zq_sel    <= 1'b1;
                                     zq_pu_try <= 5'((6'(pu_plain) + 6'(result) + 6'd1) >> 1);
@@ -147,8 +181,10 @@ module lodq_zq (
                                 zq_swap    <= 1'b0;
                                 zq_sel     <= 1'b0;
                                 done       <= 1'b1;
-                                if (result == pd_plain && (result == 5'd0 || result == 5'd31)) begin
-                                    range_end <= 1'b1;
+                                if (result == pd_plain && result == 5'd0) begin
+                                    pd_end <= 2'b01;
+                                end else if (result == pd_plain && result == 5'd31) begin
+                                    pd_end <= 2'b10;
                                 end else begin
                                     pu_target <= zq_pu_try;
                                     pd_target <= 5'((6'(pd_plain) + 6'(result) + 6'd1) >> 1);

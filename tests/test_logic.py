@@ -1,6 +1,6 @@
 import pytest
 
-from lodq import logic
+from lodq import logic, model
 
 PASSED_LOG = """\
 bringup_cycles = 16925
@@ -124,3 +124,31 @@ def test_worker_count_follows_lodq_jobs(monkeypatch):
         monkeypatch.setenv("LODQ_JOBS", text)
         with pytest.raises(logic.SpiceError):
             logic.worker_count()
+
+
+def test_rtl_causes_known_answer(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("    localparam logic [4:0] CAUSE_ZQ_PU_STRONG   = 5'd16;\n"
+                   "    localparam logic [4:0] CAUSE_CLOCK = 5'd1;\n    logic [4:0] cause;\n")
+    assert logic.rtl_causes(rtl) == {0: "none", 16: "zq_pu_strong", 1: "clock"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("    localparam logic [3:0] CAUSE_CLOCK = 4'd1;\n", "not understood"),
+    ("    localparam logic [4:0] CAUSE_CLOCK = 5'd1;\n    localparam logic [4:0] CAUSE_GATE = 5'd1;\n", "twice"),
+    ("    localparam logic [4:0] CAUSE_GATE = 5'd5;\n    localparam logic [4:0] CAUSE_GATE = 5'd6;\n", "twice"),
+    ("    logic [4:0] cause;\n", "no cause codes"),
+])
+def test_rtl_causes_garbled_fails(tmp_path, text, message):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text(text)
+    with pytest.raises(logic.LogicError, match=message):
+        logic.rtl_causes(rtl)
+    with pytest.raises(logic.LogicError, match="no such file"):
+        logic.rtl_causes(tmp_path / "absent.sv")
+
+
+def test_model_names_every_cause_of_the_sequencer():
+    causes = logic.rtl_causes()
+    assert causes == model.CAUSES
+    assert {3, 4, 16, 17, 18} <= set(causes) and max(causes) < 32

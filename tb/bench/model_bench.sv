@@ -12,7 +12,7 @@ module model_bench;
   logic [31:0] reg_wdata = '0, reg_rdata;
   logic reg_write = 1'b0;
   logic done, fail;
-  logic [3:0] cause;
+  logic [4:0] cause;
   logic host_write = 1'b0, host_read = 1'b0, read_valid, host_ready;
   logic [16*LANES-1:0] host_write_data = '0, read_data;
   logic txclk, rst_b, wr_en, drv48, odt_en, odt120, rx_en;

@@ -47,11 +47,15 @@ module lodq_logic_tb;
   localparam logic [31:0] QUICK_TRAINING = 32'h10100800;
   localparam logic [31:0] QUICK_READS    = 32'h0c08;
 
-  localparam int CAUSE_CLOCK       = 1;
-  localparam int CAUSE_ZQ_TIMEOUT  = 2;
-  localparam int CAUSE_ZQ_OPEN     = 3;
-  localparam int CAUSE_VREF_RANGE  = 7;
-  localparam int CAUSE_TRACK_RANGE = 11;
+  localparam int CAUSE_CLOCK         = 1;
+  localparam int CAUSE_ZQ_TIMEOUT    = 2;
+  localparam int CAUSE_ZQ_OPEN       = 3;
+  localparam int CAUSE_ZQ_PU_WEAK    = 4;
+  localparam int CAUSE_VREF_RANGE    = 7;
+  localparam int CAUSE_TRACK_RANGE   = 11;
+  localparam int CAUSE_ZQ_PU_STRONG  = 16;
+  localparam int CAUSE_ZQ_PD_WEAK    = 17;
+  localparam int CAUSE_ZQ_PD_STRONG  = 18;
 
   // clocks and ports
   logic                clk = 1'b0, clk_capture = 1'b1, rst_n = 1'b0, ck_i = 1'b0, ck_q = 1'b0;
@@ -60,7 +64,7 @@ module lodq_logic_tb;
   logic                reg_write = 1'b0;
   logic [31:0]         reg_rdata;
   logic                done, fail;
-  logic [3:0]          cause;
+  logic [4:0]          cause;
   logic                host_write = 1'b0, host_read = 1'b0;
   logic [16*LANES-1:0] host_write_data = '0, read_data;
   logic                read_valid, host_ready;
@@ -491,7 +495,7 @@ module lodq_logic_tb;
   endtask
 
   task automatic expect_cause(input int want, input int limit);
-    check(fail && !done && cause == 4'(want), $sformatf("expected fail with cause %0d, got done %0b fail %0b cause %0d after %0d word clocks",
+    check(fail && !done && cause == 5'(want), $sformatf("expected fail with cause %0d, got done %0b fail %0b cause %0d after %0d word clocks",
                                                         want, done, fail, cause, limit));
   endtask
 
@@ -590,6 +594,56 @@ module lodq_logic_tb;
     power_up();
     bring_up(20000);
     expect_cause(CAUSE_ZQ_TIMEOUT, cycles);
+  endtask
+
+  // a leg out of trim range ends in its own cause, with the open flag clear and the cause in the status register
+  task automatic case_zq_range(input int want);
+    logic [31:0] status, found;
+    power_up();
+    bring_up(20000);
+    expect_cause(want, cycles);
+    read_register(STATUS, status);
+    read_register(ZQ_FOUND, found);
+    $display("status %h, pull-up plain %0d swapped %0d, pull-down plain %0d swapped %0d", status, found[4:0],
+             found[12:8], found[20:16], found[28:24]);
+    check(!status[12], "a leg out of range set the open flag");
+    check(int'(status[28:24]) == want, $sformatf("status register gives cause %0d, expected %0d", status[28:24], want));
+  endtask
+
+  // The comparator stops settling once the pull-down search has begun, so ZQ times out with the pull-up found at
+  // 25 degC. At 100 degC and with the comparator settled, the next bring-up must search both legs afresh.
+  bit unsettle_pull_down = 0;
+
+  always @(posedge zq_sel) if (unsettle_pull_down) model.u_zq.u_cmp.unsettled = 1;
+
+  task automatic case_zq_restart();
+    logic [31:0] status;
+    int          pu_stale;
+    power_up();
+    unsettle_pull_down = 1;
+    bring_up(20000);
+    expect_cause(CAUSE_ZQ_TIMEOUT, cycles);
+    pu_stale = int'(zq_pu_try);
+    unsettle_pull_down = 0;
+    model.u_zq.u_cmp.unsettled = 0;
+    temp = corner_temp + 75.0;
+    write_register(CONTROL, START);
+    idle(4);
+    cycles = 0;
+    status = '0;
+    while (!fail && int'(status[11:8]) < 5 && cycles < 4000) begin
+      read_register(STATUS, status);
+      cycles++;
+    end
+    check(!fail && int'(status[11:8]) >= 5, $sformatf("ZQ after the time-out ended in step %0d, fail %0b cause %0d",
+                                                      status[11:8], fail, cause));
+    $display("pull-up found at %0.1f degC before the time-out: %0d, at %0.1f degC: pu_code %0d, pd_code %0d",
+             corner_temp, pu_stale, temp, pu_code, pd_code);
+    check(!brackets(1, pu_stale, 240.0), "the case needs a stale pull-up code that is wrong at the second temperature");
+    check(brackets(1, int'(pu_code), 240.0), $sformatf("pu_code %0d does not bracket 240 ohm at %0.1f degC", pu_code, temp));
+    check(brackets(0, int'(pd_code), leg_ohm(1, int'(pu_code))),
+          $sformatf("pd_code %0d does not bracket the pull-up's %0.1f ohm at %0.1f degC", pd_code,
+                    leg_ohm(1, int'(pu_code)), temp));
   endtask
 
   task automatic case_clock();
@@ -754,7 +808,7 @@ module lodq_logic_tb;
     vdd_step = 0.0;
     read_register(STATUS, status);
     $display("tracking ended at %0.3f V: fail %0b cause %0d", vdd, fail, cause);
-    check(fail && cause == 4'(CAUSE_TRACK_RANGE), $sformatf("tracking past the range end gave fail %0b cause %0d", fail, cause));
+    check(fail && cause == 5'(CAUSE_TRACK_RANGE), $sformatf("tracking past the range end gave fail %0b cause %0d", fail, cause));
   endtask
 
   // deserialiser clocks, eight for every burst the DRAM sends
@@ -1124,6 +1178,11 @@ module lodq_logic_tb;
     if (case_name == "bringup_typical" || case_name == "bringup_slow" || case_name == "bringup_fast") run_bringup(0, 1);
     else if (case_name == "open_zq") case_open_zq();
     else if (case_name == "zq_timeout") case_zq_timeout();
+    else if (case_name == "zq_pu_weak") case_zq_range(CAUSE_ZQ_PU_WEAK);
+    else if (case_name == "zq_pu_strong") case_zq_range(CAUSE_ZQ_PU_STRONG);
+    else if (case_name == "zq_pd_weak") case_zq_range(CAUSE_ZQ_PD_WEAK);
+    else if (case_name == "zq_pd_strong") case_zq_range(CAUSE_ZQ_PD_STRONG);
+    else if (case_name == "zq_restart") case_zq_restart();
     else if (case_name == "clock") case_clock();
     else if (case_name == "vref_low" || case_name == "vref_high") case_vref_range();
     else if (case_name == "insertion_sweep" || case_name == "phase_sweep" || case_name == "insertion_sweep_slow"

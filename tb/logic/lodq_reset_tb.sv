@@ -5,7 +5,7 @@
 module lodq_reset_tb;
 
   localparam int LANES = 8;
-  localparam int WIDTH = 32 + 1 + 1 + 4 + 16 * LANES + 1 + 1 + 1 + 4 * LANES + 1 + 1 + 1 + 1 + 1 + 5 + 5 + 5 + 5 + 1 + 1 + 1
+  localparam int WIDTH = 32 + 1 + 1 + 5 + 16 * LANES + 1 + 1 + 1 + 4 * LANES + 1 + 1 + 1 + 1 + 1 + 5 + 5 + 5 + 5 + 1 + 1 + 1
                        + 7 * LANES + 7 * LANES + LANES + 2 + 2;
 
   logic                rst_n = 1'bx;
@@ -25,7 +25,7 @@ module lodq_reset_tb;
     logic [31:0]         reg_rdata;
     logic                done, fail, host_ready, read_valid, rst_b, wr_en, drv48, odt_en, odt120, rx_en;
     logic                zq_en, zq_sel, zq_swap;
-    logic [3:0]          cause;
+    logic [4:0]          cause;
     logic [16*LANES-1:0] read_data;
     logic [4*LANES-1:0]  txd;
     logic [4:0]          pu_code, pd_code, zq_pu_try, zq_pd_try;

@@ -20,7 +20,7 @@ module lodq_ctrl_tb;
     logic                reg_write = 1'b0;
     logic [31:0]         reg_rdata;
     logic                done, fail;
-    logic [3:0]          cause;
+    logic [4:0]          cause;
     logic                host_write = 1'b0, host_read = 1'b0;
     logic [16*LANES-1:0] host_write_data = '0;
     logic [16*LANES-1:0] read_data;
@@ -168,7 +168,7 @@ module lodq_ctrl_tb;
 
     logic [31:0] training = {1'b0, 7'd8, 1'b0, 7'd8, 1'b0, 7'd8, 1'b0, 7'd4};
 
-    task automatic expect_fail(input string name, input logic [3:0] want, input int limit,
+    task automatic expect_fail(input string name, input logic [4:0] want, input int limit,
                                input logic [7:0] extra_addr = 8'h00, input logic [31:0] extra_value = '0);
         int cycles;
         reset_dut();
@@ -272,7 +272,7 @@ module lodq_ctrl_tb;
             stub.drift_ps = stub.drift_ps + 2;
             repeat (1500) @(negedge clk);
         end
-        check(fail && cause == 4'd11, $sformatf("tracking to the end of the range: cause %0d", cause));
+        check(fail && cause == 5'd11, $sformatf("tracking to the end of the range: cause %0d", cause));
         reg_wr(CONTROL, 32'h0);
         stub.drift_ps = 0;
         stub.pu_edge  = 20;
@@ -293,8 +293,20 @@ module lodq_ctrl_tb;
         expect_fail("clock", 4'd1, 20000);
         stub.txclk_dead = 0;
 
+        // legs out of trim range at either end, each apart from the open resistor
+        stub.pu_edge = 40;
+        expect_fail("zq_pu_weak", 5'd4, 20000);
+        stub.pu_edge = 0;
+        stub.zq_offset = 0;
+        expect_fail("zq_pu_strong", 5'd16, 20000);
+        reg_rd(STATUS, value);
+        check(!value[12], "a pull-up at code 0 with the resistor present is not flagged open");
+        stub.zq_offset = 3;
+        stub.pu_edge = 20;
         stub.pd_edge = 40;
-        expect_fail("zq_range", 4'd4, 20000);
+        expect_fail("zq_pd_weak", 5'd17, 20000);
+        stub.pd_edge = -5;
+        expect_fail("zq_pd_strong", 5'd18, 20000);
         stub.pd_edge = 11;
 
         stub.eye_lo = 120;
@@ -347,7 +359,7 @@ module lodq_ctrl_tb;
         reg_wr(PERIOD, 32'd1000);
         reg_wr(CONTROL, 32'b0110);
         repeat (3000) @(negedge clk);
-        check(fail && cause == 4'd15, $sformatf("tracking time-out: fail %0b cause %0d", fail, cause));
+        check(fail && cause == 5'd15, $sformatf("tracking time-out: fail %0b cause %0d", fail, cause));
         $display("case track_timeout cause %0d", cause);
 
         $display("failures = %0d", failures);

@@ -3,13 +3,14 @@
 module lodq_zq_tb;
 
     logic       clk = 1'b0, rst_n = 1'b0;
-    logic       start = 1'b0, quiet = 1'b1;
+    logic       start = 1'b0, stop = 1'b0, quiet = 1'b1;
     logic [7:0] settle = 8'd6;
     logic       zq_out = 1'b0;
     logic       zq_en, zq_sel, zq_swap;
     logic [4:0] zq_pu_try, zq_pd_try, pu_code, pd_code, pu_target, pd_target;
     logic [4:0] pu_plain, pu_swapped, pd_plain, pd_swapped;
-    logic       busy, down_step, done, open, range_end, settled;
+    logic       busy, down_step, done, open, settled;
+    logic [1:0] pu_end, pd_end;
 
     int failures = 0;
 
@@ -39,6 +40,9 @@ module lodq_zq_tb;
         end
     endtask
 
+    // ends[1:0] the pull-up's code ends, ends[3:2] the pull-down's
+    logic [3:0] ends;
+
     task automatic run(input int limit, output bit finished, output bit was_open, output bit was_range);
         @(negedge clk);
         start = 1'b1;
@@ -47,13 +51,15 @@ module lodq_zq_tb;
         finished  = 0;
         was_open  = 0;
         was_range = 0;
+        ends      = '0;
         for (int c = 0; c < limit && !finished; c++) begin
             @(posedge clk);
             #1;
             if (done) begin
                 finished  = 1;
                 was_open  = open;
-                was_range = range_end;
+                ends      = {pd_end, pu_end};
+                was_range = |ends;
             end
         end
         @(negedge clk);
@@ -123,30 +129,52 @@ module lodq_zq_tb;
         check(pu_code == 5'd18 && pd_code == 5'd14, $sformatf("live codes %0d %0d after quiet", pu_code, pd_code));
         check(bad_steps == 0 && steps > 0, $sformatf("%0d of %0d live steps moved more than one code", bad_steps, steps));
 
-        // open resistor, both pull-up searches at code 0
+        // open resistor, both pull-up searches at code 0 and the pad high at code 0 both ways
         resistor_open = 1;
         run(2000, finished, was_open, was_range);
-        check(finished && was_open, "open resistor flagged");
+        check(finished && was_open && !was_range, "open resistor flagged");
         check(pu_plain == 0 && pu_swapped == 0, $sformatf("open resistor codes %0d %0d", pu_plain, pu_swapped));
         check(pu_target == 5'd18, "targets kept after an open resistor");
         resistor_open = 0;
 
-        // pull-down at the top of its range
-        pd_edge = 40;
-        pu_edge = 16;
+        // legs out of trim range at each end, each flagged apart from an open resistor
         offset  = 0;
         skew    = 0;
+        pd_edge = 14;
+        pu_edge = 40;
         run(2000, finished, was_open, was_range);
-        check(finished && was_range, "pull-down range end flagged");
+        check(finished && !was_open && ends == 4'b0010, $sformatf("pull-up too weak: open %0b ends %b", was_open, ends));
+        pu_edge = 0;
+        run(2000, finished, was_open, was_range);
+        check(finished && !was_open && ends == 4'b0001, $sformatf("pull-up too strong: open %0b ends %b", was_open, ends));
+        pu_edge = 16;
+        pd_edge = 40;
+        run(2000, finished, was_open, was_range);
+        check(finished && !was_open && ends == 4'b1000, $sformatf("pull-down too weak: open %0b ends %b", was_open, ends));
+        pd_edge = -5;
+        run(2000, finished, was_open, was_range);
+        check(finished && !was_open && ends == 4'b0100, $sformatf("pull-down too strong: open %0b ends %b", was_open, ends));
+        check(pu_target == 5'd18 && pd_target == 5'd14, "targets kept after a leg out of range");
 
         // a comparator that never repeats leaves the search running
         chatter = 1;
         run(2000, finished, was_open, was_range);
         check(!finished && busy, "search without repeated decisions does not finish");
+
+        // stop ends it, and the next start searches afresh
+        @(negedge clk);
+        stop = 1'b1;
+        @(negedge clk);
+        stop = 1'b0;
+        check(!busy && !zq_en, "stop ends a search");
         chatter = 0;
-        rst_n = 1'b0;
-        #3000;
-        rst_n = 1'b1;
+        calibrate(21, 8, 2, 1, "after a stop");
+
+        // a start during a search begins again from the first trial
+        chatter = 1;
+        run(200, finished, was_open, was_range);
+        chatter = 0;
+        calibrate(12, 19, 1, 0, "restarted");
 
         $display("failures = %0d", failures);
         if (failures > 0) $fatal(1);
