@@ -72,6 +72,7 @@ module lodq_ctrl #(
     logic [6:0]          track_offset, drift_room, vref_dly_spacing, vref_step;
     logic [7:0]          zq_settle;
     logic [5:0]          train_bursts, dram_latency;
+    logic [7:0]          vref_dwell;
     logic [15:0]         marker;
     logic [20*7-1:0]     timeouts;
     logic [LANES-1:0]    vref_ovr_en, dly_ovr_en, rot_ovr_en, start_ovr_en, lat_ovr_en, arr_ovr_en, edge_ovr_en;
@@ -100,7 +101,7 @@ module lodq_ctrl #(
         .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
         .start, .periodic_en, .tracking_en, .traffic, .drv48, .odt120, .near_edge, .clear_errors,
         .timer_period, .track_offset, .drift_room, .vref_dly_spacing, .vref_step,
-        .zq_settle, .train_bursts, .dram_latency, .marker, .timeouts,
+        .zq_settle, .train_bursts, .vref_dwell, .dram_latency, .marker, .timeouts,
         .vref_ovr_en, .dly_ovr_en, .rot_ovr_en, .start_ovr_en, .lat_ovr_en, .arr_ovr_en, .edge_ovr_en,
         .vref_ovr, .dly_ovr, .rot_ovr, .start_ovr, .lat_ovr, .arr_ovr, .edge_ovr,
         .busy(busy || zq_busy), .done, .fail, .cause, .step, .fail_lanes, .zq_open_flag,
@@ -121,7 +122,7 @@ module lodq_ctrl #(
     lodq_seq #(.LANES(LANES)) seq (
         .clk, .rst_n(rst_clk_n),
         .start, .periodic_en, .tracking_en, .timer_period,
-        .track_offset, .drift_room, .vref_dly_spacing, .vref_step, .train_bursts,
+        .track_offset, .drift_room, .vref_dly_spacing, .vref_step, .train_bursts, .vref_dwell,
         .marker, .timeouts,
         .vref_ovr_en, .dly_ovr_en, .rot_ovr_en, .start_ovr_en, .lat_ovr_en, .arr_ovr_en, .edge_ovr_en,
         .vref_ovr, .dly_ovr, .rot_ovr, .start_ovr, .lat_ovr, .arr_ovr, .edge_ovr,

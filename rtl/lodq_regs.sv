@@ -26,6 +26,7 @@ module lodq_regs #(
     output logic [6:0]          vref_step,
     output logic [7:0]          zq_settle,
     output logic [5:0]          train_bursts,
+    output logic [7:0]          vref_dwell,
     output logic [5:0]          dram_latency,
     output logic [15:0]         marker,
     output logic [20*7-1:0]     timeouts,
@@ -123,6 +124,7 @@ module lodq_regs #(
             vref_step        <= 7'd8;
             zq_settle        <= 8'd8;
             train_bursts     <= 6'd16;
+            vref_dwell       <= 8'd32;
             dram_latency     <= 6'd8;
             marker           <= 16'h0f35;
             timeouts         <= TIMEOUT_RESET;
@@ -151,6 +153,7 @@ module lodq_regs #(
                     READS: begin
                         zq_settle    <= reg_wdata[7:0];
                         train_bursts <= reg_wdata[13:8];
+                        vref_dwell   <= reg_wdata[23:16];
                     end
                     MARK: marker <= reg_wdata[15:0];
                     DRAM: dram_latency <= reg_wdata[5:0];
@@ -227,7 +230,7 @@ module lodq_regs #(
             PERIOD:   read_value = timer_period;
             TRAINING: read_value = {1'b0, vref_step, 1'b0, vref_dly_spacing, 1'b0, drift_room,
                                     1'b0, track_offset};
-            READS:    read_value = {18'd0, train_bursts, zq_settle};
+            READS:    read_value = {8'd0, vref_dwell, 2'd0, train_bursts, zq_settle};
             MARK:     read_value = {16'd0, marker};
             LATENCY:  read_value = {26'd0, host_latency};
             TRAFFIC:  read_value = {traffic_reads, traffic_writes};

@@ -15,6 +15,7 @@ module lodq_seq #(
     input  logic [6:0]          vref_dly_spacing,
     input  logic [6:0]          vref_step,
     input  logic [5:0]          train_bursts,
+    input  logic [7:0]          vref_dwell,
     input  logic [15:0]         marker,
     input  logic [20*7-1:0]     timeouts,
 
@@ -133,7 +134,8 @@ module lodq_seq #(
 
     // training burst trains
     logic        t_go, t_busy, t_done, t_wide;
-    logic [7:0]  t_k, t_end;
+    logic [9:0]  t_k, t_end;
+    logic [8:0]  t_lead, lead_next;
     logic [6:0]  t_len;
     check_t      t_check;
     logic [8:0]  t_rel;
@@ -146,8 +148,8 @@ module lodq_seq #(
     assign bursts      = (train_bursts < 6'd12) ? 7'd12 : {1'b0, train_bursts};
     assign gate_window = (timeouts[40 +: 20] > 20'd200) ? 8'd200 : timeouts[40 +: 8];
 
-    assign t_rel       = {1'b0, t_k} - {1'b0, LEAD};
-    assign t_cmd_phase = t_busy && (t_k >= LEAD);
+    assign t_rel       = 9'(t_k - 10'(t_lead));
+    assign t_cmd_phase = t_busy && (t_k >= 10'(t_lead));
     assign train_read  = t_cmd_phase && (t_rel < 9'(t_len));
     assign marker_rot  = 16'(({marker, marker} << t_rel[3:0]) >> 16);
     assign check_clear = t_go;
@@ -163,6 +165,7 @@ module lodq_seq #(
             t_busy        <= 1'b0;
             t_done        <= 1'b0;
             t_k           <= '0;
+            t_lead        <= 9'(LEAD);
             word_continue <= '0;
         end else begin
             t_done        <= 1'b0;
@@ -170,8 +173,9 @@ module lodq_seq #(
             if (t_go) begin
                 t_busy <= 1'b1;
                 t_k    <= '0;
+                t_lead <= lead_next;
             end else if (t_busy) begin
-                t_k <= t_k + 8'd1;
+                t_k <= t_k + 10'd1;
                 if (t_k >= t_end) begin
                     t_busy <= 1'b0;
                     t_done <= 1'b1;
@@ -226,6 +230,23 @@ module lodq_seq #(
     assign dly_sweep   = vref_sweep || (state == CENTRE);
     assign frame_sweep = (state == FRAME_CUT) || (state == FRAME_MARK);
     assign gate_sweep  = (state == GATE_ONES) || (state == GATE_ZEROS);
+
+    // VrefDQ settles on its decoupling capacitor after every code change, so a VrefDQ or centring train
+    // that follows one waits vref_dwell word clocks longer before its first read
+    logic [7*LANES-1:0] vref_seen;
+    logic               vref_moved;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            vref_seen  <= {LANES{7'd64}};
+            vref_moved <= 1'b0;
+        end else begin
+            vref_seen <= vref_code;
+            if (t_go)                        vref_moved <= 1'b0;
+            else if (vref_code != vref_seen) vref_moved <= 1'b1;
+        end
+
+    assign lead_next = 9'(LEAD) + ((dly_sweep && (vref_moved || vref_code != vref_seen)) ? 9'(vref_dwell) : 9'd0);
 
     // per-lane state, one lane a cycle through a shared update after each train
     typedef struct packed {
@@ -547,7 +568,8 @@ module lodq_seq #(
             beat_sync <= {beat_sync[1:0], txclk_beat};
 
             if (t_go)
-                t_end <= t_wide ? LEAD + gate_window : LEAD + 8'(arrival_max) + 8'(t_len) + 8'd4;
+                t_end <= t_wide ? 10'(lead_next) + 10'(gate_window)
+                                : 10'(lead_next) + 10'(arrival_max) + 10'(t_len) + 10'd4;
 
             if (step == 4'd0 || step == 4'd9 || step == 4'd15 || step != last_step)
                 step_count <= '0;

@@ -45,7 +45,7 @@ module lodq_logic_tb;
 
   // quicker training for cases that test something other than the searches
   localparam logic [31:0] QUICK_TRAINING = 32'h10100800;
-  localparam logic [31:0] QUICK_READS    = 32'h0c08;
+  localparam logic [31:0] QUICK_READS    = 32'h200c08;
 
   localparam int CAUSE_CLOCK         = 1;
   localparam int CAUSE_ZQ_TIMEOUT    = 2;

@@ -184,6 +184,23 @@ module lodq_ctrl_tb;
     logic [31:0] value;
     int          cycles, lo, hi;
 
+    // every VrefDQ and centring read comes 32 word clocks or more after the last vref_code change
+    localparam int DWELL = 32;
+
+    int                 ticks = 0, changed_at = -1000, sweep_reads = 0, early_reads = 0, shortest = 1000;
+    logic [7*LANES-1:0] vref_last;
+
+    always @(posedge clk) begin
+        ticks++;
+        if (vref_code !== vref_last) changed_at = ticks;
+        vref_last = vref_code;
+        if (dram_command == 2'd1 && dut.seq.dly_sweep) begin
+            sweep_reads++;
+            if (ticks - changed_at < shortest) shortest = ticks - changed_at;
+            if (ticks - changed_at < DWELL) early_reads++;
+        end
+    end
+
     initial begin
         // reset with no clock running, then with clocks, three receivers idling high
         for (int l = 0; l < LANES; l++) stub.set_idle_high(l, l % 3 == 1);
@@ -361,6 +378,12 @@ module lodq_ctrl_tb;
         repeat (3000) @(negedge clk);
         check(fail && cause == 5'd15, $sformatf("tracking time-out: fail %0b cause %0d", fail, cause));
         $display("case track_timeout cause %0d", cause);
+
+        $display("case dwell         %0d search reads, the nearest %0d word clocks after a vref_code change",
+                 sweep_reads, shortest);
+        check(sweep_reads > 1000 && early_reads == 0,
+              $sformatf("%0d of %0d search reads within %0d word clocks of a vref_code change", early_reads,
+                        sweep_reads, DWELL));
 
         $display("failures = %0d", failures);
         if (failures > 0) $fatal(1);
