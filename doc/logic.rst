@@ -121,9 +121,9 @@ then sees at most four words in the FIFO, because its copy of the read pointer
 lags by the synchronisers and the first slot's wait. ``host_ready`` and the
 traffic loop still stop while the FIFO is full, so that no write is dropped
 should the clocks ever drift apart. A run of host writes may therefore be of
-any length. With the former four entries, a run of five or more writes one
-word clock apart lost one word at half of the ``txclk`` phases in the
-``write_runs`` case below, while its DRAM command was still sent.
+any length. With the former four entries, runs of 5, 9 and 16 writes one
+word clock apart lost words at 10 of the 20 ``txclk`` phases of the
+``write_runs`` case below, while every DRAM write command was still sent.
 
 Read path
 ---------
@@ -157,6 +157,17 @@ burst's word is taken ``latency`` word clocks after its own read command, each
 lane's word is delayed to the slowest lane (at most two word clocks), and
 ``read_valid`` comes ``read_latency + 2`` word clocks after the cycle that
 took ``host_read``. Register 0x08 gives that figure.
+
+The host read latency is set where word framing ends, at bring-up and again
+at the end of any tracking run whose framing check failed. Framing again
+measures every lane's ``latency`` anew, and the drift that made the check
+fail can move a lane's words by one word clock, so the latency can then rise
+or fall by one. It changes at no other time. No host read is in flight when
+it changes, because ``host_ready`` is low from the start of a tracking run
+(status step 11) to its end. A host must therefore take read data on
+``read_valid``, or read register 0x08 again after every tracking run before
+its next read. With ``tracking_en`` clear the latency stays fixed from
+``done`` on.
 
 The eight entry writes of a lap are 125 ps apart, so a capture edge always
 lies within 62.5 ps of some write, and an entry that is still settling there
@@ -315,9 +326,18 @@ the status register.
 Every lane trains at once and keeps its own codes, sharing the sweep of the
 common steps. After each train the lane results pass one lane a cycle through
 one shared update. A VrefDQ window that touches code 0 or 127 ends in
-``vref_range``, because its centre is then unknown. With the defaults the
-nominal bring-up of the unit testbench, with an eight-cycle DRAM latency,
-took 16,354 word clocks (33 us).
+``vref_range``, because its centre is then unknown.
+
+VrefDQ has a decoupling capacitor and settles for some time after each code
+step. A VrefDQ or centring train that follows a change of any lane's
+``vref_code`` therefore gives its first read ``vref_dwell`` word clocks later
+than other trains (register 0x06, reset 32, which is 64 ns), and its checks
+move with its reads. Trains without a code change, such as most centring
+trains and every tracking probe, do not wait. The model's ``vref_dac`` follows
+its code at once, so on the model the dwell only costs time. With the
+defaults the nominal bring-up of the unit testbench, with an eight-cycle DRAM
+latency, took 25,282 word clocks (51 us), against 16,354 without the dwell,
+and its nearest search read came 36 word clocks after a code change.
 
 Periodic loops
 --------------
@@ -365,8 +385,8 @@ the host must hold or repeat any command given while it is low.
 the sequencer holds the bus (bring-up and every tracking run, from the wait
 for a quiet bus to the framing check), while a host write is held, in the
 one cycle after a one-cycle gap in the read commands (see the strobe gate
-above), and in the word clocks after a write in which a read would open a
-gate on the write strobe (below). It stays high during periodic ZQ, which moves the live codes only
+above), while the write FIFO is full, and in the word clocks after a write in
+which a read would open a gate on the write strobe (below). It stays high during periodic ZQ, which moves the live codes only
 between commands.
 
 A host write is held while a read command goes out in the same cycle (a host
@@ -421,7 +441,8 @@ Address Name        Fields                                                    Re
 0x04    period      [31:0] timer_period in word clocks (200 ms)               100000000
 0x05    training    [6:0] track_offset (0 for each lane's own), [14:8]        0x08080800
                     drift_room, [22:16] vref_dly_spacing, [30:24] vref_step
-0x06    reads       [7:0] zq_settle, [13:8] train_bursts (12 or more)         0x1008
+0x06    reads       [7:0] zq_settle, [13:8] train_bursts (12 or more),        0x201008
+                    [23:16] vref_dwell
 0x07    marker      [15:0] marker word, bit 0 first                           0x0f35
 0x08    latency     [5:0] host_read to read_valid in word clocks              2
 0x09    traffic     [15:0] traffic writes, [31:16] traffic read bursts        0
@@ -527,8 +548,8 @@ Checks
 ``make lint`` runs ``verilator --lint-only -Wall`` on ``lodq_ctrl`` and a
 generic Yosys synthesis of it through ``read_slang``, which stops on any
 error, latch or second driver (``check -assert``). The one waiver, in
-``lodq_seq``, stands beside its reason. Yosys reports 29,842 generic cells,
-of which 5,070 are flip-flops (200 of them on the falling edge of
+``lodq_seq``, stands beside its reason. Yosys reports 31,731 generic cells,
+of which 5,617 are flip-flops (200 of them on the falling edge of
 ``clk_capture``). The largest parts are the sequencer with its lane state, the
 PRBS checkers with seven laps of ring history a lane, the write FIFO and the
 register block.
@@ -752,15 +773,17 @@ for 24 at slow.
 Results
 ~~~~~~~
 
-``signoff sim signoff/lodq.toml logic`` on this machine, on the model with
-the hand-written sets and with two cases running at a time (``LODQ_JOBS=2``),
-failed no case: failures 0, cases 27, misses 1, open_zq_flagged 1,
-unknown_outputs 0, in 1,062 CPU seconds and about 10 minutes. The slowest
-cases were launch_sweep (101 CPU s), insertion_sweep (79), bringup_fast (78),
-phase_sweep (75) and bringup_typical and bringup_slow (71 each). The listed
-miss is read_spacing_chatter, whose two chattering lanes read wrong at every
-spacing. Every case that passed before the gate timing moved to quarters of
-a word clock passed again with the same codes, windows and figures.
+``LODQ_JOBS=2 python3 -m lodq.logic`` on this branch, on the model with the
+hand-written sets and with two cases running at a time, failed no case:
+failures 0, cases 33, misses 1, open_zq_flagged 1, unknown_outputs 0, in 805
+CPU seconds and about 11 minutes. The slowest cases were launch_sweep (77
+CPU s), phase_sweep (59), insertion_sweep (58), bringup_fast (53) and
+bringup_typical (50). The same command on commit 63f0445, before the eight-word
+FIFO, the ZQ causes and the VrefDQ dwell, ran 27 cases in 722 CPU seconds.
+The dwell took the typical bring-up from 16,925 to 25,832 word clocks, and
+every case that ran before passed again with the same codes, windows and eye
+figures. The listed miss is read_spacing_chatter, whose two chattering lanes
+read wrong at every spacing.
 
 ============ ======= ====== ====== ======== ============== ================
 Set          pu, pd  vref   dly    window   eye centre     step at the code
