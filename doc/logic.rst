@@ -762,9 +762,9 @@ cpu_seconds     CPU time of the whole bench, compiles included
 
 The planted fault ``tests/faults/logic_zq_rounding.patch`` averages the plain
 and swapped searches by truncation. It is judged by the ``lodq_zq`` unit
-testbench alone (``make unit UNIT=lodq_zq``), whose searches include three with
+testbench alone (``make unit UNIT=lodq_zq``), whose searches include four with
 an odd sum of plain and swapped codes, where truncation gives a code one lower.
-On a patched copy of this branch the command failed those three searches and
+On a patched copy of this branch the command failed those four searches and
 printed "the rounded mean of plain and swapped" for each. On a clean copy it
 passed without that text. Run against the whole logic bench before, the slip
 failed the ten cases that end in done, with pu_code 9 for 10 at typical and 23
