@@ -565,11 +565,14 @@ lodq_prbs    the generator against the first four words from 7'h7f, one
              stream, the ring-entry check at every capture cut and with one
              flipped bit, and traffic counts kept apart from training
 lodq_zq      known codes with offsets of 0, 3 and 5 that the swap cancels,
-             live codes held during a burst and stepping by one, an open
-             resistor, a pull-down range end and a comparator that never
-             repeats
+             four searches whose plain and swapped codes have an odd sum,
+             which the mean must round half up, live codes held during a
+             burst and stepping by one, an open resistor, each leg at
+             either end of its range, a comparator that never repeats, a
+             search ended by ``stop`` and one started again while busy
 lodq_gear    three words back to back on ``txd`` with bit 0 first and idle
-             ones after them, word assembly for all eight cuts and sixteen
+             ones after them, runs of 16 words at 20 ``txclk`` phases with
+             none lost and the FIFO never full, word assembly for all eight cuts and sixteen
              starts with host words equal to training words, a wrong cut
              breaking the stream, and entries unknown for 40 ps after writes
              20 ps before each rising edge, which the rising edge takes
@@ -580,7 +583,9 @@ lodq_ctrl    bring-up on a digital stand-in of the byte (pass/fail eye in
              expected ones and host reads equal to the bits sent, then
              periodic ZQ under traffic, tracking through 40 ps of drift and
              to the range end, every cause code, and a skewed byte with every
-             receiver idling high, host reads given only with ``host_ready``
+             receiver idling high, host reads given only with ``host_ready``,
+             and every VrefDQ or centring read 32 word clocks or more after
+             a ``vref_code`` change
 ============ =================================================================
 
 The stand-in has ideal timing and no noise, so these benches test the
