@@ -1133,7 +1133,8 @@ module lodq_logic_tb;
   endtask
 
   // Runs of host writes one word clock apart, from 1 to 16 words, at txclk phases 100 ps apart over a word slot,
-  // each compared word by word at the DRAM. Each phase is reached by holding ck once while the bus is idle.
+  // each compared word by word at the DRAM. The model's txclk restarts from rst_b on the word clock, so ck's phase
+  // sets where its slots fall after reset, and each phase is reached by holding ck once while the bus is idle.
   localparam int TX_PHASES = 20;
 
   int write_waits = 0;
