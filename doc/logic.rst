@@ -39,7 +39,7 @@ known while ``rst_n`` is low whether the clocks run or not.
 ================ ========== =================================================
 Crossing         Scheme     Note
 ================ ========== =================================================
-clk to txclk     4-entry    one 128-bit word for all lanes, gray-coded
+clk to txclk     8-entry    one 128-bit word for all lanes, gray-coded
                  FIFO       pointers, two-stage synchronisers
 clk_capture to   same       the snapshots of one word clock are taken
 clk              source     together on its rising edge, the last falling-edge
@@ -65,7 +65,7 @@ reg_wdata[31:0]     in     register write data
 reg_write           in     write strobe, one ``clk`` cycle
 reg_rdata[31:0]     out    register addressed in the previous cycle
 done, fail          out    bring-up ended well, or with ``cause``
-cause[3:0]          out    cause code, 0 while none
+cause[4:0]          out    cause code, 0 while none
 host_write          in     one 16-bit word a lane to write this cycle
 host_write_data     in     ``[16*8-1:0]``, bit 0 first on the wire
 host_read           in     read one BL16 burst
@@ -115,6 +115,16 @@ lanes share the FIFO and therefore leave on the same slot. Between words
 ``txd`` is all ones, the released level of a POD line. ``wr_en`` is high from
 the cycle after the write for seven word clocks, which covers the crossing.
 
+The FIFO holds eight words. Writes in every word clock drain at the rate they
+arrive, since ``txclk`` and ``clk`` come from one source, and the word clock
+then sees at most four words in the FIFO, because its copy of the read pointer
+lags by the synchronisers and the first slot's wait. ``host_ready`` and the
+traffic loop still stop while the FIFO is full, so that no write is dropped
+should the clocks ever drift apart. A run of host writes may therefore be of
+any length. With the former four entries, runs of 5, 9 and 16 writes one
+word clock apart lost words at 10 of the 20 ``txclk`` phases of the
+``write_runs`` case below, while every DRAM write command was still sent.
+
 Read path
 ---------
 
@@ -147,6 +157,17 @@ burst's word is taken ``latency`` word clocks after its own read command, each
 lane's word is delayed to the slowest lane (at most two word clocks), and
 ``read_valid`` comes ``read_latency + 2`` word clocks after the cycle that
 took ``host_read``. Register 0x08 gives that figure.
+
+The host read latency is set where word framing ends, at bring-up and again
+at the end of any tracking run whose framing check failed. Framing again
+measures every lane's ``latency`` anew, and the drift that made the check
+fail can move a lane's words by one word clock, so the latency can then rise
+or fall by one. It changes at no other time. No host read is in flight when
+it changes, because ``host_ready`` is low from the start of a tracking run
+(status step 11) to its end. A host must therefore take read data on
+``read_valid``, or read register 0x08 again after every tracking run before
+its next read. With ``tracking_en`` clear the latency stays fixed from
+``done`` on.
 
 The eight entry writes of a lap are 125 ps apart, so a capture edge always
 lies within 62.5 ps of some write, and an entry that is still settling there
@@ -266,12 +287,18 @@ the status register.
    strong (``zq_out`` high), once plain and once with ``zq_swap`` high. The
    result is the rounded mean, ``(plain + swapped + 1) / 2``. Each decision
    is taken ``zq_settle`` cycles after the trial code changes and must
-   repeat on the next cycle. Both searches at code 0 or both at code 31 end
-   in ``zq_open`` and set the open flag.
+   repeat on the next cycle. Both searches at code 31 mean that even the
+   strongest leg is weaker than the resistor, and end in ``zq_pu_weak``. When
+   both end at code 0, code 0 itself is tried, once plain and once swapped.
+   The legs hold code 0 weaker than 240 ohm at every corner, so with the
+   resistor in place the pad lies below VDDQ/2 there. A pad above VDDQ/2 in
+   both trials is an open resistor and ends in ``zq_open`` with the open
+   flag set. Otherwise code 1 is already stronger than the resistor, and the
+   step ends in ``zq_pu_strong``.
 4. **ZQ pull-down.** The same with ``zq_sel`` high, the pull-up result on
-   ``zq_pu_try``, and ``zq_out`` low meaning too strong. Both searches at the
-   same end give ``zq_range``. The live codes then step one code a cycle to
-   the results.
+   ``zq_pu_try``, and ``zq_out`` low meaning too strong. Both searches at code
+   31 end in ``zq_pd_weak``, and both at code 0 in ``zq_pd_strong``. The live
+   codes then step one code a cycle to the results.
 5. **Strobe gate.** A train of ones with the gate held open for the gate
    time-out fills the ring with ones. A train of zeros follows, its gate held
    open until each lane shows its first zero, which gives the lane's arrival
@@ -299,9 +326,18 @@ the status register.
 Every lane trains at once and keeps its own codes, sharing the sweep of the
 common steps. After each train the lane results pass one lane a cycle through
 one shared update. A VrefDQ window that touches code 0 or 127 ends in
-``vref_range``, because its centre is then unknown. With the defaults the
-nominal bring-up of the unit testbench, with an eight-cycle DRAM latency,
-took 16,354 word clocks (33 us).
+``vref_range``, because its centre is then unknown.
+
+VrefDQ has a decoupling capacitor and settles for some time after each code
+step. A VrefDQ or centring train that follows a change of any lane's
+``vref_code`` therefore gives its first read ``vref_dwell`` word clocks later
+than other trains (register 0x06, reset 32, which is 64 ns), and its checks
+move with its reads. Trains without a code change, such as most centring
+trains and every tracking probe, do not wait. The model's ``vref_dac`` follows
+its code at once, so on the model the dwell only costs time. With the
+defaults the nominal bring-up of the unit testbench, with an eight-cycle DRAM
+latency, took 25,282 word clocks (51 us), against 16,354 without the dwell,
+and its nearest search read came 36 word clocks after a code change.
 
 Periodic loops
 --------------
@@ -349,8 +385,8 @@ the host must hold or repeat any command given while it is low.
 the sequencer holds the bus (bring-up and every tracking run, from the wait
 for a quiet bus to the framing check), while a host write is held, in the
 one cycle after a one-cycle gap in the read commands (see the strobe gate
-above), and in the word clocks after a write in which a read would open a
-gate on the write strobe (below). It stays high during periodic ZQ, which moves the live codes only
+above), while the write FIFO is full, and in the word clocks after a write in
+which a read would open a gate on the write strobe (below). It stays high during periodic ZQ, which moves the live codes only
 between commands.
 
 A host write is held while a read command goes out in the same cycle (a host
@@ -396,8 +432,8 @@ Address Name        Fields                                                    Re
 0x00    control     [0] start (write 1), [1] periodic_en, [2] tracking_en,    0
                     [3] traffic, [4] drv48, [5] odt120, [8] clear traffic
                     counts (write 1), [9] near_edge
-0x01    status      [0] busy, [1] done, [2] fail, [7:4] cause, [11:8] step,   0
-                    [12] ZQ open, [23:16] lanes that failed
+0x01    status      [0] busy, [1] done, [2] fail, [11:8] step, [12] ZQ open,  0
+                    [23:16] lanes that failed, [28:24] cause
 0x02    zq_live     [4:0] pu_code, [12:8] pd_code, [20:16] pull-up target,    0x10101010
                     [28:24] pull-down target
 0x03    zq_found    [4:0] pull-up plain, [12:8] pull-up swapped,              0
@@ -405,7 +441,8 @@ Address Name        Fields                                                    Re
 0x04    period      [31:0] timer_period in word clocks (200 ms)               100000000
 0x05    training    [6:0] track_offset (0 for each lane's own), [14:8]        0x08080800
                     drift_room, [22:16] vref_dly_spacing, [30:24] vref_step
-0x06    reads       [7:0] zq_settle, [13:8] train_bursts (12 or more)         0x1008
+0x06    reads       [7:0] zq_settle, [13:8] train_bursts (12 or more),        0x201008
+                    [23:16] vref_dwell
 0x07    marker      [15:0] marker word, bit 0 first                           0x0f35
 0x08    latency     [5:0] host_read to read_valid in word clocks              2
 0x09    traffic     [15:0] traffic writes, [31:16] traffic read bursts        0
@@ -428,7 +465,7 @@ Address Name        Fields                                                    Re
                     probe offset in use (read only)
 +4      errors      [15:0] traffic errors, saturating, [16] the last          0
                     training train failed (read only)
-+5      first edge  [9:0] ``first_edge`` in steps of 125 ps, [15] its        0
++5      first edge  [9:0] ``first_edge`` in steps of 125 ps, [15] its         0
                     override
 ======= =========== ========================================================= ============
 
@@ -470,9 +507,10 @@ Code Name           Meaning
 0    none
 1    clock          ``txclk`` did not toggle within its time-out
 2    zq_timeout     a ZQ step, at bring-up or periodic, ran past its time-out
-3    zq_open        both pull-up searches ended at the same end of the range
-                    (an open or shorted ZQ resistor)
-4    zq_range       both pull-down searches ended at the same end of the range
+3    zq_open        both pull-up searches ended at code 0 and the pad stayed
+                    above VDDQ/2 at code 0, plain and swapped (an open ZQ
+                    resistor)
+4    zq_pu_weak     both pull-up searches ended at code 31
 5    gate           no ones or no burst bits within the gate window
 6    vref_none      no passing VrefDQ point at any delay code
 7    vref_range     the widest VrefDQ window touches code 0 or 127
@@ -486,11 +524,23 @@ Code Name           Meaning
 14   frame_timeout  word framing ran past its time-out
 15   track_timeout  a tracking run, with its framing check, ran past its
                     time-out
+16   zq_pu_strong   both pull-up searches ended at code 0 with the pad below
+                    VDDQ/2 at code 0 in either trial
+17   zq_pd_weak     both pull-down searches ended at code 31
+18   zq_pd_strong   both pull-down searches ended at code 0
 ==== ============== ==========================================================
 
+The cause field is five bits wide, in the status register and on the
+``cause`` port. Against the previous map, the cause moved from bits 7:4 of
+the status register to bits 28:24, code 4 no longer stands for a pull-down at
+either end (``zq_range``), and codes 16 to 18 are new. A pull-up leg out of
+trim range at either end was formerly reported as ``zq_open``.
+
 A comparator decision that never repeats leaves the ZQ search running until
-the ZQ time-out, so it ends in ``zq_timeout``. A ``txclk`` that never starts
-ends in ``clock``.
+the ZQ time-out, so it ends in ``zq_timeout``. The search is stopped when the
+sequencer fails, and every start begins a new search from its first trial,
+so a later bring-up never takes the result of a search that timed out. A
+``txclk`` that never starts ends in ``clock``.
 
 Checks
 ------
@@ -498,8 +548,8 @@ Checks
 ``make lint`` runs ``verilator --lint-only -Wall`` on ``lodq_ctrl`` and a
 generic Yosys synthesis of it through ``read_slang``, which stops on any
 error, latch or second driver (``check -assert``). The one waiver, in
-``lodq_seq``, stands beside its reason. Yosys reports 29,842 generic cells,
-of which 5,070 are flip-flops (200 of them on the falling edge of
+``lodq_seq``, stands beside its reason. Yosys reports 31,731 generic cells,
+of which 5,617 are flip-flops (200 of them on the falling edge of
 ``clk_capture``). The largest parts are the sequencer with its lane state, the
 PRBS checkers with seven laps of ring history a lane, the write FIFO and the
 register block.
@@ -515,11 +565,14 @@ lodq_prbs    the generator against the first four words from 7'h7f, one
              stream, the ring-entry check at every capture cut and with one
              flipped bit, and traffic counts kept apart from training
 lodq_zq      known codes with offsets of 0, 3 and 5 that the swap cancels,
-             live codes held during a burst and stepping by one, an open
-             resistor, a pull-down range end and a comparator that never
-             repeats
+             four searches whose plain and swapped codes have an odd sum,
+             which the mean must round half up, live codes held during a
+             burst and stepping by one, an open resistor, each leg at
+             either end of its range, a comparator that never repeats, a
+             search ended by ``stop`` and one started again while busy
 lodq_gear    three words back to back on ``txd`` with bit 0 first and idle
-             ones after them, word assembly for all eight cuts and sixteen
+             ones after them, runs of 16 words at 20 ``txclk`` phases with
+             none lost and the FIFO never full, word assembly for all eight cuts and sixteen
              starts with host words equal to training words, a wrong cut
              breaking the stream, and entries unknown for 40 ps after writes
              20 ps before each rising edge, which the rising edge takes
@@ -530,7 +583,9 @@ lodq_ctrl    bring-up on a digital stand-in of the byte (pass/fail eye in
              expected ones and host reads equal to the bits sent, then
              periodic ZQ under traffic, tracking through 40 ps of drift and
              to the range end, every cause code, and a skewed byte with every
-             receiver idling high, host reads given only with ``host_ready``
+             receiver idling high, host reads given only with ``host_ready``,
+             and every VrefDQ or centring read 32 word clocks or more after
+             a ``vref_code`` change
 ============ =================================================================
 
 The stand-in has ideal timing and no noise, so these benches test the
@@ -588,6 +643,21 @@ open_zq              typical, no      fail with ``zq_open`` and the open flag in
                      resistor         register
 zq_timeout           typical, no      fail with ``zq_timeout``
                      decision repeats
+zq_pu_weak           typical, pull-up fail with ``zq_pu_weak``, the open flag clear and the cause in
+                     legs 1.7 times   the status register
+                     weaker
+zq_pu_strong         typical, pull-up fail with ``zq_pu_strong``, the same
+                     legs at 0.6768
+zq_pd_weak           typical, pull-   fail with ``zq_pd_weak``, the same
+                     down legs 1.7
+                     times weaker
+zq_pd_strong         typical, pull-   fail with ``zq_pd_strong``, the same
+                     down legs at 0.7
+zq_restart           typical          the comparator stops repeating once the pull-down search
+                                      begins, so ZQ times out with the pull-up found at 25
+                                      degC; a second bring-up at 100 degC with a settled
+                                      comparator must leave both live codes bracketing their
+                                      targets at 100 degC, which the stale pull-up code does not
 clock                typical, no ck_i fail with ``clock``
 vref_low             ladder bottom    fail with ``vref_range``, every lane's window at code 0
                      inside the eye
@@ -652,11 +722,21 @@ launch_sweep         typical, four    four bring-ups with the DRAM's launch dela
                                       first edges cover a word clock in 62.5 ps steps: after each,
                                       16 host reads right, single and in trains of three, and a
                                       write and a read after it
+write_runs           typical          runs of 1, 5, 9 and 16 host writes one word clock apart at
+                                      20 ``txclk`` phases 100 ps apart (ck held once between
+                                      them): every run taken without waiting, one DRAM write
+                                      command a word, and every word aligned at the DRAM
 ==================== ================ ==========================================================
 
 ``tests/cases/logic_vref_low.txt`` and ``logic_vref_high.txt`` are the typical
 hand set with the ladder's ratio table moved, to 0.55 to 0.959 and to 0.20 to
-0.62 of its top.
+0.62 of its top. The four ``logic_zq_*.txt`` sets are the typical hand set
+with one leg table scaled: the pull-up legs 1.7 times weaker (code 31 at 259
+ohm) and at 0.6768 of their resistance (code 0 at 246.5 ohm, code 1 at 233.6
+ohm), and the pull-down legs 1.7 times weaker (code 31 at 288 ohm) and at 0.7
+(code 0 at 232 ohm, stronger than the 240 ohm pull-up). The pull-up set with
+strong legs still holds code 0 weaker than 240 ohm, as the legs do at every
+corner, which is what tells it apart from an open resistor.
 
 The reset test, ``tb/logic/lodq_reset_tb.sv``, holds two copies of
 ``lodq_ctrl`` with every input unknown from power-up, one with its clocks
@@ -686,22 +766,29 @@ cpu_seconds     CPU time of the whole bench, compiles included
 =============== ==========================================================
 
 The planted fault ``tests/faults/logic_zq_rounding.patch`` averages the plain
-and swapped searches by truncation. Run on a patched copy of the tree, the
-bench failed the ten cases that should end in done, with pu_code 9 for 10 at
-typical and 23 for 24 at slow, or in ``zq_range`` with the fast-like set.
+and swapped searches by truncation. It is judged by the ``lodq_zq`` unit
+testbench alone (``make unit UNIT=lodq_zq``), whose searches include four with
+an odd sum of plain and swapped codes, where truncation gives a code one lower.
+On a patched copy of this branch the command failed those four searches and
+printed "the rounded mean of plain and swapped" for each. On a clean copy it
+passed without that text. Run against the whole logic bench before, the slip
+failed the ten cases that end in done, with pu_code 9 for 10 at typical and 23
+for 24 at slow.
 
 Results
 ~~~~~~~
 
-``signoff sim signoff/lodq.toml logic`` on this machine, on the model with
-the hand-written sets and with two cases running at a time (``LODQ_JOBS=2``),
-failed no case: failures 0, cases 27, misses 1, open_zq_flagged 1,
-unknown_outputs 0, in 1,062 CPU seconds and about 10 minutes. The slowest
-cases were launch_sweep (101 CPU s), insertion_sweep (79), bringup_fast (78),
-phase_sweep (75) and bringup_typical and bringup_slow (71 each). The listed
-miss is read_spacing_chatter, whose two chattering lanes read wrong at every
-spacing. Every case that passed before the gate timing moved to quarters of
-a word clock passed again with the same codes, windows and figures.
+``LODQ_JOBS=2 python3 -m lodq.logic`` on this branch, on the model with the
+hand-written sets and with two cases running at a time, failed no case:
+failures 0, cases 33, misses 1, open_zq_flagged 1, unknown_outputs 0, in 805
+CPU seconds and about 11 minutes. The slowest cases were launch_sweep (77
+CPU s), phase_sweep (59), insertion_sweep (58), bringup_fast (53) and
+bringup_typical (50). The same command on commit 63f0445, before the eight-word
+FIFO, the ZQ causes and the VrefDQ dwell, ran 27 cases in 722 CPU seconds.
+The dwell took the typical bring-up from 16,925 to 25,832 word clocks, and
+every case that ran before passed again with the same codes, windows and eye
+figures. The listed miss is read_spacing_chatter, whose two chattering lanes
+read wrong at every spacing.
 
 ============ ======= ====== ====== ======== ============== ================
 Set          pu, pd  vref   dly    window   eye centre     step at the code

@@ -13,7 +13,7 @@ module lodq_ctrl #(
     output logic [31:0]         reg_rdata,
     output logic                done,
     output logic                fail,
-    output logic [3:0]          cause,
+    output logic [4:0]          cause,
 
     input  logic                host_write,
     input  logic [16*LANES-1:0] host_write_data,
@@ -72,6 +72,7 @@ module lodq_ctrl #(
     logic [6:0]          track_offset, drift_room, vref_dly_spacing, vref_step;
     logic [7:0]          zq_settle;
     logic [5:0]          train_bursts, dram_latency;
+    logic [7:0]          vref_dwell;
     logic [15:0]         marker;
     logic [20*7-1:0]     timeouts;
     logic [LANES-1:0]    vref_ovr_en, dly_ovr_en, rot_ovr_en, start_ovr_en, lat_ovr_en, arr_ovr_en, edge_ovr_en;
@@ -100,7 +101,7 @@ module lodq_ctrl #(
         .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
         .start, .periodic_en, .tracking_en, .traffic, .drv48, .odt120, .near_edge, .clear_errors,
         .timer_period, .track_offset, .drift_room, .vref_dly_spacing, .vref_step,
-        .zq_settle, .train_bursts, .dram_latency, .marker, .timeouts,
+        .zq_settle, .train_bursts, .vref_dwell, .dram_latency, .marker, .timeouts,
         .vref_ovr_en, .dly_ovr_en, .rot_ovr_en, .start_ovr_en, .lat_ovr_en, .arr_ovr_en, .edge_ovr_en,
         .vref_ovr, .dly_ovr, .rot_ovr, .start_ovr, .lat_ovr, .arr_ovr, .edge_ovr,
         .busy(busy || zq_busy), .done, .fail, .cause, .step, .fail_lanes, .zq_open_flag,
@@ -112,7 +113,8 @@ module lodq_ctrl #(
 
     // sequencer
     logic                txclk_beat, seq_rst_b, seq_rx_en;
-    logic                zq_start, zq_down_step, zq_done, zq_open, zq_range, zq_settled;
+    logic                zq_start, zq_stop, zq_down_step, zq_done, zq_open, zq_settled;
+    logic [1:0]          zq_pu_end, zq_pd_end;
     logic                quiet, train_read, check_clear;
     logic [1:0]          train_pattern;
     logic [LANES-1:0]    gate_hold, entry_check, seq_word_check, seq_word_continue;
@@ -120,13 +122,13 @@ module lodq_ctrl #(
     lodq_seq #(.LANES(LANES)) seq (
         .clk, .rst_n(rst_clk_n),
         .start, .periodic_en, .tracking_en, .timer_period,
-        .track_offset, .drift_room, .vref_dly_spacing, .vref_step, .train_bursts,
+        .track_offset, .drift_room, .vref_dly_spacing, .vref_step, .train_bursts, .vref_dwell,
         .marker, .timeouts,
         .vref_ovr_en, .dly_ovr_en, .rot_ovr_en, .start_ovr_en, .lat_ovr_en, .arr_ovr_en, .edge_ovr_en,
         .vref_ovr, .dly_ovr, .rot_ovr, .start_ovr, .lat_ovr, .arr_ovr, .edge_ovr,
         .busy, .owns_bus, .done, .fail, .cause, .step, .fail_lanes, .zq_open_flag,
         .txclk_beat, .rst_b(seq_rst_b), .rx_en(seq_rx_en),
-        .zq_start, .zq_down_step, .zq_done, .zq_open, .zq_range, .zq_settled,
+        .zq_start, .zq_stop, .zq_down_step, .zq_done, .zq_open, .zq_pu_end, .zq_pd_end, .zq_settled,
         .bus_quiet(quiet), .train_read, .train_pattern, .gate_hold, .check_clear, .entry_check,
         .word_check(seq_word_check), .word_continue(seq_word_continue),
         .failed, .stream, .word,
@@ -137,18 +139,18 @@ module lodq_ctrl #(
 
     lodq_zq zq (
         .clk, .rst_n(rst_clk_n),
-        .start(zq_start), .settle(zq_settle), .zq_out, .quiet,
+        .start(zq_start), .stop(zq_stop), .settle(zq_settle), .zq_out, .quiet,
         .zq_en, .zq_sel, .zq_swap, .zq_pu_try, .zq_pd_try,
         .pu_code, .pd_code, .pu_target, .pd_target,
         .pu_plain, .pu_swapped, .pd_plain, .pd_swapped,
         .busy(zq_busy), .down_step(zq_down_step), .done(zq_done), .open(zq_open),
-        .range_end(zq_range), .settled(zq_settled)
+        .pu_end(zq_pu_end), .pd_end(zq_pd_end), .settled(zq_settled)
     );
 
     // host and traffic commands
     logic                host_ok, traffic_on;
     logic                host_read_now, host_read_last, host_write_now;
-    logic                write_held, held_now, write_clear, one_gap;
+    logic                write_held, held_now, write_clear, one_gap, wr_full;
     logic [5:0]          write_age;
     logic [LANES-1:0]    strobe_clear;
     logic [16*LANES-1:0] held_word;
@@ -165,9 +167,9 @@ module lodq_ctrl #(
     // 100 ps of the released strobe's trip after the first train, so a host command waits a cycle
     // there and the gap becomes two word clocks.
     assign one_gap        = !read_hist[0] && read_hist[1];
-    assign host_ok        = done && !owns_bus && !traffic && !write_held && !one_gap && &strobe_clear;
+    assign host_ok        = done && !owns_bus && !traffic && !write_held && !one_gap && &strobe_clear && !wr_full;
     assign host_ready     = host_ok;
-    assign traffic_on     = done && !owns_bus && traffic && !write_held;
+    assign traffic_on     = done && !owns_bus && traffic && !write_held && !wr_full;
     assign host_read_now  = host_read && host_ok;
     assign host_write_now = host_write && host_ok && write_clear;
 
@@ -366,7 +368,7 @@ module lodq_ctrl #(
     // gearboxes
     lodq_gear #(.LANES(LANES)) gear (
         .clk, .clk_capture, .txclk, .rst_n,
-        .wr_push(write_now), .wr_word(push_word), .txd, .txclk_beat,
+        .wr_push(write_now), .wr_word(push_word), .wr_full, .txd, .txclk_beat,
         .rxd_even, .rxd_odd, .rotation, .start(word_start), .near_edge,
         .stream, .word, .host_word
     );

@@ -15,6 +15,7 @@ module lodq_seq #(
     input  logic [6:0]          vref_dly_spacing,
     input  logic [6:0]          vref_step,
     input  logic [5:0]          train_bursts,
+    input  logic [7:0]          vref_dwell,
     input  logic [15:0]         marker,
     input  logic [20*7-1:0]     timeouts,
 
@@ -37,7 +38,7 @@ module lodq_seq #(
     output logic                owns_bus,
     output logic                done,
     output logic                fail,
-    output logic [3:0]          cause,
+    output logic [4:0]          cause,
     output logic [3:0]          step,
     output logic [LANES-1:0]    fail_lanes,
     output logic                zq_open_flag,
@@ -47,10 +48,12 @@ module lodq_seq #(
     output logic                rx_en,
 
     output logic                zq_start,
+    output logic                zq_stop,
     input  logic                zq_down_step,
     input  logic                zq_done,
     input  logic                zq_open,
-    input  logic                zq_range,
+    input  logic [1:0]          zq_pu_end,
+    input  logic [1:0]          zq_pd_end,
     input  logic                zq_settled,
 
     input  logic                bus_quiet,
@@ -82,21 +85,24 @@ module lodq_seq #(
     output logic [7*LANES-1:0]  track_offsets
 );
 
-    localparam logic [3:0] CAUSE_CLOCK          = 4'd1;
-    localparam logic [3:0] CAUSE_ZQ_TIMEOUT     = 4'd2;
-    localparam logic [3:0] CAUSE_ZQ_OPEN        = 4'd3;
-    localparam logic [3:0] CAUSE_ZQ_RANGE       = 4'd4;
-    localparam logic [3:0] CAUSE_GATE           = 4'd5;
-    localparam logic [3:0] CAUSE_VREF_NONE      = 4'd6;
-    localparam logic [3:0] CAUSE_VREF_RANGE     = 4'd7;
-    localparam logic [3:0] CAUSE_CENTRE_NONE    = 4'd8;
-    localparam logic [3:0] CAUSE_CENTRE_RANGE   = 4'd9;
-    localparam logic [3:0] CAUSE_FRAME          = 4'd10;
-    localparam logic [3:0] CAUSE_TRACK_RANGE    = 4'd11;
-    localparam logic [3:0] CAUSE_VREF_TIMEOUT   = 4'd12;
-    localparam logic [3:0] CAUSE_CENTRE_TIMEOUT = 4'd13;
-    localparam logic [3:0] CAUSE_FRAME_TIMEOUT  = 4'd14;
-    localparam logic [3:0] CAUSE_TRACK_TIMEOUT  = 4'd15;
+    localparam logic [4:0] CAUSE_CLOCK          = 5'd1;
+    localparam logic [4:0] CAUSE_ZQ_TIMEOUT     = 5'd2;
+    localparam logic [4:0] CAUSE_ZQ_OPEN        = 5'd3;
+    localparam logic [4:0] CAUSE_ZQ_PU_WEAK     = 5'd4;
+    localparam logic [4:0] CAUSE_GATE           = 5'd5;
+    localparam logic [4:0] CAUSE_VREF_NONE      = 5'd6;
+    localparam logic [4:0] CAUSE_VREF_RANGE     = 5'd7;
+    localparam logic [4:0] CAUSE_CENTRE_NONE    = 5'd8;
+    localparam logic [4:0] CAUSE_CENTRE_RANGE   = 5'd9;
+    localparam logic [4:0] CAUSE_FRAME          = 5'd10;
+    localparam logic [4:0] CAUSE_TRACK_RANGE    = 5'd11;
+    localparam logic [4:0] CAUSE_VREF_TIMEOUT   = 5'd12;
+    localparam logic [4:0] CAUSE_CENTRE_TIMEOUT = 5'd13;
+    localparam logic [4:0] CAUSE_FRAME_TIMEOUT  = 5'd14;
+    localparam logic [4:0] CAUSE_TRACK_TIMEOUT  = 5'd15;
+    localparam logic [4:0] CAUSE_ZQ_PU_STRONG   = 5'd16;
+    localparam logic [4:0] CAUSE_ZQ_PD_WEAK     = 5'd17;
+    localparam logic [4:0] CAUSE_ZQ_PD_STRONG   = 5'd18;
 
     localparam logic [1:0] PRBS7  = 2'd0;
     localparam logic [1:0] ZEROS  = 2'd1;
@@ -128,7 +134,8 @@ module lodq_seq #(
 
     // training burst trains
     logic        t_go, t_busy, t_done, t_wide;
-    logic [7:0]  t_k, t_end;
+    logic [9:0]  t_k, t_end;
+    logic [8:0]  t_lead, lead_next;
     logic [6:0]  t_len;
     check_t      t_check;
     logic [8:0]  t_rel;
@@ -141,8 +148,8 @@ module lodq_seq #(
     assign bursts      = (train_bursts < 6'd12) ? 7'd12 : {1'b0, train_bursts};
     assign gate_window = (timeouts[40 +: 20] > 20'd200) ? 8'd200 : timeouts[40 +: 8];
 
-    assign t_rel       = {1'b0, t_k} - {1'b0, LEAD};
-    assign t_cmd_phase = t_busy && (t_k >= LEAD);
+    assign t_rel       = 9'(t_k - 10'(t_lead));
+    assign t_cmd_phase = t_busy && (t_k >= 10'(t_lead));
     assign train_read  = t_cmd_phase && (t_rel < 9'(t_len));
     assign marker_rot  = 16'(({marker, marker} << t_rel[3:0]) >> 16);
     assign check_clear = t_go;
@@ -158,6 +165,7 @@ module lodq_seq #(
             t_busy        <= 1'b0;
             t_done        <= 1'b0;
             t_k           <= '0;
+            t_lead        <= 9'(LEAD);
             word_continue <= '0;
         end else begin
             t_done        <= 1'b0;
@@ -165,8 +173,9 @@ module lodq_seq #(
             if (t_go) begin
                 t_busy <= 1'b1;
                 t_k    <= '0;
+                t_lead <= lead_next;
             end else if (t_busy) begin
-                t_k <= t_k + 8'd1;
+                t_k <= t_k + 10'd1;
                 if (t_k >= t_end) begin
                     t_busy <= 1'b0;
                     t_done <= 1'b1;
@@ -176,7 +185,7 @@ module lodq_seq #(
 
     // step and its time-out
     logic [19:0] step_limit, step_count;
-    logic [3:0]  step_timeout_cause;
+    logic [4:0]  step_timeout_cause;
     logic        step_has_limit;
 
     always_comb begin
@@ -221,6 +230,23 @@ module lodq_seq #(
     assign dly_sweep   = vref_sweep || (state == CENTRE);
     assign frame_sweep = (state == FRAME_CUT) || (state == FRAME_MARK);
     assign gate_sweep  = (state == GATE_ONES) || (state == GATE_ZEROS);
+
+    // VrefDQ settles on its decoupling capacitor after every code change, so a VrefDQ or centring train
+    // that follows one waits vref_dwell word clocks longer before its first read
+    logic [7*LANES-1:0] vref_seen;
+    logic               vref_moved;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            vref_seen  <= {LANES{7'd64}};
+            vref_moved <= 1'b0;
+        end else begin
+            vref_seen <= vref_code;
+            if (t_go)                        vref_moved <= 1'b0;
+            else if (vref_code != vref_seen) vref_moved <= 1'b1;
+        end
+
+    assign lead_next = 9'(LEAD) + ((dly_sweep && (vref_moved || vref_code != vref_seen)) ? 9'(vref_dwell) : 9'd0);
 
     // per-lane state, one lane a cycle through a shared update after each train
     typedef struct packed {
@@ -542,7 +568,8 @@ module lodq_seq #(
             beat_sync <= {beat_sync[1:0], txclk_beat};
 
             if (t_go)
-                t_end <= t_wide ? LEAD + gate_window : LEAD + 8'(arrival_max) + 8'(t_len) + 8'd4;
+                t_end <= t_wide ? 10'(lead_next) + 10'(gate_window)
+                                : 10'(lead_next) + 10'(arrival_max) + 10'(t_len) + 10'd4;
 
             if (step == 4'd0 || step == 4'd9 || step == 4'd15 || step != last_step)
                 step_count <= '0;
@@ -604,10 +631,12 @@ module lodq_seq #(
                                 fail         <= 1'b1;
                                 cause        <= CAUSE_ZQ_OPEN;
                                 zq_open_flag <= 1'b1;
-                            end else if (zq_range) begin
+                            end else if (|{zq_pu_end, zq_pd_end}) begin
                                 state <= FAILED;
                                 fail  <= 1'b1;
-                                cause <= CAUSE_ZQ_RANGE;
+                                cause <= zq_pu_end[1] ? CAUSE_ZQ_PU_WEAK
+                                       : zq_pu_end[0] ? CAUSE_ZQ_PU_STRONG
+                                       : zq_pd_end[1] ? CAUSE_ZQ_PD_WEAK : CAUSE_ZQ_PD_STRONG;
                             end else if (state == ZQ_RUN) begin
                                 state <= ZQ_LIVE;
                             end else if (tracking_en) begin
@@ -865,6 +894,7 @@ module lodq_seq #(
         end
 
     assign done     = done_r && !fail;
+    assign zq_stop  = (state == FAILED);
     assign busy     = !(state == IDLE || state == READY || state == FAILED);
     assign owns_bus = busy && state != PER_ZQ;
 
