@@ -80,7 +80,9 @@ cpd_a pd_a 0 {0.7f*cscale}
 cpu_b pu_b 0 {0.28f*cscale}
 cpd_b pd_b 0 {0.28f*cscale}
 
-.tran 1p 11n
+* every step is the cap, so the cap sets the work. 3 ps moved the delays by 0.3 ps and dcd_ps
+* by 0.03 ps at slow, 2 ps by 0.13 and 0.007 ps
+.tran 1p 11n 0 2p
 
 .control
 run
