@@ -38,8 +38,8 @@ xpd4 pd_a code4 0 0 0 0 pad vleg 0 pod_leg_pd
 xpd5 pd_b code4 0 0 0 0 pad vleg 0 pod_leg_pd
 xpd6 pd_b code4 0 0 0 0 pad vleg 0 pod_leg_pd
 
-* every step is the cap, so the cap sets the work. 2 ps moved the delays and rows by 0.05 ps at
-* most at slow
+* every step is the cap, so the cap sets the work. against 1 ps, 2 ps moved pu_pd_skew_ps and
+* nonoverlap_ps by 0.08 ps at most, both to the passing side
 .tran 1p 6.4n 0 2p
 
 .control

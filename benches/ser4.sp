@@ -80,8 +80,8 @@ cpd_a pd_a 0 {0.7f*cscale}
 cpu_b pu_b 0 {0.28f*cscale}
 cpd_b pd_b 0 {0.28f*cscale}
 
-* every step is the cap, so the cap sets the work. 3 ps moved the delays by 0.3 ps and dcd_ps
-* by 0.03 ps at slow, 2 ps by 0.13 and 0.007 ps
+* every step is the cap, so the cap sets the work. against 1 ps, 2 ps moved dcd_ps and
+* rise_fall_ps by 0.03 ps at most, and 5 ps moved dcd_ps by 0.14 ps at slow
 .tran 1p 11n 0 2p
 
 .control

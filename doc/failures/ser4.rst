@@ -33,3 +33,25 @@ ser4 failures
   latency that the lane and the logic's write timing were measured with. A
   buffer on ``div_q`` for the select nands belongs with the next change of
   the serialiser.
+
+- The ``ser4`` bench took 81 to 96 CPU s a corner. Its ``.tran 1p 11n``
+  left ngspice a largest step of 1 ps, and every step the run took was that
+  largest step (5 ps with trtol=1 gave exactly the same time points), so the
+  11 ns cost 11536 time points and 34067 Newton iterations at slow.
+  Device evaluation took nearly all of it and the matrix solve about 1 %, so
+  KLU and saving only the nodes that the measures read gained nothing. The
+  step is now capped at 2 ps, which gives 5993 time points and 19336
+  iterations at slow. The old bench (commit 63f0445) and the new one (commit
+  8aaf155) were run side by side with ``signoff sim`` at every corner on the
+  schematics, in 81.5 against 47.8 CPU s at slow, 83.3 against 51.0 at
+  typical and 96.1 against 56.8 at fast. Both found no error in 64 bits, and
+  no run stopped. ser4_dcd went from 0.582, 0.152 and 0.324 ps to 0.589,
+  0.137 and 0.292 ps (slow, typical, fast), ser4_rise_fall from 1.057, 0.381
+  and 0.063 ps to 1.065, 0.405 and 0.088 ps, and the energy rose by 0.24 %
+  at most. The ck-to-dout delays and rst_to_txclk_ps grew by 0.13 to
+  0.24 ps. These shifts are the error of the step itself, which on the
+  delays grows about as the square of the step. A 0.5 ps cap sat within 0.013 ps of the 1 ps
+  bench on both rows and within 0.09 ps on the delays at every corner, 3 ps
+  moved ser4_dcd by 0.03 ps and the delays by 0.33 ps at slow, and 5 ps by
+  0.14 and 0.88 ps. The select-swap fault still gives 34 and 30 wrong bits
+  at slow and fast with the 2 ps cap.
