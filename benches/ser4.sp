@@ -81,7 +81,7 @@ cpu_b pu_b 0 {0.28f*cscale}
 cpd_b pd_b 0 {0.28f*cscale}
 
 * every step is the cap, so the cap sets the work. against 1 ps, 2 ps moved dcd_ps and
-* rise_fall_ps by 0.03 ps at most, and 5 ps moved dcd_ps by 0.14 ps at slow
+* rise_fall_ps by 0.032 ps at most, and 5 ps moved dcd_ps by 0.14 ps at slow
 .tran 1p 11n 0 2p
 
 .control
