@@ -80,7 +80,9 @@ cpd_a pd_a 0 {0.7f*cscale}
 cpu_b pu_b 0 {0.28f*cscale}
 cpd_b pd_b 0 {0.28f*cscale}
 
-.tran 1p 11n
+* every step is the cap, so the cap sets the work. against 1 ps, 2 ps moved dcd_ps and
+* rise_fall_ps by 0.032 ps at most, and 5 ps moved dcd_ps by 0.14 ps at slow
+.tran 1p 11n 0 2p
 
 .control
 run
