@@ -171,8 +171,8 @@ ntake_nb take_x arm vss vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} ps
 ntake_n take take_b vss vss nmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ drives two clocked gates
 ntake_p take take_b vdd vdd pmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ drives two clocked gates
 xopen gate_en take take_b rst open vdd vss dqs_gate_latch_reset
-nclosed_n closed open vss vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ the nor input here and the idle bias switch of dqs_rx
-nclosed_p closed open vdd vdd pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ the nor input here and the idle bias switch of dqs_rx
+nclosed_n closed open vss vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ nine fins of the nor, settled within the low phase in which the gate opens
+nclosed_p closed open vdd vdd pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ nine fins of the nor, settled within the low phase in which the gate opens
 
 * wire loads
 crst rst vss {cwire*cscale}

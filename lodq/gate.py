@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -11,12 +12,16 @@ WORD = 16 * UI
 EDGE = 20e-12
 DRAM_EDGE = 10e-12
 RAMP = 50e-12
-RESET_RELEASE = 0.3e-9
+
+# The uic start sends a wave through each delay line, which leaves the gate's input at 1.09 ns at slow on code
+# 94, after the first gate_en rises. The reset is released after it, as the lane's decks release it after
+# gate_en rises, so the wave cannot open the gate.
+RESET_RELEASE = 1.3e-9
 
 # Word clock edges fall on GRID + n * WORD, and the DRAM launches each read a quarter word after one. Each read
 # is a lead-in burst and the judged burst, seamless. gate_en rises on the edge before the launch and falls two
 # word clocks later, which lies inside the judged burst at the gate for any strobe path from pad to gate shorter
-# than 12 UI. The first edge leaves the delay lines a nanosecond to settle from the start of the run.
+# than 12 UI.
 GRID = 1.0e-9
 READS = (GRID + WORD / 4, GRID + 7 * WORD + WORD / 4)
 BURSTS = 2
@@ -29,20 +34,30 @@ POSTAMBLE = 2 * UI
 WRITE = (10.1e-9, 10.1e-9 + 2 * UI + WORD + UI)
 WRITE_BITS = [0, 0] + [1, 0] * 8 + [0, 0]
 DRAM_ODT_OFF = GRID + np.ceil((WRITE[1] - GRID) / WORD) * WORD
-TAIL = 1.0e-9
 
-# The lane's codes at each corner from the logic's bring-up on the model before the gate joined the slice. At the
-# later delay codes (46, 45 and 60) the designed chain's released strobe still sits between the rails at typical
-# when the bench takes its level, the hazard of design review finding 38 (doc/failures/dqs_gate.rst).
+# time after the second read's postamble, for its last edges to pass the longest delay line of the corner
+TAILS = {"typical": 1.0e-9, "slow": 1.5e-9, "fast": 1.0e-9}
+
+# leg codes and the delay code that the logic trained in the lane at each corner
 LANE_CODES = {
-    "typical": {"pu": 10, "pd": 9, "dly": 50},
-    "slow": {"pu": 24, "pd": 21, "dly": 48},
-    "fast": {"pu": 2, "pd": 1, "dly": 64},
+    "typical": {"pu": 10, "pd": 9, "dly": 46},
+    "slow": {"pu": 24, "pd": 21, "dly": 45},
+    "fast": {"pu": 2, "pd": 1, "dly": 60},
 }
+
+# Read centring keeps D + k s codes to both ends of the delay range, so the logic can train any code from the
+# room up to the top code less the room. The designed chain takes the lane's code and the shifted chains the two
+# ends, swapped at slow so that each idle polarity meets each end at some corner.
+DRIFT_ROOM = {"typical": 42, "slow": 33, "fast": 46}
+TOP_CODE = 127
+HIGH_END = {"typical": "minus36", "slow": "plus36", "fast": "minus36"}
 
 # threshold shift on dqs_rx's na_p, 3 sigma of a 12 mV pair either way
 SHIFT = 0.036
 CHAINS = {"designed": 0.0, "plus36": SHIFT, "minus36": -SHIFT}
+
+# a delayed strobe further than this from its nearer rail, in percent of the supply, is between the rails
+IDLE_OFF_RAIL = 20
 
 # the slicers decide a fixed input, 50 mV apart about the amplifier's output level
 SLICER_INPUT = (0.475, 0.425)
@@ -70,6 +85,20 @@ class GateError(RuntimeError):
     pass
 
 
+def chain_codes(corner):
+    """Leg codes of the corner and the delay code of each chain."""
+    if corner not in LANE_CODES:
+        raise GateError(f"no lane codes for corner {corner!r}")
+    room = DRIFT_ROOM[corner]
+    high = HIGH_END[corner]
+    low = next(name for name in CHAINS if name not in ("designed", high))
+    codes = dict(LANE_CODES[corner])
+    codes["dly"] = {"designed": LANE_CODES[corner]["dly"], low: room, high: TOP_CODE - room}
+    if not room <= codes["dly"]["designed"] <= TOP_CODE - room:
+        raise GateError(f"the lane's code {codes['dly']['designed']} lies outside the codes that centring can take")
+    return codes
+
+
 def read_bursts():
     """Launch time at the DRAM of every read burst, in order, and the read it belongs to."""
     return [(start + index * WORD, number) for number, start in enumerate(READS) for index in range(BURSTS)]
@@ -80,8 +109,8 @@ def gate_en_edges():
     return [(start - WORD / 4, start - WORD / 4 + BURSTS * WORD) for start in READS]
 
 
-def stop_time():
-    return READS[-1] + BURSTS * WORD + POSTAMBLE + TAIL
+def stop_time(tail=TAILS["typical"]):
+    return READS[-1] + BURSTS * WORD + POSTAMBLE + tail
 
 
 def strobe_levels(vddq):
@@ -119,12 +148,14 @@ def first_after(edges, after, what):
 
 
 def count_edges(edges, spans, start):
-    """Edges inside each span, and those after start that fall in no span."""
+    """Edges inside each span, and those after start that fall in no span. A span of None holds nothing."""
     edges = np.asarray(edges, dtype=float)
-    inside = [int(np.count_nonzero((edges >= low) & (edges <= high))) for low, high in spans]
+    inside = [0 if span is None else int(np.count_nonzero((edges >= span[0]) & (edges <= span[1])))
+              for span in spans]
     outside = edges[edges > start]
-    for low, high in spans:
-        outside = outside[(outside < low) | (outside > high)]
+    for span in spans:
+        if span is not None:
+            outside = outside[(outside < span[0]) | (outside > span[1])]
     return inside, int(outside.size)
 
 
@@ -133,25 +164,29 @@ def judge_chain(time, pad, delayed, strobe, strobe_b, divider, vdd, reads=READS,
 
     pad is the strobe pad differential, delayed the gate's true input, strobe and strobe_b the gate's outputs, and
     divider a list of the even des4's divider flop outputs. Returns the closed slicer clock edges, the closed
-    divider steps, each burst's rising and falling edges, the path delay of each read and its windows.
+    divider steps, each burst's rising and falling edges, the path delay of each read and its windows. A read
+    whose delayed strobe does not rise 1 to 16 UI after the pad gets no delay and no windows, so its bursts get
+    no edges and every edge of it counts as closed.
     """
     pad_rises = measure.crossings(time, pad, PAD_THRESHOLD, "rise", "strobe pad")
     delayed_rises = measure.crossings(time, delayed, vdd / 2, "rise", "delayed strobe")
-    spans, delays = [], []
+    spans, delays, pads = [], [], []
     for launch in reads:
         pad_edge = first_after(pad_rises, launch, "strobe pad rise")
-        delay = first_after(delayed_rises, pad_edge, "delayed strobe rise") - pad_edge
-        if not UI < delay < WORD:
-            raise measure.MeasureError(f"the strobe takes {delay * 1e12:.0f} ps from pad to gate, outside 1 to 16 UI")
+        later = delayed_rises[delayed_rises > pad_edge]
+        delay = float(later[0]) - pad_edge if later.size else None
+        if delay is None or not UI < delay < WORD:
+            delay = None
         delays.append(delay)
-        spans += windows(pad_edge, delay)
+        pads.append(pad_edge)
+        spans += [None] * BURSTS if delay is None else windows(pad_edge, delay)
     rising, closed_rising = count_edges(measure.crossings(time, strobe, vdd / 2, "rise", "strobe"), spans, start)
     falling, closed_falling = count_edges(measure.crossings(time, strobe_b, vdd / 2, "rise", "strobe_b"), spans, start)
     steps = 0
     for index, flop in enumerate(divider):
         steps += count_edges(measure.crossings(time, flop, vdd / 2, "both", f"divider flop {index}"), spans, start)[1]
     return {"closed_edges": closed_rising + closed_falling, "closed_steps": steps, "rising": rising,
-            "falling": falling, "delays": delays, "spans": spans}
+            "falling": falling, "delays": delays, "pads": pads, "spans": spans}
 
 
 def burst_figures(rising, falling):
@@ -163,37 +198,83 @@ def burst_figures(rising, falling):
     return min(totals), max(totals), split
 
 
+def off_rail(values, vdd):
+    """Largest distance of any value from its nearer rail, in percent of the supply."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no finite level to judge against the rails")
+    return float(100 * np.max(np.minimum(np.abs(values), np.abs(vdd - values))) / vdd)
+
+
 def idle_level(time, delayed, vdd, at):
-    """1 where the delayed strobe sits high at time at, 0 where low, and an error between the rails."""
+    """1 where the delayed strobe sits high at time at, 0 where low, None between the rails, and its distance
+    from the nearer rail in percent of the supply."""
     value = float(measure.sample(time, delayed, [at], "delayed strobe")[0])
-    if 0.2 * vdd < value < 0.8 * vdd:
-        raise measure.MeasureError(f"the released strobe sits at {value:.3f} V at {at * 1e9:.2f} ns, between the rails")
-    return int(value > vdd / 2)
+    distance = off_rail([value], vdd)
+    if distance > IDLE_OFF_RAIL:
+        return None, distance
+    return int(value > vdd / 2), distance
 
 
-def check_gate_en(result, edges=None):
-    """gate_en must rise before each read's preamble reaches the gate and fall inside its judged burst."""
+def opening_off_rail(time, delayed, vdd, result, edges=None):
+    """Largest distance of the delayed strobe from a rail while gate_en is high ahead of each read's preamble.
+
+    The gate can open there, so a strobe between the rails can open it half way or count a false edge.
+    """
+    edges = edges or gate_en_edges()
+    time = np.asarray(time, dtype=float)
+    worst = 0.0
+    for number, (rise, fall) in enumerate(edges):
+        lead = result["spans"][BURSTS * number]
+        if lead is None:
+            continue
+        end = lead[0] + UI / 4 - PREAMBLE - UI / 2
+        inside = (time >= rise + EDGE) & (time <= end)
+        if np.any(inside):
+            worst = max(worst, off_rail(np.asarray(delayed)[inside], vdd))
+    return worst
+
+
+def gate_en_misses(result, edges=None):
+    """Reads whose gate_en does not rise before the preamble reaches the gate or fall inside the judged burst."""
     edges = edges or gate_en_edges()
     spans = result["spans"]
+    misses = []
     for number, (rise, fall) in enumerate(edges):
         lead, judged = spans[BURSTS * number], spans[BURSTS * number + BURSTS - 1]
+        if lead is None or judged is None:
+            continue
         preamble = lead[0] + UI / 4 - PREAMBLE
         first = judged[0] + UI / 4
         last = first + 15 * UI
         if not rise + EDGE < preamble:
-            raise GateError(f"read {number}: gate_en rises at {rise * 1e9:.3f} ns, after the preamble reaches the gate")
-        if not first < fall and fall + EDGE < last:
-            raise GateError(f"read {number}: gate_en falls at {fall * 1e9:.3f} ns, outside the judged burst "
-                            f"({first * 1e9:.3f} to {last * 1e9:.3f} ns)")
+            misses.append(f"read {number}: gate_en rises at {rise * 1e9:.3f} ns, after the preamble reaches the gate")
+        elif not (first < fall and fall + EDGE < last):
+            misses.append(f"read {number}: gate_en falls at {fall * 1e9:.3f} ns, outside the judged burst "
+                          f"({first * 1e9:.3f} to {last * 1e9:.3f} ns)")
+    return misses
+
+
+def transient_counts(text):
+    """Newton iterations and time points of the transient, from the rusage lines of an ngspice log."""
+    counts = {}
+    for key, label in (("iterations", "Transient iterations"), ("points", "Transient timepoints")):
+        found = re.findall(rf"^{label} = (.*?)\s*$", text, re.M)
+        if len(found) != 1:
+            raise GateError(f"the ngspice log holds {len(found)} lines of {label.lower()}, not one")
+        if not found[0].isdigit():
+            raise GateError(f"the ngspice log gives {label.lower()} as {found[0]!r}")
+        counts[key] = int(found[0])
+    return counts
 
 
 def bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def deck(vdd, vddq, codes, netlist):
+def deck(vdd, vddq, codes, netlist, tail=TAILS["typical"]):
     """The strobe pads, channel and DRAM lines, the write strobe, and one receive chain for each planted shift."""
-    stop = stop_time()
+    stop = stop_time(tail)
     lines = pad_cells(netlist)
     lines += [f'.include "{ROOT / path}"' for path in ("benches/channel.sp", "benches/dram.sp", "benches/loads.sp")]
 
@@ -202,7 +283,9 @@ def deck(vdd, vddq, codes, netlist):
         lines.append(f"v{name} {name} 0 pwl(0 0 {RAMP:.6g} {{{level}}})")
 
     # controls
-    for name, width, code in (("pu", 5, codes["pu"]), ("pd", 5, codes["pd"]), ("dly", 7, codes["dly"])):
+    sources = [("pu", 5, codes["pu"]), ("pd", 5, codes["pd"])]
+    sources += [(f"dly_{name}_", 7, codes["dly"][name]) for name in CHAINS]
+    for name, width, code in sources:
         for bit, value in enumerate(bits(code, width)):
             lines += level_source(f"{name}{bit}", f"{name}{bit}", vdd if value else 0)
     lines += level_source("rx_en", "rx_en", vdd)
@@ -255,12 +338,11 @@ def deck(vdd, vddq, codes, netlist):
     # The odd des4 holds no divider (its rst_b is tied low in the slice), so only its clock buffer stands
     # on strobe_b here, which is all the load that the gate sees from it.
     lines += DES4_CLOCK
-    dly = " ".join(f"dly{bit}" for bit in range(7))
     save = ["v(dqs_t)", "v(dqs_c)", "v(gate_en)"]
     for name, shift in CHAINS.items():
         lines += [
             f"xrx_{name} dqs_t dqs_c rx_en in_{name} vdds 0 dqs_rx dvt_na_p={shift:g}",
-            f"xdly_{name} in_{name} {dly} dly_{name} dly_b_{name} vdds 0 dqs_dly",
+            f"xdly_{name} in_{name} " + " ".join(f"dly_{name}_{bit}" for bit in range(7)) + f" dly_{name} dly_b_{name} vdds 0 dqs_dly",
             f"xgate_{name} dly_{name} dly_b_{name} gate_en rst_b strobe_{name} strobe_b_{name} closed_{name} vdds 0 dqs_gate",
             f"xslice_even_{name} rx_p rx_n strobe_{name} q_even_{name} q_even_b_{name} vdd 0 slicer",
             f"xslice_odd_{name} rx_p rx_n strobe_b_{name} q_odd_{name} q_odd_b_{name} vdd 0 slicer",
@@ -278,44 +360,56 @@ def deck(vdd, vddq, codes, netlist):
 
 
 def judge(data, vdd):
+    """Figures of every chain, each chain's idle level (None between the rails), and the gate_en misses."""
     time = data["time"]
     pad = data["v(dqs_t)"] - data["v(dqs_c)"]
-    figures, levels = {}, []
+    figures, levels, misses = {}, [], []
     idle_at = (READS[0] + BURSTS * WORD + POSTAMBLE + WRITE[0]) / 2
     for name in CHAINS:
-        result = judge_chain(time, pad, data[f"v(dly_{name})"], data[f"v(strobe_{name})"],
-                             data[f"v(strobe_b_{name})"],
+        delayed = data[f"v(dly_{name})"]
+        result = judge_chain(time, pad, delayed, data[f"v(strobe_{name})"], data[f"v(strobe_b_{name})"],
                              [data[f"v(xdes_even_{name}.div_a)"], data[f"v(xdes_even_{name}.div_b)"]], vdd)
-        check_gate_en(result)
+        misses += [f"{name}, {miss}" for miss in gate_en_misses(result)]
         fewest, most, split = burst_figures(result["rising"], result["falling"])
-        levels.append(idle_level(time, data[f"v(dly_{name})"], vdd, idle_at))
+        level, distance = idle_level(time, delayed, vdd, idle_at)
+        levels.append(level)
         figures[f"{name}_closed_edges"] = result["closed_edges"]
         figures[f"{name}_closed_steps"] = result["closed_steps"]
         figures[f"{name}_burst_edges_min"] = fewest
         figures[f"{name}_burst_edges_max"] = most
         figures[f"{name}_burst_split_errors"] = split
-        figures[f"{name}_strobe_path_ps"] = result["delays"][0] * 1e12
-    figures["idle_polarities"] = len(set(levels))
-    return figures, levels
+        figures[f"{name}_idle_off_rail"] = max(distance, opening_off_rail(time, delayed, vdd, result))
+        if result["delays"][0] is not None:
+            figures[f"{name}_strobe_path_ps"] = result["delays"][0] * 1e12
+    figures["idle_polarities"] = len({level for level in levels if level is not None})
+    figures["gate_en_misses"] = len(misses)
+    return figures, levels, misses
 
 
 def main():
     start = cpu_seconds()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
-        if corner not in LANE_CODES:
-            raise GateError(f"no lane codes for corner {corner!r}")
+        codes = chain_codes(corner)
         environment = Environment()
         environment.folder.mkdir(parents=True, exist_ok=True)
         vdd, vddq = environment.params["vdd"], environment.params["vddq"]
-        body, save = deck(vdd, vddq, LANE_CODES[corner], environment.netlist.read_text())
+        body, save = deck(vdd, vddq, codes, environment.netlist.read_text(), TAILS[corner])
         data = run(environment, "dqs_gate", body, save)
-        figures, levels = judge(data, vdd)
-    except (SpiceError, GateError, measure.MeasureError) as error:
+        counts = transient_counts((environment.folder / "dqs_gate.log").read_text(errors="replace"))
+        figures, levels, misses = judge(data, vdd)
+    except (SpiceError, GateError, measure.MeasureError, OSError) as error:
         print(f"dqs_gate bench failed: {error}", file=sys.stderr)
         return 1
-    print("idle level of the delayed strobe: " + ", ".join(f"{name} {'high' if level else 'low'}"
+    for miss in misses:
+        print(f"dqs_gate: {miss}", file=sys.stderr)
+    words = {None: "between the rails", 0: "low", 1: "high"}
+    print("idle level of the delayed strobe: " + ", ".join(f"{name} at code {codes['dly'][name]} {words[level]}"
                                                            for name, level in zip(CHAINS, levels)), file=sys.stderr)
+    for name in CHAINS:
+        figures[f"{name}_dly_code"] = codes["dly"][name]
+    figures["transient_iterations"] = counts["iterations"]
+    figures["transient_points"] = counts["points"]
     figures["cpu_seconds"] = cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -9,6 +9,8 @@ STEP = 1e-12
 DELAY = 450e-12
 PAD_DELAY = 300e-12
 GATE_DELAY = 20e-12
+ITERATIONS = 2647
+POINTS = 655
 
 
 def square(time, rises, falls, high=VDD):
@@ -63,7 +65,7 @@ def test_gate_that_follows_its_rule():
     assert result["rising"] == [8, 8, 8, 8]
     assert result["falling"] == [8, 8, 8, 8]
     assert result["delays"][0] == pytest.approx(DELAY, abs=2e-12)
-    gate.check_gate_en(result)
+    assert gate.gate_en_misses(result) == []
 
 
 def test_false_edge_and_divider_step_while_closed():
@@ -103,21 +105,37 @@ def test_windows_meet_and_follow_the_delay():
     assert spans[1][1] - spans[0][0] == pytest.approx(2 * gate.WORD)
 
 
-def test_gate_en_outside_the_judged_burst_fails():
+def test_gate_en_outside_the_judged_burst_is_a_miss():
     time, pad, delayed, strobe, strobe_b, divider = chain()
     result = gate.judge_chain(time, pad, delayed, strobe, strobe_b, divider, VDD)
     early = [(rise, rise + gate.WORD) for rise, fall in gate.gate_en_edges()]
-    with pytest.raises(gate.GateError):
-        gate.check_gate_en(result, early)
+    assert len(gate.gate_en_misses(result, early)) == 2
     late = [(rise + 3 * gate.WORD, fall) for rise, fall in gate.gate_en_edges()]
-    with pytest.raises(gate.GateError):
-        gate.check_gate_en(result, late)
+    misses = gate.gate_en_misses(result, late)
+    assert len(misses) == 2 and "rises" in misses[0]
+    second_late = [gate.gate_en_edges()[0], (gate.gate_en_edges()[1][0], gate.gate_en_edges()[1][1] + gate.WORD)]
+    assert [miss[:6] for miss in gate.gate_en_misses(result, second_late)] == ["read 1"]
 
 
-def test_missing_delayed_strobe_fails():
+def test_missing_delayed_strobe_counts_every_edge_as_closed():
     time, pad, delayed, strobe, strobe_b, divider = chain()
-    with pytest.raises(measure.MeasureError):
-        gate.judge_chain(time, pad, np.zeros_like(time), strobe, strobe_b, divider, VDD)
+    result = gate.judge_chain(time, pad, np.zeros_like(time), strobe, strobe_b, divider, VDD)
+    assert result["delays"] == [None, None]
+    assert result["rising"] == [0, 0, 0, 0] and result["falling"] == [0, 0, 0, 0]
+    assert result["closed_edges"] == 64
+    assert result["closed_steps"] == 16
+    assert gate.burst_figures(result["rising"], result["falling"]) == (0, 0, 4)
+    assert gate.gate_en_misses(result) == []
+
+
+def test_late_delayed_strobe_loses_only_its_read():
+    time, pad, delayed, strobe, strobe_b, divider = chain()
+    late = time > gate.READS[1]
+    delayed = np.where(late, np.interp(time - gate.WORD, time, delayed), delayed)
+    result = gate.judge_chain(time, pad, delayed, strobe, strobe_b, divider, VDD)
+    assert result["delays"][0] == pytest.approx(DELAY, abs=2e-12) and result["delays"][1] is None
+    assert result["rising"] == [8, 8, 0, 0]
+    assert result["closed_edges"] == 32
 
 
 def test_garbled_waveform_fails():
@@ -134,10 +152,73 @@ def test_garbled_waveform_fails():
 
 def test_idle_level():
     time = np.array([0.0, 1e-9])
-    assert gate.idle_level(time, np.array([VDD, VDD]), VDD, 0.5e-9) == 1
-    assert gate.idle_level(time, np.array([0.0, 0.0]), VDD, 0.5e-9) == 0
+    assert gate.idle_level(time, np.array([VDD, VDD]), VDD, 0.5e-9) == (1, 0.0)
+    assert gate.idle_level(time, np.array([0.0, 0.0]), VDD, 0.5e-9) == (0, 0.0)
+    assert gate.idle_level(time, np.array([0.0, 0.14]), VDD, 0.5e-9) == (0, pytest.approx(10.0))
+    assert gate.idle_level(time, np.array([0.7, 0.56]), VDD, 0.5e-9) == (1, pytest.approx(10.0))
+    level, distance = gate.idle_level(time, np.array([0.182, 0.182]), VDD, 0.5e-9)
+    assert level is None and distance == pytest.approx(26.0)
     with pytest.raises(measure.MeasureError):
-        gate.idle_level(time, np.array([0.35, 0.35]), VDD, 0.5e-9)
+        gate.idle_level(time, np.array([0.0, np.nan]), VDD, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        gate.idle_level(time, np.array([0.0, 0.0]), VDD, 2e-9)
+
+
+def test_off_rail_takes_the_worst_either_way():
+    assert gate.off_rail([0.0, 0.07, 0.7], VDD) == pytest.approx(10.0)
+    assert gate.off_rail([0.7, 0.63, 0.0], VDD) == pytest.approx(10.0)
+    assert gate.off_rail([0.21, 0.035], VDD) == pytest.approx(30.0)
+    assert gate.off_rail([0.035, 0.21], VDD) == pytest.approx(30.0)
+    assert gate.off_rail([-0.01, 0.71], VDD) == pytest.approx(100 * 0.01 / VDD)
+    with pytest.raises(measure.MeasureError):
+        gate.off_rail([], VDD)
+    with pytest.raises(measure.MeasureError):
+        gate.off_rail([0.1, np.nan], VDD)
+
+
+def test_strobe_between_the_rails_while_the_gate_can_open():
+    time, pad, delayed, strobe, strobe_b, divider = chain()
+    result = gate.judge_chain(time, pad, delayed, strobe, strobe_b, divider, VDD)
+    assert gate.opening_off_rail(time, delayed, VDD, result) == 0.0
+    rise = gate.gate_en_edges()[1][0]
+    sagging = np.where((time > rise + 100e-12) & (time < rise + 200e-12), 0.25, delayed)
+    assert gate.opening_off_rail(time, sagging, VDD, result) == pytest.approx(100 * 0.25 / VDD)
+    before = np.where((time > rise - 200e-12) & (time < rise - 100e-12), 0.25, delayed)
+    assert gate.opening_off_rail(time, before, VDD, result) == 0.0
+
+
+def test_transient_counts_known_log():
+    text = (ROOT / "tests" / "cases" / "gate_rusage.log").read_text()
+    assert gate.transient_counts(text) == {"iterations": ITERATIONS, "points": POINTS}
+
+
+def test_transient_counts_missing_or_garbled_line_fails():
+    text = (ROOT / "tests" / "cases" / "gate_rusage.log").read_text()
+    with pytest.raises(gate.GateError):
+        gate.transient_counts(text.replace("Transient iterations = ", "Transient iterations: "))
+    with pytest.raises(gate.GateError):
+        gate.transient_counts(text.replace("Transient timepoints = ", ""))
+    with pytest.raises(gate.GateError):
+        gate.transient_counts(text.replace(f"Transient iterations = {ITERATIONS}", "Transient iterations = 1e4"))
+    with pytest.raises(gate.GateError):
+        gate.transient_counts(text.replace(f"Transient timepoints = {POINTS}", "Transient timepoints = 6#1"))
+    with pytest.raises(gate.GateError):
+        gate.transient_counts(text + f"Transient iterations = {ITERATIONS}\n")
+    with pytest.raises(gate.GateError):
+        gate.transient_counts("")
+
+
+def test_chain_codes_span_what_centring_can_take():
+    for corner, (low, trained, high) in {"typical": (42, 46, 85), "slow": (33, 45, 94),
+                                         "fast": (46, 60, 81)}.items():
+        codes = gate.chain_codes(corner)
+        assert sorted(codes["dly"].values()) == [low, trained, high]
+        assert codes["dly"]["designed"] == trained
+        assert (codes["pu"], codes["pd"]) == (gate.LANE_CODES[corner]["pu"], gate.LANE_CODES[corner]["pd"])
+    assert gate.chain_codes("typical")["dly"]["minus36"] == 85
+    assert gate.chain_codes("slow")["dly"]["plus36"] == 94
+    with pytest.raises(gate.GateError):
+        gate.chain_codes("nokit")
 
 
 def leg_netlist():
@@ -195,13 +276,17 @@ def test_multiplied_leg_refuses_what_a_multiplier_misses():
 
 
 def test_deck_carries_three_chains_and_the_codes():
-    body, save = gate.deck(0.7, 0.7, {"pu": 10, "pd": 9, "dly": 50}, leg_netlist())
+    body, save = gate.deck(0.7, 0.7, gate.chain_codes("typical"), leg_netlist())
     lines = [line for line in body.split("\n") if line.endswith(("dqs_rx dvt_na_p=0", "dqs_rx dvt_na_p=0.036",
                                                                 "dqs_rx dvt_na_p=-0.036"))]
     assert len(lines) == 3
     assert body.count(" dqs_gate\n") == 3
     assert body.count(" dqs_dly\n") == 3
-    assert "vdly1 dly1_source 0 dc 0.7" in body and "vdly0 dly0_source 0 dc 0" in body
+    assert "vdly_designed_1 dly_designed_1_source 0 dc 0.7" in body
+    assert "vdly_designed_0 dly_designed_0_source 0 dc 0" in body
+    assert "vdly_plus36_1 dly_plus36_1_source 0 dc 0.7" in body and "vdly_plus36_2 dly_plus36_2_source 0 dc 0" in body
+    assert "vdly_minus36_0 dly_minus36_0_source 0 dc 0.7" in body and "vdly_minus36_6 dly_minus36_6_source 0 dc 0.7" in body
+    assert "xdly_plus36 in_plus36 " + " ".join(f"dly_plus36_{bit}" for bit in range(7)) + " dly_plus36 " in body
     assert "vpu1 pu1_source 0 dc 0.7" in body and "vpu0 pu0_source 0 dc 0" in body
     assert len(save) == 3 + 6 * len(gate.CHAINS)
     assert "pod_drv.sp" not in body and "pod_odt.sp" not in body
