@@ -107,12 +107,32 @@ The ``dqs_gate`` bench (``python3 -m lodq.gate``) runs one deck a corner.
 The DRAM model's two strobe lines drive the strobe pads through their
 channels, and each pad carries the slice's pod_odt termination and its
 write driver (pod_drv), at the lane's leg codes. Three receive chains hang
-on the same pads, each one dqs_rx, dqs_dly at the lane's delay code,
+on the same pads, each one dqs_rx, dqs_dly with its own delay code,
 dqs_gate, two slicers and the even des4 with its divider. The odd des4 is
 present as its clock buffer, since its divider is held in the slice. The
-chains differ only in dqs_rx's input pair, which carries no shift, 36 mV on
+chains differ in dqs_rx's input pair, which carries no shift, 36 mV on
 ``na_p`` or -36 mV on ``na_p``. Those shifts make the released strobe idle at
 opposite levels, so both idle polarities are judged in one run.
+
+Read centring takes the centre of the first error-free window that leaves
+the drift room D + k s to both ends of the 0 to 127 code range, so the
+logic can train any code from the room up to 127 less the room. The
+designed chain runs at the code that the logic trained in the lane, and the
+two shifted chains run at the two ends of that span. The ends change
+places at slow, so that each idle polarity meets each end at some corner.
+
+========= ========== =========== ========= ============ ============
+Corner    Leg codes  Drift room  designed  plus36       minus36
+========= ========== =========== ========= ============ ============
+typical   10, 9      42          46        42           85
+slow      24, 21     33          45        94           33
+fast      2, 1       46          60        46           81
+========= ========== =========== ========= ============ ============
+
+The trained codes and the drift room are those of the lane with the gate
+in the slice, from the logic's bring-up on the model. A fourth chain costs
+about a quarter of the deck's CPU, so the shifted chains are not run at the
+trained code and the designed chain is not run at the ends.
 
 Each group of identical legs on the same nodes in pod_drv and pod_odt is
 folded into one leg whose elements carry the size of the group as their
@@ -124,21 +144,9 @@ schematics), the pad voltages moved by less than 2 uV and the gate outputs
 by less than 0.14 mV, and each figure that the bench prints other than CPU
 came out the same.
 
-========= ========== ========================
-Corner    Leg codes  dqs_dly code
-========= ========== ========================
-typical   10, 9      50
-slow      24, 21     48
-fast      2, 1       64
-========= ========== ========================
-
-The codes are those that the logic found on the model in the lane runs
-before the gate joined the slice. The lane now trains 46, 45 and 60, and at
-those codes the bench stops at typical (doc/failures/dqs_gate.rst).
-
 The sequence is:
 
-1. reset released at 0.3 ns, with the pads released under termination,
+1. reset released at 1.3 ns, with the pads released under termination,
 2. a read of a lead-in burst and a judged burst, seamless, launched by the
    DRAM at 1.5 ns with a two-UI preamble and postamble,
 3. the strobe released under termination for 4.35 ns at the DRAM's
@@ -147,16 +155,21 @@ The sequence is:
    with a two-UI preamble and a one-UI postamble, the controller's
    termination off and the DRAM's on up to the next word-clock edge
    (13 ns),
-5. the same read again at 15.5 ns, and 1 ns more for the last edges to
-   leave the delay lines (20.75 ns in all).
+5. the same read again at 15.5 ns, and 1 ns more (1.5 ns at slow) for the
+   last edges to leave the delay lines (20.75 ns in all, 21.25 ns at slow).
+
+The uic start sends a wave down each delay line. At slow on code 94 it
+leaves the gate input at 1.09 ns, after the first ``gate_en`` rises at
+1 ns, so the reset is held until 1.3 ns, as the lane's read decks release
+it after ``gate_en`` rises.
 
 Word-clock edges fall every 2 ns from 1 ns. The DRAM launches each read a
 quarter word after one, and ``gate_en`` rises on that edge and falls two
 word clocks later, as the logic issues it for a strobe that arrives early
 in its word clock. That fall lies inside the judged burst at the gate for a
-strobe path from pad to gate shorter than 12 UI. The bench stops if, at the
-gate, the fall is not inside the judged burst or the rise is not ahead of
-the preamble. The second read's ``gate_en`` rises 2.5 ns after the write's
+strobe path from the DRAM's launch to the gate shorter than 12 UI. A read
+of a chain whose ``gate_en`` does not rise ahead of the preamble at the gate,
+or does not fall inside the judged burst, is counted as a miss. The second read's ``gate_en`` rises 2.5 ns after the write's
 ``wr_en`` falls, which leaves the delayed write strobe time to pass the gate
 at the slow corner's longer delay.
 
@@ -166,7 +179,23 @@ edge is found from the first pad rising edge of each read (strobe pad
 differential through 0.1 V) and the first rising edge of ``in`` after it.
 Every rising edge of ``strobe`` or ``strobe_b`` and every change of the two
 divider flops of des4 outside the windows, from the reset release on, is
-counted as a false edge or a step while closed.
+counted as a false edge or a step while closed. A read whose delayed strobe
+does not rise 1 to 16 UI after the pad edge gets no windows, so its bursts
+count no edges and every edge in it counts as closed.
+
+The released strobe is judged by its distance from the nearer rail, in
+percent of ``vdd``, at the gate input. It is read halfway between the first
+read's postamble and the write, where the bench also takes the chain's idle
+level, and over each span in which ``gate_en`` is high ahead of a read, from
+its rise to half a UI before the preamble reaches the gate. The gate can
+open anywhere in that span. The largest distance must be 20 % or less, and
+a chain further off than that has no idle level and does not count toward
+the two idle polarities.
+
+The bench prints the transient's Newton iterations and time points from
+ngspice's ``rusage`` lines, and its CPU seconds. The iterations bound its
+work. Each one evaluates every device, and the CPU that one takes follows
+the load of the machine.
 
 Figures
 -------

@@ -20,13 +20,16 @@ RESET_RELEASE = 1.3e-9
 
 # Word clock edges fall on GRID + n * WORD, and the DRAM launches each read a quarter word after one. Each read
 # is a lead-in burst and the judged burst, seamless. gate_en rises on the edge before the launch and falls two
-# word clocks later, which lies inside the judged burst at the gate for any strobe path from pad to gate shorter
-# than 12 UI.
+# word clocks later, which lies inside the judged burst at the gate while the strobe takes less than 12 UI from
+# the DRAM's launch to the gate.
 GRID = 1.0e-9
 READS = (GRID + WORD / 4, GRID + 7 * WORD + WORD / 4)
 BURSTS = 2
 PREAMBLE = 2 * UI
 POSTAMBLE = 2 * UI
+
+# the DRAM's strobe driver turns on, driving low, one UI ahead of the preamble
+DRIVE_LEAD = UI
 
 # One burst of write strobe from the controller, at least 32 UI after the read's release at the pads, with a
 # two-UI preamble and a one-UI postamble. The DRAM keeps its write termination on up to the next word-clock edge,
@@ -120,7 +123,7 @@ def strobe_levels(vddq):
     for start in READS:
         first = start - PREAMBLE
         last = start + BURSTS * WORD + POSTAMBLE
-        enables.append((first - UI, last))
+        enables.append((first - DRIVE_LEAD, last))
         for index in range(BURSTS * 16):
             at = start + index * UI
             level = vddq if index % 2 == 0 else 0.0
@@ -216,10 +219,11 @@ def idle_level(time, delayed, vdd, at):
     return int(value > vdd / 2), distance
 
 
-def opening_off_rail(time, delayed, vdd, result, edges=None):
-    """Largest distance of the delayed strobe from a rail while gate_en is high ahead of each read's preamble.
+def opening_off_rail(time, delayed, vdd, result, edges=None, start=RESET_RELEASE):
+    """Largest distance of the delayed strobe from a rail while the gate can open ahead of each read's strobe.
 
-    The gate can open there, so a strobe between the rails can open it half way or count a false edge.
+    That is from the later of gate_en's rise and the reset release to a UI before the DRAM's driver, turning on
+    ahead of the preamble, reaches the gate. A strobe between the rails there can open the gate half way.
     """
     edges = edges or gate_en_edges()
     time = np.asarray(time, dtype=float)
@@ -228,8 +232,8 @@ def opening_off_rail(time, delayed, vdd, result, edges=None):
         lead = result["spans"][BURSTS * number]
         if lead is None:
             continue
-        end = lead[0] + UI / 4 - PREAMBLE - UI / 2
-        inside = (time >= rise + EDGE) & (time <= end)
+        end = lead[0] + UI / 4 - PREAMBLE - DRIVE_LEAD - UI
+        inside = (time >= max(rise, start) + EDGE) & (time <= end)
         if np.any(inside):
             worst = max(worst, off_rail(np.asarray(delayed)[inside], vdd))
     return worst

@@ -185,6 +185,17 @@ def test_strobe_between_the_rails_while_the_gate_can_open():
     assert gate.opening_off_rail(time, sagging, VDD, result) == pytest.approx(100 * 0.25 / VDD)
     before = np.where((time > rise - 200e-12) & (time < rise - 100e-12), 0.25, delayed)
     assert gate.opening_off_rail(time, before, VDD, result) == 0.0
+    first = gate.READS[1] + PAD_DELAY + DELAY
+    turning_on = np.where((time > first - 3.5 * gate.UI) & (time < first - 3 * gate.UI), 0.35, delayed)
+    assert gate.opening_off_rail(time, turning_on, VDD, result) == 0.0
+    earlier = np.where((time > first - 5 * gate.UI) & (time < first - 4.5 * gate.UI), 0.35, delayed)
+    assert gate.opening_off_rail(time, earlier, VDD, result) == pytest.approx(50.0)
+    in_reset = gate.gate_en_edges()[0][0] + 100e-12
+    assert in_reset < gate.RESET_RELEASE
+    wave = np.where((time > in_reset) & (time < in_reset + 50e-12), 0.35, delayed)
+    assert gate.opening_off_rail(time, wave, VDD, result) == 0.0
+    released = np.where((time > gate.RESET_RELEASE + 50e-12) & (time < gate.RESET_RELEASE + 100e-12), 0.1, delayed)
+    assert gate.opening_off_rail(time, released, VDD, result) == pytest.approx(100 * 0.1 / VDD)
 
 
 def test_transient_counts_known_log():

@@ -152,11 +152,11 @@ CPU and the drivers and terminations 31 %.
   commits 695db56 and f5cb887 every corner stayed under 900 s, with 888 s
   at fast in the first.
 
-The row is met in CI and is not in the pending list. It stays at 900 s,
-which a heavily loaded machine can exceed at fast. At 52 ms an iteration, the fast
-corner's 19442 iterations need about 400 fewer transistors, or 11 % fewer
-iterations, for 900 s. What remains is the receive chains, whose dqs_dly,
-des4, dqs_gate and slicers stay whole, and the pads.
+The row of 900 CPU s therefore judged the machine as much as the deck, and
+it was replaced by a bound on the transient's Newton iterations, which do
+not move with the load. The bound keeps the headroom that 900 s had over the
+426 s of the quiet run, 2.11 times its 19442 iterations, which gives 41000.
+The bench still prints its CPU seconds, as a figure without a row.
 
 Gate in the lane
 ----------------
