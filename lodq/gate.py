@@ -1,11 +1,13 @@
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
 
 from lodq import measure
-from lodq.spice import ROOT, Environment, SpiceError, bit_source, cpu_seconds, level_source, pad_cells, pwl_source, run
+from lodq.spice import (KLU_LINE, ROOT, Environment, SpiceError, bit_source, cpu_seconds, finished_run, level_source,
+                        pad_cells, pwl_source, write_deck)
 
 UI = 125e-12
 WORD = 16 * UI
@@ -67,6 +69,12 @@ SLICER_INPUT = (0.475, 0.425)
 
 # pad differential that marks the DRAM's first strobe edge of a read, clear of the released level
 PAD_THRESHOLD = 0.1
+
+# At fast the deck stops under KLU with the time step too small at 8.02 ns, at a row decoder node of the delay
+# line on code 60, as the lane's fast read decks did at 0.51 ns. It runs on ngspice's own sparse solver there,
+# and a deck that KLU stops this way at another corner runs again on it.
+SPARSE_CORNERS = ("fast",)
+STOPPED_STEP = re.compile(r"timestep too small", re.I)
 
 # Edges are only counted here, so the 5 ps step serves where the lane's read decks need 2.5 ps for timing.
 STEP = "5p"
@@ -363,6 +371,33 @@ def deck(vdd, vddq, codes, netlist, tail=TAILS["typical"]):
     return "\n".join(lines), save
 
 
+def simulate(environment, body, save, sparse=False):
+    """Run the deck, on the sparse solver or first under KLU, and return its vectors and each run's counts."""
+    counts = []
+    if not sparse:
+        deck_path, data, log = write_deck(environment, "dqs_gate", body, save)
+        returncode = spice_run(environment, deck_path, log)
+        text = log.read_text(errors="replace")
+        if not STOPPED_STEP.search(text):
+            result = finished_run("dqs_gate", returncode, data, log, save, None)
+            return result, [transient_counts(text)]
+        counts.append(transient_counts(text))
+        log.rename(environment.folder / "dqs_gate_klu.log")
+        print("dqs_gate stopped under KLU and runs again on the sparse solver", file=sys.stderr)
+    deck_path, data, log = write_deck(environment, "dqs_gate", body, save)
+    deck_path.write_text("\n".join(line for line in deck_path.read_text().split("\n") if line != KLU_LINE))
+    returncode = spice_run(environment, deck_path, log)
+    result = finished_run("dqs_gate", returncode, data, log, save, None)
+    counts.append(transient_counts(log.read_text(errors="replace")))
+    return result, counts
+
+
+def spice_run(environment, deck_path, log):
+    with open(log, "w") as handle:
+        return subprocess.run(["ngspice", "-b", deck_path.name], cwd=environment.folder, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
+
+
 def judge(data, vdd):
     """Figures of every chain, each chain's idle level (None between the rails), and the gate_en misses."""
     time = data["time"]
@@ -399,8 +434,7 @@ def main():
         environment.folder.mkdir(parents=True, exist_ok=True)
         vdd, vddq = environment.params["vdd"], environment.params["vddq"]
         body, save = deck(vdd, vddq, codes, environment.netlist.read_text(), TAILS[corner])
-        data = run(environment, "dqs_gate", body, save)
-        counts = transient_counts((environment.folder / "dqs_gate.log").read_text(errors="replace"))
+        data, counts = simulate(environment, body, save, corner in SPARSE_CORNERS)
         figures, levels, misses = judge(data, vdd)
     except (SpiceError, GateError, measure.MeasureError, OSError) as error:
         print(f"dqs_gate bench failed: {error}", file=sys.stderr)
@@ -412,8 +446,9 @@ def main():
                                                            for name, level in zip(CHAINS, levels)), file=sys.stderr)
     for name in CHAINS:
         figures[f"{name}_dly_code"] = codes["dly"][name]
-    figures["transient_iterations"] = counts["iterations"]
-    figures["transient_points"] = counts["points"]
+    figures["transient_iterations"] = sum(count["iterations"] for count in counts)
+    figures["transient_points"] = sum(count["points"] for count in counts)
+    figures["solver_runs"] = len(counts)
     figures["cpu_seconds"] = cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

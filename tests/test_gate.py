@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -302,3 +304,56 @@ def test_deck_carries_three_chains_and_the_codes():
     assert len(save) == 3 + 6 * len(gate.CHAINS)
     assert "pod_drv.sp" not in body and "pod_odt.sp" not in body
     assert leg_counts(body) == {"pod_leg_pu": 11, "pod_leg_pd": 7}
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import pathlib
+import sys
+
+deck = pathlib.Path(sys.argv[-1]).read_text().split("\\n")
+if any("broken" in line for line in deck):
+    print("Error: unknown subckt broken")
+elif ".option klu" in deck:
+    print("doAnalyses: TRAN:  Timestep too small; time = 8.01781e-09")
+    print("Transient iterations = 25634")
+    print("Transient timepoints = 1637")
+    print("lodq_run_finished")
+else:
+    pathlib.Path("dqs_gate.data").write_text("time v(a)\\n0 0\\n1e-09 0.7\\n")
+    print("Transient iterations = 19001")
+    print("Transient timepoints = 4165")
+    print("lodq_run_finished")
+"""
+
+
+def fake_environment(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(FAKE_NGSPICE)
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param vddq=0.7\n.param rscale=1\n.param cscale=1\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    return spice.Environment(header=header, netlist=netlist, folder=run)
+
+
+def test_deck_stopped_under_klu_runs_again_on_the_sparse_solver(tmp_path, monkeypatch):
+    environment = fake_environment(tmp_path, monkeypatch)
+    data, counts = gate.simulate(environment, "* body", ["v(a)"])
+    assert counts == [{"iterations": 25634, "points": 1637}, {"iterations": 19001, "points": 4165}]
+    assert list(data["v(a)"]) == [0.0, 0.7]
+    assert "Timestep too small" in (environment.folder / "dqs_gate_klu.log").read_text()
+    assert spice.KLU_LINE not in (environment.folder / "dqs_gate.sp").read_text().split("\n")
+
+
+def test_sparse_corner_runs_once_and_a_broken_deck_fails(tmp_path, monkeypatch):
+    environment = fake_environment(tmp_path, monkeypatch)
+    data, counts = gate.simulate(environment, "* body", ["v(a)"], sparse=True)
+    assert counts == [{"iterations": 19001, "points": 4165}]
+    assert not (environment.folder / "dqs_gate_klu.log").exists()
+    with pytest.raises(spice.SpiceError):
+        gate.simulate(environment, "xbroken a b broken", ["v(a)"])

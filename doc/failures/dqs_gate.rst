@@ -184,11 +184,21 @@ Lane codes and the idle bias
   slice (46, 45 and 60), the gate bench at typical stopped in its judge:
   the designed chain's delayed strobe sat at 0.182 V at 7.92 ns, between
   the rails, where the bench takes the released level (run
-  gate_codes_typical, schematics). That chain's dqs_rx trip lies 3.7 mV
-  below 0 V at typical, and the released pad difference was still settling
-  through it. At the earlier code the sample fell at a time where it had
-  already passed. This is the hazard of design review finding 38. The
-  bench keeps the codes 50, 48 and 64.
+  gate_codes_typical, schematics). The bench was then kept at the codes 50,
+  48 and 64, where it passed, which judged the gate away from the codes the
+  product runs (design review, finding 43). It now runs the designed chain
+  at the trained code and the shifted chains at both ends of the codes that
+  centring can take, and reads the released strobe's distance from the
+  nearer rail as a figure, so the case fails a row with its numbers instead
+  of stopping the bench. In the run at typical on this branch the designed
+  chain's released strobe sits low after the first read and trips high at
+  7.927 ns at the gate input. The released pad difference was still
+  settling through about -3 mV, 1.2 ns after the postamble left the pads
+  (-4.5 mV at 7.2 ns, -2.1 mV at 7.4 ns), and the bench reads it at 7.925 ns at 0.182 V, 26 % of ``vdd`` from the
+  nearer rail. The trip is one clean edge while the gate is closed, so no
+  clock edge or divider step follows. At slow the same chain trips at
+  8.024 ns, after the reading (schematics). The row stays missed until the
+  strobe path idles at a rail whenever the gate can open.
 
 - An idle bias of dqs_rx was built for finding 38 (commits 24c7ad8 to
   325c65c). While the gate is closed, its ``closed`` output switched a copy
@@ -219,3 +229,24 @@ Lane codes and the idle bias
   chain's delay line under KLU, and at 100 ps without KLU. With a fade that
   ended smoothly at 200 ps it stopped at 196 ps. The same deck without the
   holds ran through.
+
+Codes that centring can take
+----------------------------
+
+- At slow the plus36 chain runs at code 94. A copy of the bench's deck
+  stopped at 3.2 ns (run cut_slow, schematics, with the reset released at
+  0.3 ns) showed the wave that the uic start sends down its delay line
+  leaving the gate input at 1.085 ns, after the first ``gate_en`` rises at
+  1.01 ns, and the gate passed it as a ``strobe`` edge at 1.103 ns. The
+  product's delay line has long settled when ``gate_en`` first rises, so the
+  bench now holds the reset until 1.3 ns, as the lane's read decks release it
+  after ``gate_en`` rises.
+
+- On code 94 at slow the strobe takes 1095 ps from the pad to the gate, and
+  the pad edge comes 327 ps after the DRAM's launch. The last falling edge
+  of the second read therefore reaches the gate at about 20.8 ns, after the
+  20.75 ns at which the deck stopped, so the run at slow now lasts 21.25 ns.
+  From the launch to the gate the strobe takes 1.42 ns, inside the 1.5 ns
+  for which the bench's ``gate_en`` falls in the judged burst. With the wire
+  load doubled the path grew 12 % at code 48, which would take code 94 to
+  about 1.55 ns, so that case is not covered by the bench's ``gate_en``.
