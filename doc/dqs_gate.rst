@@ -71,7 +71,10 @@ power-up. In a probe of the gate alone at typical (ideal strobe pair,
 schematics) with the count preset to 5, a reset gave 16 edges in each of
 two seamless bursts at either idle level. Without it, the gate whose
 strobe idled high passed a false rising edge after the second burst. The
-``closed`` output is not used in the slice yet.
+``closed`` output is not used in the slice yet. Its driver keeps the two
+fins it was given for the idle bias, because the bias switch was one fin of
+its ten fins of load, the NOR's nine remain, and ``closed`` must settle
+within the low phase in which the gate opens.
 
 In the slice
 ------------
@@ -201,52 +204,68 @@ Figures
 -------
 
 The figures below come from the schematics, from ``signoff sim
-signoff/lodq.toml dqs_gate --corner NAME --out build/runs/fold_NAME`` at
-commit 98dbfc4, with the three corners run side by side beside simulations of
-other work, at a load average of 8 to 16 on the 8 cores of the machine.
-Each edge and step count holds for all three chains.
+signoff/lodq.toml dqs_gate --corner NAME --out build/gate_NAME`` on this
+branch, two corners at a time beside simulations of other work, at a load
+average of 12 to 20 on the 8 cores of the machine. The decks at typical and
+slow ran under KLU and the one at fast on the sparse solver. Each edge and
+step count holds for all three chains.
 
-============================== ======= ========== ========== ==========
-Figure                         Limit   Typical    Slow       Fast
-============================== ======= ========== ========== ==========
-Slicer clock edges, closed     0       0          0          0
-Divider steps, closed          0       0          0          0
-Edges a read burst gets        16      16         16         16
-Bursts not 8 plus 8 edges      0       0          0          0
-Idle levels judged             2       2          2          2
-CPU seconds                    900     954        877        1007
-Newton iterations                      17709      16448      19442
-============================== ======= ========== ========== ==========
+================================== ======= ========== ========== ==========
+Figure                             Limit   Typical    Slow       Fast
+================================== ======= ========== ========== ==========
+Slicer clock edges, closed         0       0          0          0
+Divider steps, closed              0       0          0          0
+Edges a read burst gets            16      16         16         16
+Bursts not 8 plus 8 edges          0       0          0          0
+Idle levels judged                 2       2          2          2
+Reads with gate_en misplaced       0       0          0          0
+Off rail, designed chain (%)       20      26.0       0.004      0.003
+Off rail, plus36 chain (%)         20      0.002      0.002      0.003
+Off rail, minus36 chain (%)        20      0.61       0.56       0.63
+Newton iterations                  41000   17759      16632      19481
+Time points                                4165       4265       4166
+CPU seconds                                382        360        467
+================================== ======= ========== ========== ==========
 
-The CPU row is missed at typical and fast in these runs. In the CI run of
-commit 695db56 the same deck took 680, 593 and 888 CPU s at typical, slow and
-fast, with every other figure as above, so the row met its limit there by
-12 s at fast, and in the CI run of commit f5cb887 every corner met it as
-well, so the row has left the pending list. Every run takes 4165 to 4168 time points, one each 5 ps, and costs 51.8 to
-53.9 ms of CPU an iteration. Four read bursts, two reads of a lead-in and a
-judged burst, were counted in each chain at each corner.
-
-=========== ================================ ==================================
-Chain       Released strobe at the gate      Strobe path, pad to gate (ps)
-=========== ================================ ==================================
-designed    low, low, low                    588.5, 837.3, 460.9
-plus36      high, high, high                 583.7, 831.8, 457.1
-minus36     low, low, low                    593.6, 843.7, 465.3
-=========== ================================ ==================================
+=========== ================== ======================= =====================
+Chain       Delay code         Released strobe at the  Strobe path, pad to
+                               gate                    gate (ps)
+=========== ================== ======================= =====================
+designed    46, 45, 60         between, low, low       574.6, 820.3, 453.2
+plus36      42, 94, 46         high, high, high        557.6, 1094.7, 420.6
+minus36     85, 33, 81         low, low, low           716.8, 762.1, 504.5
+=========== ================== ======================= =====================
 
 The entries of each cell are typical, slow and fast in that order. The
-strobe path includes dqs_rx and dqs_dly at the lane's code, from the first
+strobe path includes dqs_rx and dqs_dly at the chain's code, from the first
 rising edge of a read at the controller pads (differential through 0.1 V)
-to the gate's input.
+to the gate's input. Four read bursts, two reads of a lead-in and a judged
+burst, were counted in each chain at each corner.
+
+The designed chain misses its released-strobe row at typical. Its delayed
+strobe idles low after the first read and trips high at 7.927 ns, as the
+released pad difference settles through the receiver's trip, and the bench
+reads it 2 ps earlier at 0.182 V. The trip is one clean edge while
+``gate_en`` is low, and no clock edge or divider step follows it. The same
+trip comes at 8.024 ns at slow and 7.968 ns at fast, after the reading, and
+every chain sat within 0.7 % of a rail wherever the gate could open. The
+miss stands in the pending list (doc/failures/dqs_gate.rst).
+
+The released strobe's trip comes 1.68 ns after the last falling edge of the
+read reaches the gate at typical, where the model takes about 420 ps. A
+train that follows another after two word clocks still sees ``gate_en``
+rise after it, by about 0.8 ns.
 
 Wire load doubled
 -----------------
 
 The bench was run again at each corner with the wire load on every local
-net doubled to 0.30 fF, as the Makefile's ``wires`` target does it, by
+net doubled to 0.30 fF, as the Makefile's ``wires`` target does it, at the
+delay codes 50, 48 and 64 in all three chains and with the CPU row of that
+state, by
 ``signoff sim signoff/lodq.toml dqs_gate --corner NAME -D
-estimates=circuits/estimates_wires.spice --out build/wires_gate_NAME`` on
-this state (schematics). The three corners ran side by side beside 12 other
+estimates=circuits/estimates_wires.spice --out build/wires_gate_NAME`` at
+commit 98dbfc4 (schematics). It was not run again at the codes above. The three corners ran side by side beside 12 other
 simulations, at a load average of 13 to 16.
 
 ============================== ======= ========== ========== ==========
@@ -284,6 +303,8 @@ cases early and late in the burst (design review, finding 36) were run only
 in a probe of the gate alone with an ideal strobe pair. There ``gate_en``
 fell 20 ps after the judged burst's first rising edge, in its middle, or
 20 ps before its last falling edge, and every case gave 8 rising and 8
-falling edges a burst at every corner and at either idle level. The setup, hold and release crossing of finding 37, the idle
-bias of finding 38 and the judged burst's bits at des4's outputs (finding
-40) are not built. The gate is not part of lodq_slice or the lane.
+falling edges a burst at every corner and at either idle level. The setup,
+hold and release crossing of finding 37, the idle bias of finding 38 in the
+slice and the judged burst's bits at des4's outputs (finding 40) are not
+built. The shifted chains are not run at the trained code, nor the designed
+chain at the ends of the codes that centring can take.

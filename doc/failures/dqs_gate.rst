@@ -200,6 +200,16 @@ Lane codes and the idle bias
   8.024 ns, after the reading (schematics). The row stays missed until the
   strobe path idles at a rail whenever the gate can open.
 
+- That trip comes 1.68 ns after the read's last falling edge at the gate,
+  where the model takes about 420 ps, and the logic's gap of two word
+  clocks between trains leaves about 0.8 ns after it before ``gate_en``
+  rises again. The released pad difference halves about every 200 ps
+  (-4.5, -2.1, -1.0 and -0.4 mV at 7.2, 7.4, 7.6 and 7.8 ns), so a part
+  whose trip lies within about 0.1 mV of the released level trips after
+  that rise, and the gate opens on a strobe that is still low and then
+  passes the trip as a false edge. Only a strobe path that idles at a rail
+  removes this.
+
 - An idle bias of dqs_rx was built for finding 38 (commits 24c7ad8 to
   325c65c). While the gate is closed, its ``closed`` output switched a copy
   of two thirds of the receiver's tail current onto one load, which moved
