@@ -181,15 +181,12 @@ def judge_chain(time, pad, delayed, strobe, strobe_b, divider, vdd, reads=READS,
     """
     pad_rises = measure.crossings(time, pad, PAD_THRESHOLD, "rise", "strobe pad")
     delayed_rises = measure.crossings(time, delayed, vdd / 2, "rise", "delayed strobe")
-    spans, delays, pads = [], [], []
+    spans, delays = [], []
     for launch in reads:
         pad_edge = first_after(pad_rises, launch, "strobe pad rise")
-        later = delayed_rises[delayed_rises > pad_edge]
-        delay = float(later[0]) - pad_edge if later.size else None
-        if delay is None or not UI < delay < WORD:
-            delay = None
+        later = delayed_rises[delayed_rises > pad_edge] - pad_edge
+        delay = float(later[0]) if later.size and UI < later[0] < WORD else None
         delays.append(delay)
-        pads.append(pad_edge)
         spans += [None] * BURSTS if delay is None else windows(pad_edge, delay)
     rising, closed_rising = count_edges(measure.crossings(time, strobe, vdd / 2, "rise", "strobe"), spans, start)
     falling, closed_falling = count_edges(measure.crossings(time, strobe_b, vdd / 2, "rise", "strobe_b"), spans, start)
@@ -197,7 +194,7 @@ def judge_chain(time, pad, delayed, strobe, strobe_b, divider, vdd, reads=READS,
     for index, flop in enumerate(divider):
         steps += count_edges(measure.crossings(time, flop, vdd / 2, "both", f"divider flop {index}"), spans, start)[1]
     return {"closed_edges": closed_rising + closed_falling, "closed_steps": steps, "rising": rising,
-            "falling": falling, "delays": delays, "pads": pads, "spans": spans}
+            "falling": falling, "delays": delays, "spans": spans}
 
 
 def burst_figures(rising, falling):
@@ -352,9 +349,10 @@ def deck(vdd, vddq, codes, netlist, tail=TAILS["typical"]):
     lines += DES4_CLOCK
     save = ["v(dqs_t)", "v(dqs_c)", "v(gate_en)"]
     for name, shift in CHAINS.items():
+        dly = " ".join(f"dly_{name}_{bit}" for bit in range(7))
         lines += [
             f"xrx_{name} dqs_t dqs_c rx_en in_{name} vdds 0 dqs_rx dvt_na_p={shift:g}",
-            f"xdly_{name} in_{name} " + " ".join(f"dly_{name}_{bit}" for bit in range(7)) + f" dly_{name} dly_b_{name} vdds 0 dqs_dly",
+            f"xdly_{name} in_{name} {dly} dly_{name} dly_b_{name} vdds 0 dqs_dly",
             f"xgate_{name} dly_{name} dly_b_{name} gate_en rst_b strobe_{name} strobe_b_{name} closed_{name} vdds 0 dqs_gate",
             f"xslice_even_{name} rx_p rx_n strobe_{name} q_even_{name} q_even_b_{name} vdd 0 slicer",
             f"xslice_odd_{name} rx_p rx_n strobe_b_{name} q_odd_{name} q_odd_b_{name} vdd 0 slicer",

@@ -298,7 +298,8 @@ def test_deck_carries_three_chains_and_the_codes():
     assert "vdly_designed_1 dly_designed_1_source 0 dc 0.7" in body
     assert "vdly_designed_0 dly_designed_0_source 0 dc 0" in body
     assert "vdly_plus36_1 dly_plus36_1_source 0 dc 0.7" in body and "vdly_plus36_2 dly_plus36_2_source 0 dc 0" in body
-    assert "vdly_minus36_0 dly_minus36_0_source 0 dc 0.7" in body and "vdly_minus36_6 dly_minus36_6_source 0 dc 0.7" in body
+    assert "vdly_minus36_0 dly_minus36_0_source 0 dc 0.7" in body
+    assert "vdly_minus36_6 dly_minus36_6_source 0 dc 0.7" in body
     assert "xdly_plus36 in_plus36 " + " ".join(f"dly_plus36_{bit}" for bit in range(7)) + " dly_plus36 " in body
     assert "vpu1 pu1_source 0 dc 0.7" in body and "vpu0 pu0_source 0 dc 0" in body
     assert len(save) == 3 + 6 * len(gate.CHAINS)
