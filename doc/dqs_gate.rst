@@ -204,11 +204,13 @@ Figures
 -------
 
 The figures below come from the schematics, from ``signoff sim
-signoff/lodq.toml dqs_gate --corner NAME --out build/gate_NAME`` on this
-branch, two corners at a time beside simulations of other work, at a load
-average of 12 to 20 on the 8 cores of the machine. The decks at typical and
+signoff/lodq.toml dqs_gate --corner NAME --out build/final_NAME`` on this
+branch (commit 341c0db at typical and slow, 2ddf7c4 at fast, with the same
+deck and judge), two corners at a time beside simulations of other work, at
+a load average of 13 to 15 on the 8 cores of the machine. The decks at typical and
 slow ran under KLU and the one at fast on the sparse solver. Each edge and
-step count holds for all three chains.
+step count holds for all three chains. Earlier runs of the same deck gave
+the same figures other than CPU.
 
 ================================== ======= ========== ========== ==========
 Figure                             Limit   Typical    Slow       Fast
@@ -224,7 +226,7 @@ Off rail, plus36 chain (%)         20      0.002      0.002      0.003
 Off rail, minus36 chain (%)        20      0.61       0.56       0.63
 Newton iterations                  41000   17759      16632      19481
 Time points                                4165       4265       4166
-CPU seconds                                382        360        467
+CPU seconds                                391        368        448
 ================================== ======= ========== ========== ==========
 
 =========== ================== ======================= =====================
