@@ -194,8 +194,8 @@ Lane codes and the idle bias
   chain's released strobe sits low after the first read and trips high at
   7.927 ns at the gate input. The released pad difference was still
   settling through about -3 mV, 1.2 ns after the postamble left the pads
-  (-4.5 mV at 7.2 ns, -2.1 mV at 7.4 ns), and the bench reads it at 7.925 ns at 0.182 V, 26 % of ``vdd`` from the
-  nearer rail. The trip is one clean edge while the gate is closed, so no
+  (-4.5 mV at 7.2 ns, -2.1 mV at 7.4 ns), and the bench reads it at
+  7.925 ns at 0.182 V, 26 % of ``vdd`` from the nearer rail. The trip is one clean edge while the gate is closed, so no
   clock edge or divider step follows. At slow the same chain trips at
   8.024 ns, after the reading (schematics). The row stays missed until the
   strobe path idles at a rail whenever the gate can open.
@@ -260,3 +260,19 @@ Codes that centring can take
   for which the bench's ``gate_en`` falls in the judged burst. With the wire
   load doubled the path grew 12 % at code 48, which would take code 94 to
   about 1.55 ns, so that case is not covered by the bench's ``gate_en``.
+
+- At fast the deck stopped under KLU at 8.018 ns with the time step too
+  small at ``xdly_designed.xrow.off2_0``, a row decoder node of the designed
+  chain's delay line on code 60, just after that chain's released strobe
+  tripped at 7.968 ns. It had taken 25634 iterations over 1637 time points,
+  1313 of them at the last point. The same deck ran through on ngspice's own
+  sparse solver with 19481 iterations over 4166 points, and of its 706 s of
+  analysis at a load average of about 20 the matrix factor took 61 s and the
+  solve 15 s (run sparse_fast, schematics). The bench now runs fast on the
+  sparse solver and runs a deck again on it wherever KLU stops this way,
+  with the iterations of both runs in its count.
+
+- The earlier check of ``gate_en`` read ``not first < fall and fall + EDGE <
+  last``, which never reported a fall after the end of the judged burst.
+  The bench now counts each read whose ``gate_en`` rises after the preamble
+  reaches the gate or falls outside the judged burst, as a row.
