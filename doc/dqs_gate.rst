@@ -133,7 +133,8 @@ fast      2, 1       46          60        46           81
 ========= ========== =========== ========= ============ ============
 
 The trained codes and the drift room are those of the lane with the gate
-in the slice, from the logic's bring-up on the model. A fourth chain costs
+in the slice, from the logic's bring-up on the model in the CI run of
+commit 695db56. A fourth chain costs
 about a quarter of the deck's CPU, so the shifted chains are not run at the
 trained code and the designed chain is not run at the ends.
 
@@ -171,10 +172,11 @@ quarter word after one, and ``gate_en`` rises on that edge and falls two
 word clocks later, as the logic issues it for a strobe that arrives early
 in its word clock. That fall lies inside the judged burst at the gate for a
 strobe path from the DRAM's launch to the gate shorter than 12 UI. A read
-of a chain whose ``gate_en`` does not rise ahead of the preamble at the gate,
-or does not fall inside the judged burst, is counted as a miss. The second read's ``gate_en`` rises 2.5 ns after the write's
-``wr_en`` falls, which leaves the delayed write strobe time to pass the gate
-at the slow corner's longer delay.
+of a chain whose ``gate_en`` does not rise ahead of the preamble at the
+gate, or does not fall inside the judged burst, is counted as a miss. The
+second read's ``gate_en`` rises 2.5 ns after the write's ``wr_en`` falls,
+which leaves the delayed write strobe time to pass the gate at the slow
+corner's longer delay.
 
 Each burst's window at the gate runs from a quarter UI before its first
 delayed rising edge to a quarter UI before the next burst's. The delayed
@@ -189,14 +191,18 @@ count no edges and every edge in it counts as closed.
 The released strobe is judged by its distance from the nearer rail, in
 percent of ``vdd``, at the gate input. It is read halfway between the first
 read's postamble and the write, where the bench also takes the chain's idle
-level, and over each span in which ``gate_en`` is high ahead of a read, from
-its rise to half a UI before the preamble reaches the gate. The gate can
-open anywhere in that span. The largest distance must be 20 % or less, and
+level, and over each span in which the gate can open ahead of a read, from
+the later of the rise of ``gate_en`` and the reset release to a UI before
+the DRAM's driver, which turns on a UI ahead of the preamble, can reach the
+gate. The largest distance must be 20 % or less, and
 a chain further off than that has no idle level and does not count toward
 the two idle polarities.
 
-The bench prints the transient's Newton iterations and time points from
-ngspice's ``rusage`` lines, and its CPU seconds. The iterations bound its
+The deck runs under KLU, and at fast on ngspice's own sparse solver, where
+KLU stops it at 8.02 ns. A deck that KLU stops with the time step too small
+runs again on the sparse solver. The bench prints the transient's Newton
+iterations and time points from ngspice's ``rusage`` lines, summed over
+its runs, and its CPU seconds. The iterations bound its
 work. Each one evaluates every device, and the CPU that one takes follows
 the load of the machine.
 
@@ -251,7 +257,8 @@ reads it 2 ps earlier at 0.182 V. The trip is one clean edge while
 ``gate_en`` is low, and no clock edge or divider step follows it. The same
 trip comes at 8.024 ns at slow and 7.968 ns at fast, after the reading, and
 every chain sat within 0.7 % of a rail wherever the gate could open. The
-miss stands in the pending list (doc/failures/dqs_gate.rst).
+miss stands in the pending list (dqs_gate design failures, Lane codes and
+the idle bias).
 
 The released strobe's trip comes 1.68 ns after the last falling edge of the
 read reaches the gate at typical, where the model takes about 420 ps. A
