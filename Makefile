@@ -77,3 +77,21 @@ model:
 .PHONY: logic
 logic:
 	$(PYTHON) -m lodq.logic
+
+# the crossings of crossed/lodq_crossed.toml, one signoff sim run each in build/crossed/CORNER/BENCH
+# (two at once by default): make crossed CROSSED_RUNS="slow_cold:legs fast_hot_low:des4_reset"
+# CI never reads that configuration, since it runs only those in signoff/
+CROSSED_CONFIG = crossed/lodq_crossed.toml
+CROSSED_CORNERS = slow_cold fast_hot_low slow_fast_passives fast_slow_passives vdd_low_vddq_high vdd_high_vddq_low
+CROSSED_BENCHES = dqs_delay des4_reset vref_dac zq ser4 des4 slicer pod_predrv legs dqs_rx dram rx_amp zq_cmp channel
+CROSSED_RUNS = $(foreach corner,$(CROSSED_CORNERS),$(addprefix $(corner):,$(CROSSED_BENCHES)))
+CROSSED_JOBS = 2
+.PHONY: crossed
+crossed:
+	signoff validate $(CROSSED_CONFIG)
+	@echo $(CROSSED_RUNS) | tr ' ' '\n' | tr ':' ' ' | xargs -P $(CROSSED_JOBS) -n 2 sh -c ' \
+	  mkdir -p build/crossed/$$0; \
+	  /usr/bin/time -f "cpu_s = %U user %S system" -o build/crossed/$$0/$$1.cpu \
+	    signoff sim $(CROSSED_CONFIG) $$1 --corner $$0 -j 1 --out build/crossed/$$0/$$1 \
+	    > build/crossed/$$0/$$1.log 2>&1 && echo "$$0 $$1 done" || echo "$$0 $$1 stopped, see build/crossed/$$0/$$1.log"'
+	@echo "printed figures: build/crossed/CORNER/BENCH.log, tables: build/crossed/CORNER/BENCH/spec/table.md, CPU: build/crossed/CORNER/BENCH.cpu"
