@@ -93,5 +93,5 @@ crossed:
 	  mkdir -p build/crossed/$$0; \
 	  /usr/bin/time -f "cpu_s = %U user %S system" -o build/crossed/$$0/$$1.cpu \
 	    signoff sim $(CROSSED_CONFIG) $$1 --corner $$0 -j 1 --out build/crossed/$$0/$$1 \
-	    > build/crossed/$$0/$$1.log 2>&1 && echo "$$0 $$1 done" || echo "$$0 $$1 stopped, see build/crossed/$$0/$$1.log"'
+	    > build/crossed/$$0/$$1.log 2>&1 && echo "$$0 $$1: every row met" || echo "$$0 $$1: a row missed or the run stopped"'
 	@echo "printed figures: build/crossed/CORNER/BENCH.log, tables: build/crossed/CORNER/BENCH/spec/table.md, CPU: build/crossed/CORNER/BENCH.cpu"
