@@ -78,7 +78,7 @@ model:
 logic:
 	$(PYTHON) -m lodq.logic
 
-# the crossings of crossed/lodq_crossed.toml, one signoff sim run each in build/crossed/CORNER/BENCH
+# the crossings of crossed/lodq_crossed.toml, one signoff sim run each in build/crossed/CROSSING/BENCH
 # (two at once by default): make crossed CROSSED_RUNS="slow_cold:legs fast_hot_low:des4_reset"
 # CI never reads that configuration, since it runs only those in signoff/
 CROSSED_CONFIG = crossed/lodq_crossed.toml
@@ -94,4 +94,4 @@ crossed:
 	  /usr/bin/time -f "cpu_s = %U user %S system" -o build/crossed/$$0/$$1.cpu \
 	    signoff sim $(CROSSED_CONFIG) $$1 --corner $$0 -j 1 --out build/crossed/$$0/$$1 \
 	    > build/crossed/$$0/$$1.log 2>&1 && echo "$$0 $$1: every row met" || echo "$$0 $$1: a row missed or the run stopped"'
-	@echo "printed figures: build/crossed/CORNER/BENCH.log, tables: build/crossed/CORNER/BENCH/spec/table.md, CPU: build/crossed/CORNER/BENCH.cpu"
+	@echo "printed figures: build/crossed/CROSSING/BENCH.log, tables: build/crossed/CROSSING/BENCH/spec/table.md, CPU: build/crossed/CROSSING/BENCH.cpu"

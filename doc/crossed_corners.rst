@@ -6,8 +6,8 @@ The slow corner is ss at 0.665 V, 100 C, rscale 1.2 and cscale 1.1, and the
 fast corner is ff at 0.735 V, 0 C, rscale 0.8 and cscale 0.9. The
 specification allows any supply from 0.665 to 0.735 V, any temperature from
 0 to 100 C and passives within 20 % (R) and 10 % (C), so the pairings below,
-which no corner covers, are simulated once outside CI with the shortest bench
-of every block. Each crossing keeps the process and model file of its locked
+which no corner covers, are simulated once outside CI with the block
+benches. Each crossing keeps the process and model file of its locked
 corner and moves the rest.
 
 ==================== ======= ======= ======= =========== ====== ======
@@ -587,6 +587,12 @@ The CPU seconds of each run were:
      - 19
      - 17
 
+Every row is met at fast_hot_low. At slow_cold the zq and dqs_delay benches
+stop (see Misses), and every other row is met. The rows nearest their limits
+are ``vref_boost_top`` (0.711 V against 0.70 V) and ``dac_top`` (0.682 V
+against 0.67 V) at slow_cold, and ``rx_amp_gain_high`` at fast_hot_low (5.04
+against 4).
+
 Passives against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1079,6 +1085,11 @@ The CPU seconds of each run were:
      - 16
      - 21
 
+slow_fast_passives misses ``legs_edge_fall``, ``dqs_rx_skew`` and
+``dqs_rx_duty``, and fast_slow_passives misses ``zq_range_ends``,
+``dqs_rx_duty`` and ``vref_step_full`` (see Misses). Every other row is met at
+both, among them those of des4_reset and dqs_delay.
+
 VDD against VDDQ
 ~~~~~~~~~~~~~~~~
 
@@ -1104,6 +1115,349 @@ not run here.
      - vdd_low_vddq_high
      - vdd_high_vddq_low
      - Result
+   * - ser4
+     - ser4
+     - ``ser4_errors``
+     - at most 0 bits
+     - 0
+     - 0
+     - pass
+   * - ser4
+     - ser4
+     - ``ser4_bits``
+     - at least 64 bits
+     - 64
+     - 64
+     - pass
+   * - ser4
+     - ser4
+     - ``ser4_energy``
+     - at most 0.15 pJ (typical)
+     - 0.0086
+     - 0.0107
+     - pass
+   * - ser4
+     - ser4
+     - ``ser4_dcd``
+     - at most 2 ps
+     - 0.0250
+     - 0.259
+     - pass
+   * - ser4
+     - ser4
+     - ``ser4_rise_fall``
+     - at most 2 ps
+     - 0.443
+     - 0.359
+     - pass
+   * - pod_predrv
+     - pod_predrv
+     - ``predrv_nonoverlap``
+     - at least 1 ps
+     - 3.88
+     - 4.31
+     - pass
+   * - pod_predrv
+     - pod_predrv
+     - ``predrv_skew``
+     - at most 2 ps
+     - 0.140
+     - 0.542
+     - pass
+   * - pod_predrv
+     - pod_predrv
+     - ``predrv_modes``
+     - at most 0 outputs
+     - 0
+     - 0
+     - pass
+   * - pod_predrv
+     - pod_predrv
+     - ``predrv_energy``
+     - at most 0.1 pJ (typical)
+     - 0.0166
+     - 0.0126
+     - pass
+   * - pod_leg_pu
+     - legs
+     - ``pu_leg_code0``
+     - at least 264 ohm
+     - 359.1
+     - 391.6
+     - pass
+   * - pod_leg_pu
+     - legs
+     - ``pu_leg_code31``
+     - at most 216 ohm
+     - 142.6
+     - 153.5
+     - pass
+   * - pod_leg_pd
+     - legs
+     - ``pd_leg_code0``
+     - at least 264 ohm
+     - 343.4
+     - 361.9
+     - pass
+   * - pod_leg_pd
+     - legs
+     - ``pd_leg_code31``
+     - at most 216 ohm
+     - 160.6
+     - 165.3
+     - pass
+   * - pod_leg_pu
+     - legs
+     - ``pu_leg_step``
+     - at most 5 %
+     - 3.38
+     - 3.20
+     - pass
+   * - pod_leg_pd
+     - legs
+     - ``pd_leg_step``
+     - at most 5 %
+     - 3.10
+     - 2.80
+     - pass
+   * - pod_leg_pu, pod_leg_pd
+     - legs
+     - ``legs_edge_rise``
+     - at most 30 ps
+     - 19.44
+     - 20.76
+     - pass
+   * - pod_leg_pu, pod_leg_pd
+     - legs
+     - ``legs_edge_fall``
+     - at most 30 ps
+     - 18.99
+     - 20.97
+     - pass
+   * - zq_cmp
+     - zq_cmp
+     - ``zq_cmp_decisions``
+     - at most 0 decisions
+     - 0
+     - 0
+     - pass
+   * - zq_cmp, legs
+     - zq
+     - ``leg_error``
+     - at most 10 %
+     - 2.05
+     - 3.45
+     - pass
+   * - zq_cmp, legs
+     - zq
+     - ``leg_error_offset``
+     - at most 10 %
+     - 3.89
+     - 2.39
+     - pass
+   * - zq_cmp, legs
+     - zq
+     - ``zq_range_ends``
+     - at most 0 searches
+     - 0
+     - 0
+     - pass
+   * - rx_amp
+     - rx_amp
+     - ``rx_amp_gain_low``
+     - at least 4
+     - 34.38
+     - 36.57
+     - pass
+   * - rx_amp
+     - rx_amp
+     - ``rx_amp_gain_high``
+     - at least 4
+     - 16.19
+     - 33.61
+     - pass
+   * - rx_amp
+     - rx_amp
+     - ``rx_amp_bw_low``
+     - at least 4 GHz
+     - 6.34
+     - 7.26
+     - pass
+   * - rx_amp
+     - rx_amp
+     - ``rx_amp_bw_high``
+     - at least 4 GHz
+     - 7.36
+     - 6.55
+     - pass
+   * - rx_amp
+     - rx_amp
+     - ``rx_amp_cm_low``
+     - 0.4 to 0.55 V
+     - 0.468
+     - 0.506
+     - pass
+   * - rx_amp
+     - rx_amp
+     - ``rx_amp_cm_mid``
+     - 0.4 to 0.55 V
+     - 0.459
+     - 0.490
+     - pass
+   * - rx_amp
+     - rx_amp
+     - ``rx_amp_cm_high``
+     - 0.4 to 0.55 V
+     - 0.459
+     - 0.489
+     - pass
+   * - dqs_rx
+     - dqs_rx
+     - ``dqs_rx_skew``
+     - at most 5 ps
+     - 0.253
+     - 1.17
+     - pass
+   * - dqs_rx
+     - dqs_rx
+     - ``dqs_rx_duty``
+     - at most 1 %
+     - 0.456
+     - 0.927
+     - pass
+   * - vref_dac, vref_boost
+     - vref_dac
+     - ``dac_bottom``
+     - at most 0.42 V
+     - 0.275
+     - 0.248
+     - pass
+   * - vref_dac, vref_boost
+     - vref_dac
+     - ``dac_top``
+     - at least 0.67 V
+     - 0.756
+     - 0.683
+     - pass
+   * - vref_dac, vref_boost
+     - vref_dac
+     - ``dac_step``
+     - at most 5 mV
+     - 3.95
+     - 3.63
+     - pass
+   * - vref_dac, vref_boost
+     - vref_dac
+     - ``dac_reversals``
+     - at most 0 steps
+     - 0
+     - 0
+     - pass
+   * - vref_dac, vref_boost
+     - vref_dac
+     - ``vref_bottom``
+     - at most 0.28 V
+     - 0.275
+     - 0.248
+     - pass
+   * - vref_dac, vref_boost
+     - vref_dac
+     - ``vref_step_full``
+     - at most 4 mV
+     - 3.95
+     - 3.63
+     - pass
+   * - vref_dac, vref_boost
+     - vref_dac
+     - ``vref_ripple``
+     - at most 1 mV
+     - 0.355
+     - 0.434
+     - pass
+   * - vref_dac, vref_boost
+     - vref_dac
+     - ``vref_boost_top``
+     - 0.7 to 0.8 V
+     - 0.788
+     - 0.712
+     - pass
+   * - slicer
+     - slicer
+     - ``slicer_errors``
+     - at most 0 decisions
+     - 0
+     - 0
+     - pass
+   * - slicer
+     - slicer
+     - ``slicer_decisions``
+     - at least 32 decisions
+     - 32
+     - 32
+     - pass
+   * - slicer
+     - slicer
+     - ``slicer_clk_to_q``
+     - at most 125 ps
+     - 50.58
+     - 45.86
+     - pass
+   * - des4
+     - des4
+     - ``des4_word_errors``
+     - at most 0 words
+     - 0
+     - 0
+     - pass
+   * - des4
+     - des4
+     - ``des4_bits``
+     - at least 32 bits
+     - 48
+     - 48
+     - pass
+   * - des4
+     - des4
+     - ``des4_wck_setup``
+     - at least 40 ps
+     - 73
+     - 79
+     - pass
+   * - des4
+     - des4
+     - ``des4_din_setup``
+     - at least 100 ps
+     - 209
+     - 213
+     - pass
+   * - des4
+     - des4
+     - ``des4_din_hold``
+     - at least 10 ps
+     - 31
+     - 27
+     - pass
+   * - des4
+     - des4
+     - ``des4_word_clearance``
+     - at least 100 ps
+     - 114
+     - 115
+     - pass
+   * - des4
+     - des4_reset
+     - ``pairing_changes``
+     - at most 0 releases
+     - 0
+     - 0
+     - pass
+   * - des4
+     - des4_reset
+     - ``pairing_releases``
+     - at least 10 releases
+     - 10
+     - 10
+     - pass
    * - dqs_dly
      - dqs_delay
      - ``dqs_range``
@@ -1155,11 +1509,61 @@ The CPU seconds of each run were:
    * - Bench
      - vdd_low_vddq_high
      - vdd_high_vddq_low
+   * - ser4
+     - 86
+     - 98
+   * - pod_predrv
+     - 46
+     - 42
+   * - legs
+     - 34
+     - 50
+   * - zq_cmp
+     - 8
+     - 8
+   * - zq
+     - 227
+     - 235
+   * - rx_amp
+     - 10
+     - 10
+   * - dqs_rx
+     - 22
+     - 22
+   * - vref_dac
+     - 318
+     - 297
+   * - slicer
+     - 88
+     - 89
+   * - des4
+     - 109
+     - 121
+   * - des4_reset
+     - 346
+     - 350
    * - dqs_delay
      - 256
      - 285
 
+No row is missed at either end. The rows closest to their limits are these:
 
+- ``vref_step_full`` at vdd_low_vddq_high is 3.95 mV against 4 mV, and
+  ``vref_boost_top`` is 0.788 V against 0.80 V. The ladder top follows VDDQ
+  (0.788 V at VDDQ 0.735 V, 0.712 V at 0.665 V) rather than holding a fixed
+  level, and every tap step scales with the top, so these two rows leave the
+  least room when VDDQ is high.
+- ``dac_top`` at vdd_high_vddq_low is 0.683 V against 0.67 V, and
+  ``vref_boost_top`` is 0.712 V against 0.70 V, for the same reason at the
+  other end.
+- ``dqs_rx_duty`` at vdd_high_vddq_low is 0.927 % against 1 %. It grows with
+  VDD (0.456 % at 0.665 V), and VDDQ only sets the idle termination in this
+  bench.
+- ``vref_bottom`` at vdd_low_vddq_high is 0.275 V against 0.28 V, because
+  the bottom tap also scales with the higher ladder top.
+
+The delay line spans 485.4 ps at VDD 0.665 V and 420.3 ps at 0.735 V, with
+its largest step 4.87 and 4.41 ps.
 
 Misses
 ------
