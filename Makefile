@@ -84,3 +84,21 @@ model: $(SETUP)
 .PHONY: logic
 logic: $(SETUP)
 	$(PYTHON) -m lodq.logic
+
+# the crossings of crossed/lodq_crossed.toml, one signoff sim run each in build/crossed/CROSSING/BENCH
+# (two at once by default): make crossed CROSSED_RUNS="slow_cold:legs fast_hot_low:des4_reset"
+# CI never reads that configuration, since it runs only those in signoff/
+CROSSED_CONFIG = crossed/lodq_crossed.toml
+CROSSED_CORNERS = slow_cold fast_hot_low slow_fast_passives fast_slow_passives vdd_low_vddq_high vdd_high_vddq_low
+CROSSED_BENCHES = dqs_delay des4_reset vref_dac zq ser4 des4 slicer pod_predrv legs dqs_rx dram rx_amp zq_cmp channel
+CROSSED_RUNS = $(foreach corner,$(CROSSED_CORNERS),$(addprefix $(corner):,$(CROSSED_BENCHES)))
+CROSSED_JOBS = 2
+.PHONY: crossed
+crossed:
+	signoff validate $(CROSSED_CONFIG)
+	@echo $(CROSSED_RUNS) | tr ' ' '\n' | tr ':' ' ' | xargs -P $(CROSSED_JOBS) -n 2 sh -c ' \
+	  mkdir -p build/crossed/$$0; \
+	  /usr/bin/time -f "cpu_s = %U user %S system" -o build/crossed/$$0/$$1.cpu \
+	    signoff sim $(CROSSED_CONFIG) $$1 --corner $$0 -j 1 --out build/crossed/$$0/$$1 \
+	    > build/crossed/$$0/$$1.log 2>&1 && echo "$$0 $$1: every row met" || echo "$$0 $$1: a row missed or the run stopped"'
+	@echo "printed figures: build/crossed/CROSSING/BENCH.log, tables: build/crossed/CROSSING/BENCH/spec/table.md, CPU: build/crossed/CROSSING/BENCH.cpu"
