@@ -100,5 +100,5 @@ crossed:
 	  mkdir -p build/crossed/$$0; \
 	  /usr/bin/time -f "cpu_s = %U user %S system" -o build/crossed/$$0/$$1.cpu \
 	    signoff sim $(CROSSED_CONFIG) $$1 --corner $$0 -j 1 --out build/crossed/$$0/$$1 \
-	    > build/crossed/$$0/$$1.log 2>&1 && echo "$$0 $$1: every row met" || echo "$$0 $$1: a row missed or the run stopped"'
+	    > build/crossed/$$0/$$1.log 2>&1; echo "$$0 $$1: signoff sim exit code $$?"'
 	@echo "printed figures: build/crossed/CROSSING/BENCH.log, tables: build/crossed/CROSSING/BENCH/spec/table.md, CPU: build/crossed/CROSSING/BENCH.cpu"
