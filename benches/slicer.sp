@@ -37,7 +37,8 @@ xslicer inp inn clk q qb vdd_slicer 0 slicer
 xload clk_load q 0 0 wck_load word0 word1 word2 word3 vdd 0 des4
 
 .control
-tran 0.5p 8.25n 0 0.5p
+* steps of up to 0.75 ps keep clk-to-q within 0.01 ps of a 0.5 ps step, read on a 0.5 ps grid
+tran 0.5p 8.25n 0 0.75p
 linearize v(clk) v(q) v(vdd_slicer) vslicer#branch v(strobe) vstrobe#branch
 
 compose bits values 1 0 1 1 0 0 1 0 0 0 1 1 1 0 1 0 0 1 0 0 1 1 0 1 1 1 0 0 0 1 0 1
