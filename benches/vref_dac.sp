@@ -7,7 +7,7 @@ ven_amp en_amp 0 {vdd}
 
 * zq_clk and the pump enable, each behind 200 ohm
 vclk clk_src 0 pulse(0 {vdd} 1n 20p 20p 980p 2n)
-ven en_src 0 pwl(0 0 2n 0 2.02n {vdd})
+ven en_src 0 {vdd}
 rclk clk_src clk 200
 ren en_src en 200
 
@@ -27,6 +27,7 @@ vdata data_src 0 {vdd/2}
 rdata data_src data 200
 xamp data vref en_amp outp outn vdd 0 rx_amp
 
-* Gear integration and steps of 10 ps or less are used because the kit's
-* gate-current model stalls ngspice at longer steps once the pump switches.
-.options method=gear
+* Gear integration, with the largest step set by lodq.vref_dac, which repeats a stalled run at a
+* shorter one. At the default trtol the switch gates of the pump overshot by about 10 mV at fast
+* against a 1 ps run, which the rating figure would count, and trtol=1 brings them within 3 mV.
+.options method=gear trtol=1

@@ -1,22 +1,28 @@
 .subckt vref_dac top c0 c1 c2 c3 c4 c5 c6 vref vdd vss
 
 * ladder
-* Tap k sits at (72.4 + k)/207.92 of top, 0.348 to 0.959, which gives 0.28 V or
-* less to 0.67 V or more in steps of 3.85 mV or less for any top from 0.70 to
-* 0.80 V. The narrow span leaves room under the 4 mV step at the fast corner.
+* Tap k sits at (72.4 + k)/200.48 of top, 0.361 to 0.995. A top of 0.68 V
+* at slow then reaches 0.676 V, and 0.755 V at fast starts at 0.273 V and
+* steps by 3.77 mV.
 rbottom t0 vss {18.1k*rscale}
-rtop t128 top {1.88k*rscale}
+rtop t128 top {20*rscale}
 ct0 t0 vss {cwire*cscale}
 ct64 t64 vss {cwire*cscale}
 ct128 t128 vss {cwire*cscale}
 
 * tap tree
 * nmos switches serve taps 0 to 47 (below 0.45 V), pmos switches taps 48 to 127
-* (above 0.41 V), and transmission gates join the three top levels. The pmos
+* (above 0.40 V), and transmission gates join the three top levels. The pmos
 * bodies sit at top, the highest voltage in the tree.
 xlow t0 t64 sel0 sel0_b sel1 sel1_b sel2 sel2_b sel3 sel3_b sel4 sel4_b sel5 sel5_b low top vss vref_dac_tree64
 xhigh t64 t128 sel0 sel0_b sel1 sel1_b sel2 sel2_b sel3 sel3_b sel4 sel4_b sel5 sel5_b high top vss vref_dac_pmos64
 xmux low high sel6 sel6_b vref top vss vref_dac_mux
+
+* output decoupling
+* It holds VrefDQ against the charge that rx_amp's input pair couples in with
+* the data, and with the tree's output resistance of up to about 70 kohm it
+* settles a full-range step to half a step in about 20 ns at slow.
+cdecouple vref vss {40f*cscale}
 
 * code level shifters
 xshift0 c0 sel0 sel0_b top vdd vss vref_dac_shift
@@ -35,34 +41,34 @@ cin_b in_b vss {cwire*cscale}
 
 * gate drivers
 * They run from top, so that an off pmos switch has its gate at or above its
-* channel. Top sits only about 50 mV above vdd, so plain inverters serve as level
+* channel. Top sits only about 3 % above vdd, so plain inverters serve as level
 * shifters, and they draw no crowbar charge from top at a code change as a
 * latching shifter would.
-nnsel sel in_b vss vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 one-fin switch gates
-npsel sel in_b top top pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 one-fin switch gates
-nnsel_b sel_b in vss vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 one-fin switch gates
-npsel_b sel_b in top top pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 one-fin switch gates
+nnsel sel in_b vss vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 two-fin switch gates
+npsel sel in_b top top pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 two-fin switch gates
+nnsel_b sel_b in vss vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 two-fin switch gates
+npsel_b sel_b in top top pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 two-fin switch gates
 csel sel vss {cwire*cscale}
 csel_b sel_b vss {cwire*cscale}
 .ends
 
 .subckt vref_dac_mux in0 in1 sel sel_b out top vss
-nnlow in0 sel_b out vss nmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ one fin keeps the tree load on the ladder small
-nplow in0 sel out top pmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ one fin keeps the tree load on the ladder small
-nnhigh in1 sel out vss nmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ one fin keeps the tree load on the ladder small
-nphigh in1 sel_b out top pmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ one fin keeps the tree load on the ladder small
+nnlow in0 sel_b out vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ two fins halve the output resistance that the decoupling capacitor sees
+nplow in0 sel out top pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ two fins halve the output resistance that the decoupling capacitor sees
+nnhigh in1 sel out vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ two fins halve the output resistance that the decoupling capacitor sees
+nphigh in1 sel_b out top pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ two fins halve the output resistance that the decoupling capacitor sees
 cout out vss {cwire*cscale}
 .ends
 
 .subckt vref_dac_nmux in0 in1 sel sel_b out top vss
-nnlow in0 sel_b out vss nmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ one fin keeps the tree load on the ladder small
-nnhigh in1 sel out vss nmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ one fin keeps the tree load on the ladder small
+nnlow in0 sel_b out vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ two fins halve the output resistance that the decoupling capacitor sees
+nnhigh in1 sel out vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ two fins halve the output resistance that the decoupling capacitor sees
 cout out vss {cwire*cscale}
 .ends
 
 .subckt vref_dac_pmux in0 in1 sel sel_b out top vss
-nplow in0 sel out top pmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ one fin keeps the tree load on the ladder small
-nphigh in1 sel_b out top pmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ one fin keeps the tree load on the ladder small
+nplow in0 sel out top pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ two fins halve the output resistance that the decoupling capacitor sees
+nphigh in1 sel_b out top pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ two fins halve the output resistance that the decoupling capacitor sees
 cout out vss {cwire*cscale}
 .ends
 

@@ -11,6 +11,7 @@ import numpy as np
 from lodq import measure, strobe
 from lodq.measure import MeasureError
 from lodq.spice import PAD_CELLS, ROOT, SpiceError, Environment, cpu_seconds, level_source, pad_cells, pwl, run
+from lodq.vref_dac import START as PUMP_START
 
 UI = 125e-12
 TXD_GUARD = 60e-12
@@ -413,7 +414,7 @@ class Characterisation:
         taps = ladder_taps(self.environment.netlist.read_text(), ports=["top"] + ["0"] * 7 + ["vref", "vdd", "0"])
         if len(taps) != VREF_CODES + 1:
             raise MeasureError(f"the ladder has {len(taps)} nodes between its end resistors, not {VREF_CODES + 1}")
-        lines = ["vvdd vdd 0 dc {vdd}", "vtop top 0 dc {1.07*vddq}", "vsweep sweep 0 dc 0", "rsweep sweep 0 1k"]
+        lines = ["vvdd vdd 0 dc {vdd}", f"vtop top 0 dc {{{PUMP_START['top']}*vddq}}", "vsweep sweep 0 dc 0", "rsweep sweep 0 1k"]
         lines.append("xdac top 0 0 0 0 0 0 0 vref vdd 0 vref_dac")
         for code in TREE_CHECKS:
             bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(7))
@@ -442,9 +443,7 @@ class Characterisation:
         against both gives the filter's DC share and time constant, and the top that the mean pump
         node will settle to. The run is long enough when the top at its end lies within PUMP_DRIFT of that.
         """
-        # the loop holds the pump node near 0.9/0.83 of vddq and the filter takes about 1.4 % from it
-        start = {"pump": 0.9 / 0.83 * 1.0035 * self.vddq}
-        start["top"] = 0.986 * start["pump"]
+        start = {"pump": PUMP_START["xboost.pump"] * self.vddq, "top": PUMP_START["top"] * self.vddq}
         settle = PUMP_CLOCK / 4 + PUMP_CLOCK
         stop = settle + PUMP_WINDOWS * PUMP_WINDOW
         for attempt in range(PUMP_TRIES):
@@ -458,7 +457,7 @@ class Characterisation:
                       "xamp data vref en outp outn vdd 0 rx_amp",
                       f".ic v(xboost.pump)={start['pump']:.6g} v(top)={start['top']:.6g}",
 
-                      # gear and a 10 ps step, as the vref_dac bench runs the pump
+                      # gear and a 10 ps step, finer than the vref_dac bench runs the pump
                       ".options method=gear", f".tran 10p {stop:.6g}"]
             data = self.simulate(f"char_pump{attempt}", "\n".join(lines), ["v(top)", "v(xboost.pump)"])
             time = vector(data, "time")

@@ -14,6 +14,10 @@ step_full_mv = 3.976975e+00
 tap_error_mv = 2.315500e-01
 boost_top_v = 7.498173e-01
 ripple_mv = 1.951435e-01
+rating_pair_v = 7.612000e-01
+rating_forward_v = 3.100000e-02
+rating_pair_at = 3.000000e+00
+rating_forward_at = 1.000000e+00
 """
 
 STALLED = """doAnalyses: TRAN:  Timestep too small; time = 4.90035e-07, timestep = 1.25e-23: trouble with node "clk"
@@ -60,10 +64,10 @@ def test_a_stall_is_run_again_at_a_shorter_step():
 
     def simulate(step):
         asked.append(step)
-        return STALLED if step == "10p" else FINISHED
+        return STALLED if step == "100p" else FINISHED
 
     step, log = vref_dac.sweep(simulate)
-    assert (step, asked) == ("5p", ["10p", "5p"])
+    assert (step, asked) == ("50p", ["100p", "50p"])
     assert log == FINISHED
 
 
@@ -74,9 +78,9 @@ def test_a_failure_is_not_run_again():
         asked.append(step)
         return "Error: no such vector vref\n"
 
-    with pytest.raises(BenchError, match="failed at a 10p step"):
+    with pytest.raises(BenchError, match="failed at a 100p step"):
         vref_dac.sweep(simulate)
-    assert asked == ["10p"]
+    assert asked == ["100p"]
 
 
 def test_stalls_at_every_step_fail():
@@ -94,15 +98,14 @@ def test_schedule_visits_every_code_once_one_bit_at_a_time():
         assert start == end
 
 
-def test_schedule_gives_long_slots_to_high_bit_flips():
+def test_schedule_gives_longer_slots_to_higher_bit_flips():
     rows = vref_dac.schedule()
     assert rows[0][1:] == (0.0, vref_dac.SETTLE)
-    long = [after for (before, _, _), (after, start, end) in zip(rows, rows[1:])
-            if end - start == pytest.approx(vref_dac.LONG_SLOT)]
-    assert sorted(long) == sorted(after for (before, _, _), (after, _, _) in zip(rows, rows[1:])
-                                  if (before ^ after) >= 1 << vref_dac.LONG_BIT)
-    assert len(long) == 7
-    assert rows[-1][2] == pytest.approx(vref_dac.SETTLE + 120 * vref_dac.SLOT + 7 * vref_dac.LONG_SLOT)
+    for (before, _, _), (after, start, end) in zip(rows, rows[1:]):
+        bit = (before ^ after).bit_length() - 1
+        assert end - start == pytest.approx(vref_dac.SLOT + bit * vref_dac.SLOT_PER_BIT)
+    flips = 64 * 0 + 32 * 1 + 16 * 2 + 8 * 3 + 4 * 4 + 2 * 5 + 1 * 6
+    assert rows[-1][2] == pytest.approx(vref_dac.SETTLE + 127 * vref_dac.SLOT + flips * vref_dac.SLOT_PER_BIT)
 
 
 def _level(points, time):
@@ -134,8 +137,8 @@ def test_stimulus_holds_each_code_through_its_slot():
 def test_control_measures_every_code():
     lines = vref_dac.control(vref_dac.schedule())
     assert sum(line.startswith("let codes[") for line in lines) == 128
-    assert lines[0].startswith(".tran {step} 522000.0p")
-    assert lines[-2] == "print " + " ".join(vref_dac.FIGURES)
+    assert lines[0] == f".tran 10p {vref_dac.schedule()[-1][2] * 1e12:.1f}p 0 {{step}}"
+    assert lines[-2] == "print " + " ".join(vref_dac.LEVEL_FIGURES)
 
 
 def test_build_sets_the_step_and_the_includes():
@@ -151,3 +154,51 @@ def test_build_sets_the_step_and_the_includes():
 def test_the_testbench_builds():
     deck = vref_dac.build(vref_dac.DECK.read_text(), "h", "n", "5p")
     assert deck.count("xdac ") == 1 and deck.count(".control") == 1
+
+
+NETLIST = """.subckt inner a b vss
+nn1 a b vss vss nmos_lvt l=20n nfin=1
+np1 a b mid a pmos_lvt l=20n nfin=1
+.ends
+.subckt outer top in out vss
+x1 top in vss inner
++ 
+nn2 out in vss vss nmos_lvt l=20n nfin=2
+.ends
+"""
+
+
+def test_devices_are_named_as_ngspice_names_them():
+    found = vref_dac.devices(NETLIST, {"xdut": ("outer", ["vtop", "code", "vref", "0"])})
+    assert found == [("xdut.x1.nn1", "n", {"d": "vtop", "g": "code", "s": "0", "b": "0"}),
+                     ("xdut.x1.np1", "p", {"d": "vtop", "g": "code", "s": "xdut.x1.mid", "b": "vtop"}),
+                     ("xdut.nn2", "n", {"d": "vref", "g": "code", "s": "0", "b": "0"})]
+
+
+def test_devices_of_a_wrong_call_fail():
+    with pytest.raises(BenchError, match="3 ports, not 4"):
+        vref_dac.devices(NETLIST, {"xdut": ("outer", ["vtop", "code", "vref"])})
+    with pytest.raises(BenchError, match="no other"):
+        vref_dac.devices(NETLIST, {"xdut": ("other", ["a"])})
+    with pytest.raises(BenchError, match="calls inner"):
+        vref_dac.devices(NETLIST.replace("x1 top in vss inner", "x1 top in inner"), {"xdut": ("outer", ["a", "b", "c", "0"])})
+
+
+def test_rating_pairs_every_terminal_and_junction_once():
+    found = vref_dac.devices(NETLIST, {"xdut": ("outer", ["vtop", "code", "vref", "0"])})
+    lines, labels = vref_dac.rating(found)
+    assert "xdut.x1.nn1 d-g" in labels and "xdut.x1.np1 s-b" in labels
+    assert sum(line.startswith("let worst = vecmax(abs(") for line in lines) == len(set(
+        tuple(sorted((nodes[a], nodes[b]))) for _, _, nodes in found for a, b in vref_dac.PAIRS if nodes[a] != nodes[b]))
+    assert "let worst = vecmax(v(xdut.x1.mid) - v(vtop))" in lines
+    assert "let worst = vecmax(0 - v(vref))" in lines
+    assert lines[-1].startswith("print rating_pair_v rating_forward_v")
+
+
+def test_the_testbench_rates_the_pump_and_the_dac():
+    text = (vref_dac.ROOT / "circuits" / "vref_boost.sp").read_text() + (vref_dac.ROOT / "circuits" / "vref_dac.sp").read_text()
+    found = vref_dac.devices(text, vref_dac.instances(vref_dac.DECK.read_text()))
+    names = {name for name, _, _ in found}
+    assert "xboost.xhigh.nprefill" in names and "xboost.xlow.npdump" in names
+    assert "xdac.xshift6.npsel" in names and "xdac.xmux.nphigh" in names
+    assert len(found) > 300

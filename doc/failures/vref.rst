@@ -79,3 +79,42 @@ VrefDQ DAC and ladder pump
   steps by 3.85 mV. The span was narrowed to 0.348 to 0.959 of top, close to the
   narrowest that still covers 0.28 to 0.67 V for any top from 0.70 to 0.80 V,
   and step_full_mv now reads 3.90 mV at fast and 3.78 mV at slow.
+
+- The regulated pump held the ladder's top near 1.07 VDDQ, and its flying and
+  refill nodes reached 1.20 V at fast, so its switches and drivers saw up to
+  1.2 V between terminals and forward-biased junctions by up to 0.5 V. No
+  lift of a flying capacitor swung by VDDQ fits a 0.77 V rating, and with
+  taps up to 0.959 of top the DAC's own drivers needed a top of 0.772 V at
+  fast. The ladder now spans 0.361 to 0.993 of top, and the pump is a
+  capacitive divider whose flying node can rise by only about 4 % of VDDQ,
+  with no regulation.
+
+- The first divider pump had 80 fF over 1.9 pF and 16-fin switches. In a
+  pump and ladder transient (schematics, this branch) top settled at
+  0.670 V at slow against the 0.675 V that tap 127 needs, because the
+  switches' time constant with the 2 pF node was longer than the half
+  cycle. With 64-fin switches, 120 fF over 2.9 pF, top reached 0.676 V. The
+  switches now have 128 fins and the flying capacitor 140 fF, and top
+  settles at 0.681 V at slow while the flying node peaks at 0.763 V at fast.
+
+- The clock couples into ``en_b`` through the pass gates of both pump
+  halves, by about 20 mV. The release driver, which runs from top, took
+  ``en_b`` on its gate, and the first code sweep at fast read 0.776 V
+  between that gate and top. The release driver now has its own inverter
+  from ``en``.
+
+- With 40 fF on ``vref`` and one-fin switches, a step from code 127 to 0
+  took 27 ns at slow to settle to half a step, with an ideal top. Two-fin
+  switches brought that to 16 ns. The 3 ns slots of the code sweep were
+  then far too short, and 10 ns slots with 2 ns more a bit still left codes
+  31 and 47 at slow 1.4 and 1.3 mV off their settled levels, which read as
+  a 5.0 mV step. Near 0.35 V the nmos switches have little gate drive at
+  slow, and the output's time constant is about 4.4 ns there. The sweep
+  now gives 16 ns and 3 ns more a bit, and it runs with a largest step of
+  100 ps instead of 10 ps, which the divider pump allows (top within 0.4 mV
+  of a 10 ps run at slow).
+
+- In the first VrefDQ-under-data deck the pump started from a fixed share
+  of VDDQ and had 3 ns before the data began. Top was still moving by about
+  1.3 mV at fast, which read as VrefDQ deviation. The data deck now starts
+  the pump at the levels that the code-step deck ends with.
