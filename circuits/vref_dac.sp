@@ -35,21 +35,38 @@ xshift6 c6 sel6 sel6_b top vdd vss vref_dac_shift
 .ends
 
 .subckt vref_dac_shift in sel sel_b top vdd vss
-nninv in_b in vss vss nmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ drives one gate driver
-npinv in_b in vdd vdd pmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ drives one gate driver
+
+* input buffer
+* A fast edge at a gate driver's input kicks its output past top through the
+* driver's gate-drain capacitance, by 17 mV at fast with a 20 ps code edge,
+* which breaks the 0.77 V rating. Both drivers therefore take their inputs
+* from inverters slowed by 5 fF each.
+nninv in_b in vss vss nmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ light load on the code input
+npinv in_b in vdd vdd pmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ light load on the code input
+nnbuf in_bb in_b vss vss nmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ drives one gate driver
+npbuf in_bb in_b vdd vdd pmos_lvt l=20n nfin=1 asej={asd(1)} adej={asd(1)} psej={psd(1)} pdej={psd(1)} $ drives one gate driver
 cin_b in_b vss {cwire*cscale}
+cin_bb in_bb vss {cwire*cscale}
+cslow_b in_b vss {5f*cscale}
+cslow_bb in_bb vss {5f*cscale}
 
 * gate drivers
 * They run from top, so that an off pmos switch has its gate at or above its
 * channel. Top sits only about 3 % above vdd, so plain inverters serve as level
 * shifters, and they draw no crowbar charge from top at a code change as a
 * latching shifter would.
-nnsel sel in_b vss vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 two-fin switch gates
-npsel sel in_b top top pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 two-fin switch gates
-nnsel_b sel_b in vss vss nmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 two-fin switch gates
-npsel_b sel_b in top top pmos_lvt l=20n nfin=2 asej={asd(2)} adej={asd(2)} psej={psd(2)} pdej={psd(2)} $ drives up to 64 two-fin switch gates
+nnsel sel in_b vss vss nmos_lvt l=20n nfin=4 asej={asd(4)} adej={asd(4)} psej={psd(4)} pdej={psd(4)} $ holds up to 64 two-fin switch gates against the tree's kicks
+npsel sel in_b top top pmos_lvt l=20n nfin=4 asej={asd(4)} adej={asd(4)} psej={psd(4)} pdej={psd(4)} $ holds up to 64 two-fin switch gates against the tree's kicks
+nnsel_b sel_b in_bb vss vss nmos_lvt l=20n nfin=4 asej={asd(4)} adej={asd(4)} psej={psd(4)} pdej={psd(4)} $ holds up to 64 two-fin switch gates against the tree's kicks
+npsel_b sel_b in_bb top top pmos_lvt l=20n nfin=4 asej={asd(4)} adej={asd(4)} psej={psd(4)} pdej={psd(4)} $ holds up to 64 two-fin switch gates against the tree's kicks
 csel sel vss {cwire*cscale}
 csel_b sel_b vss {cwire*cscale}
+
+* The switches' channels kick each select line by up to 10 mV past its rail
+* when the tree's nodes move, and the rating leaves about 15 mV above top at
+* fast, so each line carries 4 fF more.
+chold sel vss {4f*cscale}
+chold_b sel_b vss {4f*cscale}
 .ends
 
 .subckt vref_dac_mux in0 in1 sel sel_b out top vss

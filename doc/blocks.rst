@@ -145,15 +145,16 @@ vref_boost
     A charge pump clocked by ``clk`` that lifts ``top`` about 3 % above
     VDDQ while ``en`` is high, and holds it at VDDQ while ``en`` is low.
     Two halves in antiphase each swing a flying capacitor's plate by VDDQ,
-    and a divider capacitor lets the flying node follow by only about 4 %
-    of it. No node of the pump can therefore rise more than about 4 %
-    above VDDQ, which keeps every device within its 0.77 V rating at fast.
+    and a divider capacitor lets the flying node follow by only about
+    3.5 % of it. No node of the pump can therefore rise more than about
+    3.5 % above VDDQ, which keeps every device within its 0.77 V rating at
+    fast.
     The lift is not regulated and follows VDDQ.
 
 vref_dac
     A resistor ladder from ``top`` to ``vss`` whose tap, chosen by the
     7-bit code ``c``, drives ``vref``. A higher code gives a higher
-    ``vref``. Tap k sits at (72.4 + k)/200.8 of ``top``, and ``vref``
+    ``vref``. Tap k sits at (72.4 + k)/200.48 of ``top``, and ``vref``
     carries 40 fF of decoupling, so that the data at rx_amp's input moves
     it by well under a step and a code step from 0 to 127 or back settles
     to half a step within the VrefDQ search's dwell of 64 ns.

@@ -85,23 +85,45 @@ VrefDQ DAC and ladder pump
   1.2 V between terminals and forward-biased junctions by up to 0.5 V. No
   lift of a flying capacitor swung by VDDQ fits a 0.77 V rating, and with
   taps up to 0.959 of top the DAC's own drivers needed a top of 0.772 V at
-  fast. The ladder now spans 0.361 to 0.993 of top, and the pump is a
-  capacitive divider whose flying node can rise by only about 4 % of VDDQ,
+  fast. The ladder now spans 0.361 to 0.995 of top, and the pump is a
+  capacitive divider whose flying node can rise by only about 3.5 % of VDDQ,
   with no regulation.
 
 - The first divider pump had 80 fF over 1.9 pF and 16-fin switches. In a
   pump and ladder transient (schematics, this branch) top settled at
-  0.670 V at slow against the 0.675 V that tap 127 needs, because the
+  0.670 V at slow against the 0.674 V that tap 127 needs, because the
   switches' time constant with the 2 pF node was longer than the half
-  cycle. With 64-fin switches, 120 fF over 2.9 pF, top reached 0.676 V. The
-  switches now have 128 fins and the flying capacitor 140 fF, and top
-  settles at 0.681 V at slow while the flying node peaks at 0.763 V at fast.
+  cycle. With 128-fin switches and 140 fF over 2.9 pF top reached 0.681 V
+  at slow, and the flying node peaked at 0.763 V at fast.
+
+- Twice the capacitors and 256-fin switches left top at 0.675 V at slow, no
+  better, and nand gates that kept the refill and dump switches from
+  conducting at once stopped ngspice at fast with a time step too small
+  within 3 ns, as the stacked gates of the regulated pump had. Both were
+  dropped.
 
 - The clock couples into ``en_b`` through the pass gates of both pump
   halves, by about 20 mV. The release driver, which runs from top, took
   ``en_b`` on its gate, and the first code sweep at fast read 0.776 V
   between that gate and top. The release driver now has its own inverter
   from ``en``.
+
+- The switch gates overshoot their driver's supply when the driver's input
+  moves. With 8-fin drivers the dump gate reached 0.769 V at fast in a
+  1 ps run, 12 mV over the pump node. The drivers now have 4 fins. At the
+  default trtol and a 100 ps largest step ngspice added about 10 mV more to
+  that overshoot, which the rating figure counted (0.776 V). The code
+  sweep runs at trtol=1, which read 0.762 V against 0.766 V in a 1 ps run.
+  To gain room at fast the flying capacitor went to 130 fF, the ripple
+  filter to 30 ohm, and the ladder's top resistor to 20 ohm, which puts
+  tap 127 at 0.995 of top.
+
+- The DAC's gate drivers overshot top in the same way. The next code sweep
+  at fast read 0.773 V between a driver's output and its input, and a
+  1 ps run of one bit's level shifter put ``sel`` 17 mV over top when the
+  code input switched in 20 ps. Each driver now takes its input from an
+  inverter slowed by 5 fF, which held the overshoot to 3 mV in the 1 ps
+  run and to 6 mV at trtol=1 and 100 ps.
 
 - With 40 fF on ``vref`` and one-fin switches, a step from code 127 to 0
   took 27 ns at slow to settle to half a step, with an ideal top. Two-fin
@@ -110,7 +132,7 @@ VrefDQ DAC and ladder pump
   31 and 47 at slow 1.4 and 1.3 mV off their settled levels, which read as
   a 5.0 mV step. Near 0.35 V the nmos switches have little gate drive at
   slow, and the output's time constant is about 4.4 ns there. The sweep
-  now gives 16 ns and 3 ns more a bit, and it runs with a largest step of
+  now gives 14 ns and 3 ns more a bit, and it runs with a largest step of
   100 ps instead of 10 ps, which the divider pump allows (top within 0.4 mV
   of a 10 ps run at slow).
 
