@@ -56,9 +56,21 @@ ZQ calibration (``zq_cal_model``, ``zq_cmp_model``)
 VrefDQ (``vref_boost_model``, ``vref_dac_model``)
     While ``rx_en`` is high the pump holds its node at ``vref_pump_v`` and
     the ladder's top at ``vref_top_v``, both scaled by ``vddq /
-    corner_vddq``; with ``rx_en`` low both sit at VDDQ. ``vref = top *
-    vref_ratio[code]``. The pump's start-up (about 100 ns on transistors) and
-    its ripple are not modelled, and its clock is not needed.
+    corner_vddq``, because the pump lifts them by a fixed share of VDDQ; with
+    ``rx_en`` low both sit at VDDQ. ``vref = top * vref_ratio[code]``, and
+    it takes a new code at once. The pump's start-up and its ripple are not
+    modelled, and its clock is not needed.
+
+    Two transistor effects are left out. After a code step from 0 to 127 or
+    back, VrefDQ settles to within half a step in 16.0 ns at slow, 10.8 ns
+    at typical and 7.4 ns at fast, well inside the 64 ns that the search
+    waits after each code change. Under PRBS7 at the pad, rx_amp's input
+    pair moves the decoupled VrefDQ by at most 0.96, 0.96 and 1.24 mV at
+    slow, typical and fast, which is a third of a DAC step or less and
+    moves the search's window edges by less than one code. The lane's read
+    decks carry the transistor DAC, so their eye figures include it. Both
+    sets of figures come from the ``vref_data`` bench on the schematics
+    (``signoff sim signoff/lodq.toml vref_data``, this branch).
 
 Channel (``channel_model``)
     Each line solves one level from the legs at both ends. The controller's

@@ -125,6 +125,13 @@ VrefDQ DAC and ladder pump
   inverter slowed by 5 fF, which held the overshoot to 3 mV in the 1 ps
   run and to 6 mV at trtol=1 and 100 ps.
 
+- The code sweep at fast then read 0.773 V between an nmos switch's gate
+  and its body. The switches' channels kick the select lines past their
+  rails when the tree's nodes move, and with all seven bits switching in
+  turn a 1 ps run of the DAC alone, its top held at 0.754 V, read 0.765 V.
+  The gate drivers now have 4 fins and each select line 4 fF more, which
+  brought the same run to 0.761 V (0.761 V at trtol=1 and 100 ps).
+
 - With 40 fF on ``vref`` and one-fin switches, a step from code 127 to 0
   took 27 ns at slow to settle to half a step, with an ideal top. Two-fin
   switches brought that to 16 ns. The 3 ns slots of the code sweep were
