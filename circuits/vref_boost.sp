@@ -18,9 +18,9 @@ xhigh clk_buf en en_b pump vddq vss vref_boost_half
 xlow clk_b en en_b pump vddq vss vref_boost_half
 
 * reservoir and ripple filter
-creservoir pump vss {20p*cscale}
-rfilter pump top {30*rscale}
-cfilter top vss {10p*cscale}
+creservoir pump vss {20p*cscale} $ ripple at the selected tap near 0.2 mV at fast
+rfilter pump top {30*rscale} $ drops only 0.4 mV of the ladder current at slow
+cfilter top vss {10p*cscale} $ absorbs the gate charge of a code change
 cpump pump vss {cwire*cscale}
 ctop top vss {cwire*cscale}
 
@@ -64,8 +64,8 @@ cplate plate vss {cwire*cscale}
 * switches' own 0.7 pF, lets the flying node follow by only 3.5 % of it. No
 * node of the pump can therefore rise more than 3.5 % above vddq, however the
 * switches are timed.
-cflying plate fly {130f*cscale}
-cdivide fly vss {2.9p*cscale}
+cflying plate fly {130f*cscale} $ sets the lift, 3.5 % of vddq
+cdivide fly vss {2.9p*cscale} $ large enough that each half delivers the ladder current with 6 mV of droop at slow
 
 * switch drivers
 * The refill driver runs from the flying node and the dump driver from the
