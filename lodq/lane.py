@@ -367,21 +367,74 @@ def compare_stream(bits, flags, sent, start, count, parity):
     return measure.align(bits, sent, start, count, parity=parity)
 
 
-def word_bits(words, edges, latency):
-    """Map each des4 word onto its slicer's clock edges, taking its entry 0 as edge index latency back.
+def word_bits(words, edges, latency, counted=None):
+    """Map each des4 word onto its slicer's clock edges, taking its entry 0 as latency strobe cycles back.
 
-    words holds (sample time, four bits) pairs, edges the clock edge times of that slicer. Returns the edge
-    time and bit of every word entry whose edge exists, in edge order.
+    words holds (sample time, four bits) pairs, edges the clock edge times of that slicer. The cycles before a
+    sample are counted on counted (the even slicer's edges), or on edges when none are given, and edges[c] must
+    then be the slicer's edge in cycle c. Returns the edge time and bit of every word entry whose edge exists, in
+    edge order.
     """
+    counted = edges if counted is None else counted
     times, bits = [], []
     for sampled, entries in words:
-        last = int(np.searchsorted(edges, sampled, side="right")) - latency
+        last = int(np.searchsorted(counted, sampled, side="right")) - latency
         for entry, value in enumerate(entries):
             index = last + entry
             if 0 <= index < len(edges):
                 times.append(edges[index])
                 bits.append(int(value))
     return np.array(times), np.array(bits, dtype=int)
+
+
+def cycle_edges(even, odd):
+    """The odd slicer's (edges, decisions) by strobe cycle: cycle c holds the odd edge after even edge c.
+
+    The logic takes even entry i and odd entry i of one rclk edge as neighbouring bits, the odd one second, so
+    the odd half is placed by the cycles of the even half. Odd edges before the first even edge are dropped,
+    and the cycles must alternate.
+    """
+    even_edges = np.asarray(even, dtype=float)
+    edges, decisions = (np.asarray(item) for item in odd)
+    if even_edges.size == 0 or edges.size != decisions.size:
+        raise measure.MeasureError("the odd half needs even edges and one decision on each of its own edges")
+    kept = edges > even_edges[0]
+    edges, decisions = edges[kept].astype(float), decisions[kept].astype(int)
+    count = min(edges.size, even_edges.size)
+    bounds = np.append(even_edges, np.inf)
+    inside = (edges[:count] > bounds[:count]) & (edges[:count] < bounds[1:count + 1])
+    if edges.size > even_edges.size or not np.all(inside):
+        raise measure.MeasureError("the odd slicer's edges do not alternate with the even slicer's")
+    return edges, decisions
+
+
+def shared_latency(fits):
+    """The one des4 word latency of several fits {name: (latency, mismatches, entries)}, which must agree."""
+    if not fits:
+        raise measure.MeasureError("no des4 word latency to share")
+    found = {fit[0] for fit in fits.values()}
+    if len(found) != 1:
+        listed = ", ".join(f"{name} {fit[0]}" for name, fit in fits.items())
+        raise measure.MeasureError(f"the des4 halves or decks disagree on the word latency: {listed} cycles")
+    return found.pop()
+
+
+def placed_halves(even, odd):
+    """Both des4 halves placed at their one word latency, in strobe cycles before the rclk sample.
+
+    even and odd hold each half's (slicer edges, decisions, words). Returns the latency, each half's fit and
+    each half's (times, bits).
+    """
+    even_edges, even_decisions, even_words = even
+    odd_edges, odd_decisions = cycle_edges(even_edges, odd[:2])
+    fits, halves = {}, {}
+    for half, edges, decisions, words in (("even", even_edges, even_decisions, even_words),
+                                          ("odd", odd_edges, odd_decisions, odd[2])):
+        fits[half] = word_latency(words, edges, decisions, counted=even_edges)
+        halves[half] = (words, edges)
+    latency = shared_latency(fits)
+    streams = [word_bits(words, edges, latency, even_edges) for words, edges in halves.values()]
+    return latency, fits, streams
 
 
 def counted_samples(samples, edges):
@@ -397,15 +450,15 @@ def counted_samples(samples, edges):
     return samples[samples <= min(times.max() for times in edges)]
 
 
-def word_latency(words, edges, decisions, choices=range(3, 16)):
-    """The edge offset at which des4 words repeat their slicer's decisions, with its mismatches.
+def word_latency(words, edges, decisions, choices=range(3, 16), counted=None):
+    """The cycle offset at which des4 words repeat their slicer's decisions, with its mismatches.
 
     Of equal matches the smallest offset wins, and at least 16 entries must be compared.
     """
     best = None
     decided = dict(zip(np.asarray(edges, dtype=float), np.asarray(decisions, dtype=int)))
     for latency in choices:
-        times, bits = word_bits(words, edges, latency)
+        times, bits = word_bits(words, edges, latency, counted)
         if bits.size < 16:
             continue
         wrong = int(np.count_nonzero(bits != np.array([decided[at] for at in times])))
@@ -1080,13 +1133,10 @@ class Lane:
         rclk = rclk[rclk > plan["start"]]
         (even_edges, even_bits), (odd_edges, odd_bits) = self.decisions(plan, data)
         rclk = counted_samples(rclk, (even_edges, odd_edges))
-        streams, latencies = [], {}
-        for half, edges, bits in (("even", even_edges, even_bits), ("odd", odd_edges, odd_bits)):
-            words = [(at, [int(measure.sample(time, data[f"v(rxd_{half}{bit})"], [at])[0] > self.vdd / 2)
-                           for bit in range(4)]) for at in rclk]
-            latency, wrong, compared = word_latency(words, edges, bits)
-            latencies[half] = (latency, wrong, compared)
-            streams.append(word_bits(words, edges, latency))
+        words = {half: [(at, [int(measure.sample(time, data[f"v(rxd_{half}{bit})"], [at])[0] > self.vdd / 2)
+                              for bit in range(4)]) for at in rclk] for half in ("even", "odd")}
+        latency, latencies, streams = placed_halves((even_edges, even_bits, words["even"]),
+                                                    (odd_edges, odd_bits, words["odd"]))
         times, bits, odd = interleave(*streams)
         lag, errors = compare_stream(bits, odd, plan["bits"], plan["before"], plan["count"], parity)
         chosen = slice(plan["before"] + lag, plan["before"] + lag + plan["count"])
@@ -1094,7 +1144,7 @@ class Lane:
             raise measure.MeasureError(f"{plan['name']} ends before its last compared word is read")
         edges = times[chosen]
         launch = plan["start"] + plan["before"] * UI
-        return {"errors": errors, "lag": lag, "edges": edges, "latencies": latencies,
+        return {"errors": errors, "lag": lag, "edges": edges, "latencies": latencies, "word_latency": latency,
                 "latency": (edges[0] - launch) / UI}
 
     def compare_reads(self, runs):
@@ -1105,6 +1155,9 @@ class Lane:
         self.figures["read_errors"] = sum(part["errors"] for part in parts)
         self.figures["read_bits"] = sum(plan["count"] for plan, data in runs)
         self.figures["read_sample_latency_ui"] = merged_latency([part["latency"] for part in parts], "read")
+        self.figures["des4_word_latency"] = shared_latency(
+            {f"{plan['name']} {half}": part["latencies"][half] for (plan, data), part in zip(runs, parts)
+             for half in ("even", "odd")})
         for half in ("even", "odd"):
             self.figures[f"des4_{half}_mismatches"] = sum(part["latencies"][half][1] for part in parts)
 

@@ -11,7 +11,8 @@ from lodq import lane, measure, spice
 from lodq.lane import Lane, UI, balanced_median, eye_levels, merged_centring, merged_eye, merged_latency
 from lodq.lane import parse_pairs
 from lodq.lane import compare_stream, error_pct, interleave, read_margins, replay_files, sent_bits, split
-from lodq.lane import cell_nodes, hold_sources, operating_deck, word_bits, word_latency
+from lodq.lane import cell_nodes, cycle_edges, hold_sources, operating_deck, placed_halves, shared_latency
+from lodq.lane import word_bits, word_latency
 from lodq.measure import MeasureError, prbs7
 from lodq.spice import SpiceError
 
@@ -457,6 +458,63 @@ def test_des4_words_found_on_their_slicer_edges():
     assert word_latency(words, edges, decisions)[:2] == (7, 1)
     with pytest.raises(MeasureError):
         word_latency(words[:2], edges, decisions)
+
+
+def framed(sent, parity, even_latency, odd_latency):
+    """Slicer edges, decisions and des4 words of a read at a parity, each half framed at its own latency."""
+    even, odd = decided(sent, parity)
+    cycles = np.asarray(even[0])
+    halves = []
+    for (edges, bits), latency in ((even, even_latency), (cycle_edges(cycles, odd), odd_latency)):
+        words = []
+        for cycle in range(3, len(cycles), 4):
+            first = cycle + 1 - latency
+            words.append((cycles[cycle] + UI / 2, [int(bits[max(first + entry, 0)]) for entry in range(4)]))
+        halves.append((np.asarray(edges), np.asarray(bits), words))
+    return halves
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_des4_halves_at_one_word_latency_carry_the_stream(parity):
+    sent = sent_bits(0, 127, 12, 17)
+    even, odd = framed(sent, parity, 9, 9)
+    latency, fits, streams = placed_halves(even, odd)
+    assert latency == 9 and fits["even"][:2] == (9, 0) and fits["odd"][:2] == (9, 0)
+    times, bits, flags = interleave(*streams)
+    assert compare_stream(bits, flags, sent, 12, 127, parity)[1] == 0
+
+
+@pytest.mark.parametrize("late", ["odd", "even"])
+def test_des4_half_framed_one_word_late_fails(late):
+    sent = sent_bits(0, 127, 12, 17)
+    even, odd = framed(sent, 0, 13 if late == "even" else 9, 13 if late == "odd" else 9)
+
+    # each half alone still repeats its own slicer's decisions without a mismatch
+    fits = [word_latency(words, edges, bits, counted=even[0])[:2] for edges, bits, words in (even, odd)]
+    assert fits == ([(13, 0), (9, 0)] if late == "even" else [(9, 0), (13, 0)])
+
+    with pytest.raises(MeasureError, match="disagree"):
+        placed_halves(even, odd)
+
+
+def test_shared_latency_needs_every_deck_to_agree():
+    assert shared_latency({"read0 even": (9, 0, 40), "read0 odd": (9, 2, 40), "read1 even": (9, 0, 36)}) == 9
+    for fits in ({"read0 even": (9, 0, 40), "read1 even": (10, 0, 40)},
+                 {"read0 even": (10, 0, 40), "read1 even": (9, 0, 40)}):
+        with pytest.raises(MeasureError, match="read0 even"):
+            shared_latency(fits)
+    with pytest.raises(MeasureError):
+        shared_latency({})
+
+
+def test_cycle_edges_pair_each_odd_edge_with_the_even_edge_before_it():
+    even = np.array([1.0, 2.0, 3.0])
+    edges, bits = cycle_edges(even, (np.array([0.5, 1.5, 2.5, 3.5]), np.array([1, 0, 1, 1])))
+    assert list(edges) == [1.5, 2.5, 3.5] and list(bits) == [0, 1, 1]
+    with pytest.raises(MeasureError):
+        cycle_edges(even, (np.array([1.5, 1.7, 2.5]), np.array([1, 0, 1])))
+    with pytest.raises(MeasureError):
+        cycle_edges(even, (np.array([1.5, 2.5]), np.array([1])))
 
 
 def test_read_margins_follow_the_insertion_delay():
