@@ -11,8 +11,8 @@ import time
 import numpy as np
 
 from lodq import characterise, icarus, measure, model
-from lodq.spice import (KLU_LINE, PAD_CELLS, ROOT, SpiceError, Environment, bit_source, clock_source, finished_run,
-                        level_source, pad_cells, run, write_deck)
+from lodq.spice import (JOBS, KLU_LINE, PAD_CELLS, ROOT, SpiceError, Environment, bit_source, clock_source,
+                        finished_run, job_limit, level_source, pad_cells, run, write_deck)
 
 UI = 125e-12
 CLOCK = 2 * UI
@@ -30,6 +30,10 @@ RAMP = 50e-12
 # than 0.1 ps, 1 mV and 0.2 % between 5 and 2.5 ps, so the writes keep the coarser step. The read sources
 # carry no breakpoints, which saves a fifth of the Newton iterations and moves the strobe by 0.8 ps more.
 STEPS = {"write": "5p", "read": "2.5p"}
+
+# The idle decks carry no strobe. The serialisers of the read idle deck run at the write decks' step, and the
+# write idle deck, whose only clock is zq_clk, drew the same currents at 10 ps as at 5 ps within 0.3 % (slow).
+IDLE_STEPS = {"write": "10p", "read": "5p"}
 BREAKPOINTS = {"write": True, "read": False}
 
 # Each read deck holds every inner node of vref_dac and VrefDQ at the DAC's own operating point at the
@@ -38,7 +42,7 @@ BREAKPOINTS = {"write": True, "read": False}
 HOLD_RELEASE = 300e-12
 HOLD_SIEMENS = 1e-3
 
-# simulations at once, the bring-up and the characterisation's two decks among them
+# simulations at once, the bring-up and the characterisation's two decks among them, or LODQ_JOBS when it is set
 PROCESSES = 5
 CHARACTERISATION_SLOTS = 2
 DECKS = {"write": 2, "read": 3}
@@ -101,6 +105,21 @@ REPLAY = ROOT / "tb" / "model" / "lodq_replay_tb.sv"
 REPLAY_LEAD = 8
 REPLAY_TOP = "lodq_replay_tb"
 
+# Each direction's decks hold the blocks that carry or load that direction. Every pad keeps its driver, its
+# termination and the receivers' input devices. The blocks that leave a direction go to that direction's idle
+# deck, which runs them on the same sources so that their draw over the same windows joins the energy. inputs
+# are the nets that a leaving block drives into one that stays, held at the level it gives in that direction,
+# and outputs the nets driven the other way, held in the idle deck at the level the staying block gives.
+DIRECTIONS = {
+    "write": {"leave": ("vref_boost", "vref_dac", "dqs_dly", "dqs_gate", "slicer", "des4", "zq_cal"),
+              "inputs": {"vref": "vss"}, "outputs": {"rx_p": "vdd", "rx_n": "vdd", "dqs_in": "vss"}, "loads": {}},
+    "read": {"leave": ("ser4", "zq_cal"), "inputs": {"ser_dq": "vss", "ser_dqst": "vss", "ser_dqsc": "vss"},
+             "outputs": {}, "loads": {"pod_drv": "xpre"}},
+}
+SLICE_SUPPLIES = ("vdd", "vddq", "vdds", "vddqs", "vss")
+PADS = ("dq", "dqs_t", "dqs_c")
+OUTPUTS = ("txclk", "rclk", "zq_out") + tuple(f"rxd_{half}{bit}" for half in ("even", "odd") for bit in range(4))
+
 # a deck that KLU stops this way runs again without it
 STOPPED_STEP = re.compile(r"timestep too small", re.I)
 
@@ -121,6 +140,74 @@ def sent_bits(first, count, before, after):
 def slice_ports():
     text = (ROOT / "circuits" / "lodq_slice.sp").read_text().replace("\n+", " ")
     return re.search(r"(?im)^\.subckt\s+lodq_slice\s+(.*)$", text)[1].split()
+
+
+def instance_lines(text, cell):
+    """Ports and instance lines (name, nets, cell, line) of a subcircuit in text, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends\b", text)
+    if not found:
+        raise SpiceError(f"the netlist holds no {cell}")
+    ports = [word for word in found[1].split() if "=" not in word and word.lower() != "params:"]
+    instances = []
+    for line in found[2].split("\n"):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0].lower() != "x":
+            raise SpiceError(f"{cell} holds {words[0]}, and a part of it takes instances only")
+        nets = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+        instances.append((words[0], nets[:-1], nets[-1], words))
+    return ports, instances
+
+
+def renamed(words, nets):
+    return " ".join(nets.get(word, word) for word in words)
+
+
+def slice_part(slice_text, level_text, direction, idle=False):
+    """lodq_slice cut to one direction's deck, or to its idle deck, as a subcircuit with the slice's ports.
+
+    Returns the subcircuit's lines and the set of ports that it uses. A net between blocks that stay and
+    blocks that leave must be listed in the direction's inputs or outputs, so a changed slice fails here.
+    """
+    rules = DIRECTIONS[direction]
+    ports, instances = instance_lines(slice_text, "lodq_slice")
+    leaving = [item for item in instances if item[2] in rules["leave"]]
+    staying = [item for item in instances if item[2] not in rules["leave"]]
+    unknown = set(rules["leave"]) - {item[2] for item in instances}
+    if unknown or not leaving or not staying:
+        raise SpiceError(f"the slice holds no {', '.join(sorted(unknown)) or 'block to keep or to leave'}")
+
+    # nets that both sides touch, apart from ports
+    inner = [{net for item in side for net in item[1] if net not in ports} for side in (staying, leaving)]
+    shared = inner[0] & inner[1]
+    listed = set(rules["inputs"]) | set(rules["outputs"])
+    if shared != listed:
+        raise SpiceError(f"the {direction} decks list {', '.join(sorted(listed)) or 'no net'} between the blocks "
+                         f"that stay and those that leave, and the slice has {', '.join(sorted(shared)) or 'none'}")
+
+    name = f"lodq_slice_{direction}_idle" if idle else f"lodq_slice_{direction}"
+    lines = [f".subckt {name} " + " ".join(ports)]
+    chosen, ties = (leaving, rules["outputs"]) if idle else (staying, rules["inputs"])
+    lines += [renamed(item[3], ties) for item in chosen]
+    used = {ties.get(net, net) for item in chosen for net in item[1]}
+
+    # the first stage of a staying block that a leaving one drives, as the idle deck's load
+    if idle:
+        for instance, nets, cell, words in staying:
+            if cell in rules["loads"] and set(nets) & set(rules["inputs"]):
+                cell_ports, children = instance_lines(level_text, cell)
+                child = [item for item in children if item[0] == rules["loads"][cell]]
+                if len(child) != 1:
+                    raise SpiceError(f"{cell} holds no single {rules['loads'][cell]}")
+                mapping = dict(zip(cell_ports, nets))
+                copy = [f"{child[0][0]}_{instance[1:]}"]
+                copy += [mapping.get(net, f"{instance}_{net}") for net in child[0][1]] + [child[0][2]]
+                lines.append(" ".join(copy))
+                used |= set(copy[1:-1])
+    lines.append(f".ends {name}")
+    return lines, used & set(ports)
 
 
 def bits_of(code, width):
@@ -367,45 +454,21 @@ def compare_stream(bits, flags, sent, start, count, parity):
     return measure.align(bits, sent, start, count, parity=parity)
 
 
-def word_bits(words, edges, latency, counted=None):
-    """Map each des4 word onto its slicer's clock edges, taking its entry 0 as latency strobe cycles back.
+def word_bits(words, edges, latency):
+    """Map each des4 word onto its slicer's clock edges, taking its entry 0 as edge index latency back.
 
-    words holds (sample time, four bits) pairs, edges the clock edge times of that slicer. The cycles before a
-    sample are counted on counted (the even slicer's edges), or on edges when none are given, and edges[c] must
-    then be the slicer's edge in cycle c. Returns the edge time and bit of every word entry whose edge exists, in
-    edge order.
+    words holds (sample time, four bits) pairs, edges the clock edge times of that slicer. Returns the edge
+    time and bit of every word entry whose edge exists, in edge order.
     """
-    counted = edges if counted is None else counted
     times, bits = [], []
     for sampled, entries in words:
-        last = int(np.searchsorted(counted, sampled, side="right")) - latency
+        last = int(np.searchsorted(edges, sampled, side="right")) - latency
         for entry, value in enumerate(entries):
             index = last + entry
             if 0 <= index < len(edges):
                 times.append(edges[index])
                 bits.append(int(value))
     return np.array(times), np.array(bits, dtype=int)
-
-
-def cycle_edges(even, odd):
-    """The odd slicer's (edges, decisions) by strobe cycle: cycle c holds the odd edge after even edge c.
-
-    The logic takes even entry i and odd entry i of one rclk edge as neighbouring bits, the odd one second, so
-    the odd half is placed by the cycles of the even half. Odd edges before the first even edge are dropped,
-    and the cycles must alternate.
-    """
-    even_edges = np.asarray(even, dtype=float)
-    edges, decisions = (np.asarray(item) for item in odd)
-    if even_edges.size == 0 or edges.size != decisions.size:
-        raise measure.MeasureError("the odd half needs even edges and one decision on each of its own edges")
-    kept = edges > even_edges[0]
-    edges, decisions = edges[kept].astype(float), decisions[kept].astype(int)
-    count = min(edges.size, even_edges.size)
-    bounds = np.append(even_edges, np.inf)
-    inside = (edges[:count] > bounds[:count]) & (edges[:count] < bounds[1:count + 1])
-    if edges.size > even_edges.size or not np.all(inside):
-        raise measure.MeasureError("the odd slicer's edges do not alternate with the even slicer's")
-    return edges, decisions
 
 
 def shared_latency(fits):
@@ -415,25 +478,22 @@ def shared_latency(fits):
     found = {fit[0] for fit in fits.values()}
     if len(found) != 1:
         listed = ", ".join(f"{name} {fit[0]}" for name, fit in fits.items())
-        raise measure.MeasureError(f"the des4 halves or decks disagree on the word latency: {listed} cycles")
+        raise measure.MeasureError(f"the des4 halves or decks disagree on the word latency: {listed} edges")
     return found.pop()
 
 
 def placed_halves(even, odd):
-    """Both des4 halves placed at their one word latency, in strobe cycles before the rclk sample.
+    """Both des4 halves placed at one word latency, counted on each slicer's own edges before the rclk sample.
 
-    even and odd hold each half's (slicer edges, decisions, words). Returns the latency, each half's fit and
-    each half's (times, bits).
+    even and odd hold each half's (slicer edges, decisions, words), both halves' words sampled on the same rclk
+    edges. An odd half framed a word apart from the even one fits four edges apart, and the logic, which takes
+    both words on one edge, would pair bits eight unit intervals apart, so the halves must agree. Returns the
+    latency, each half's fit and each half's (times, bits).
     """
-    even_edges, even_decisions, even_words = even
-    odd_edges, odd_decisions = cycle_edges(even_edges, odd[:2])
-    fits, halves = {}, {}
-    for half, edges, decisions, words in (("even", even_edges, even_decisions, even_words),
-                                          ("odd", odd_edges, odd_decisions, odd[2])):
-        fits[half] = word_latency(words, edges, decisions, counted=even_edges)
-        halves[half] = (words, edges)
+    fits = {half: word_latency(words, edges, decisions)
+            for half, (edges, decisions, words) in (("even", even), ("odd", odd))}
     latency = shared_latency(fits)
-    streams = [word_bits(words, edges, latency, even_edges) for words, edges in halves.values()]
+    streams = [word_bits(words, edges, latency) for edges, decisions, words in (even, odd)]
     return latency, fits, streams
 
 
@@ -450,15 +510,15 @@ def counted_samples(samples, edges):
     return samples[samples <= min(times.max() for times in edges)]
 
 
-def word_latency(words, edges, decisions, choices=range(3, 16), counted=None):
-    """The cycle offset at which des4 words repeat their slicer's decisions, with its mismatches.
+def word_latency(words, edges, decisions, choices=range(3, 16)):
+    """The edge offset at which des4 words repeat their slicer's decisions, with its mismatches.
 
     Of equal matches the smallest offset wins, and at least 16 entries must be compared.
     """
     best = None
     decided = dict(zip(np.asarray(edges, dtype=float), np.asarray(decisions, dtype=int)))
     for latency in choices:
-        times, bits = word_bits(words, edges, latency, counted)
+        times, bits = word_bits(words, edges, latency)
         if bits.size < 16:
             continue
         wrong = int(np.count_nonzero(bits != np.array([decided[at] for at in times])))
@@ -475,7 +535,7 @@ class Processes:
     """Child processes started in the order added, taking at most `slots` at once, with their CPU seconds."""
 
     def __init__(self, slots=None):
-        self.slots = slots or PROCESSES
+        self.slots = slots or (job_limit() if os.environ.get(JOBS) else PROCESSES)
         self.waiting = []
         self.running = {}
         self.ended = {}
@@ -572,44 +632,75 @@ class Lane:
         lines = pad_cells(self.environment.netlist.read_text())
         return lines + [f'.include "{ROOT / path}"' for path in LEVELS + BOARD if path not in PAD_CELLS]
 
-    def slice_deck(self, controls, stimulus, stop, breakpoints=True):
-        """The slice, three channels, the DRAM model and every source, with controls {port: level 0 or 1}."""
+    def slice_deck(self, controls, stimulus, stop, breakpoints=True, direction=None, idle=False):
+        """The slice or a direction's part of it, with the channels, the DRAM model and the sources it takes.
+
+        controls are {port: level 0 or 1}. A part without pads takes neither the board nor its sources.
+        """
         lines = self.includes()
+        ports = slice_ports()
+        if direction is None:
+            cell, used = "lodq_slice", set(ports)
+        else:
+            levels = "\n".join((ROOT / path).read_text() for path in LEVELS)
+            part, used = slice_part((ROOT / SLICE).read_text(), levels, direction, idle)
+            lines += part
+            cell = part[0].split()[1]
+        board = bool(used & set(PADS))
 
         # the full decks start from zero (uic), so the supplies ramp up before the clocks start
-        lines += [f"v{name} {name} 0 pwl(0 0 {RAMP:.6g} {{{'vdd' if name in ('vdd', 'vdds') else 'vddq'}}})" for name in SUPPLIES]
-        ports = slice_ports()
-        lines.append("xslice " + " ".join(ports) + " lodq_slice")
+        for name in self.supplies(used):
+            lines.append(f"v{name} {name} 0 pwl(0 0 {RAMP:.6g} {{{'vdd' if name in ('vdd', 'vdds') else 'vddq'}}})")
+        lines.append("xslice " + " ".join(ports) + f" {cell}")
 
         # external calibration resistor, a precision part that no corner moves
-        lines.append("rzq zq 0 240")
+        if "zq" in used:
+            lines.append("rzq zq 0 240")
 
-        lines += ["xchannel_dq dq dq_far 0 channel", "xchannel_dqs_t dqs_t dqs_t_far 0 channel",
-                  "xchannel_dqs_c dqs_c dqs_c_far 0 channel"]
-        lines.append("xdram dq_far dqs_t_far dqs_c_far dram_d dram_s_t dram_s_c dram_oe dram_odt vddq_dram vddqs_dram 0 dram")
+        if board:
+            lines += ["xchannel_dq dq dq_far 0 channel", "xchannel_dqs_t dqs_t dqs_t_far 0 channel",
+                      "xchannel_dqs_c dqs_c dqs_c_far 0 channel"]
+            lines.append("xdram dq_far dqs_t_far dqs_c_far dram_d dram_s_t dram_s_c dram_oe dram_odt vddq_dram "
+                         "vddqs_dram 0 dram")
 
         # register inputs of the logic as the loads of the slice outputs
-        for output in ["txclk", "rclk", "zq_out"] + [f"rxd_{half}{bit}" for half in ("even", "odd") for bit in range(4)]:
-            lines.append(f"xload_{output} {output} vdd 0 rtl_load")
+        for output in OUTPUTS:
+            if output in used:
+                lines.append(f"xload_{output} {output} vdd 0 rtl_load")
 
-        driven = set(stimulus)
+        def wanted(port):
+            return port in used if port in ports else board
+
+        driven = {port for port in stimulus if wanted(port)}
         for port, level in controls.items():
-            lines += level_source(port, port, self.vddq if level else 0)
-            driven.add(port)
+            if wanted(port):
+                lines += level_source(port, port, self.vddq if level else 0)
+                driven.add(port)
         for port in ("ck_i", "ck_q", "zq_clk"):
-            if port not in driven:
+            if port not in driven and port in used:
                 middle = {"ck_i": CLOCK_START, "ck_q": CLOCK_START + UI / 2, "zq_clk": CLOCK_START}[port]
                 period = 8 * CLOCK if port == "zq_clk" else CLOCK
                 lines += clock_source(port, port, 0, self.vdd, middle, EDGE, period, stop, breakpoints=breakpoints)
                 driven.add(port)
         for port, source in stimulus.items():
-            lines += source
-        missing = [port for port in ports if port not in driven | set(SUPPLIES) | {"vss", "dq", "dqs_t", "dqs_c", "zq"}
-                   and not port.startswith(("rxd_", "txclk", "rclk", "zq_out"))]
+            if wanted(port):
+                lines += source
+        missing = [port for port in ports if port in used and port not in driven | set(SLICE_SUPPLIES) | set(PADS)
+                   | {"zq"} | set(OUTPUTS)]
         if missing:
             raise SpiceError(f"the lane drives no source onto {', '.join(missing)}")
         lines.append("vvss vss 0 dc 0")
         return lines
+
+    @staticmethod
+    def supplies(used):
+        """The supplies a deck holds: the slice's that its part uses, and the DRAM's where it has pads."""
+        board = bool(used & set(PADS))
+        return [name for name in SUPPLIES if name in used or (board and name.endswith("_dram"))]
+
+    def idle_supplies(self, direction):
+        return self.supplies(slice_part((ROOT / SLICE).read_text(),
+                                        "\n".join((ROOT / path).read_text() for path in LEVELS), direction, True)[1])
 
     def code_controls(self, codes, **levels):
         controls = {}
@@ -656,7 +747,7 @@ class Lane:
                 for name, pattern in (("dram_d", list(bits)), ("dram_s_t", strobe),
                                       ("dram_s_c", [1 - bit for bit in strobe]))}
 
-    def read_deck(self, codes, levels, bits, start, stop, breakpoints=True):
+    def read_deck(self, codes, levels, bits, start, stop, breakpoints=True, idle=False):
         controls = self.code_controls(codes, odt_en=1, rx_en=1, dram_oe=1)
         del controls["gate_en"]
         stimulus = self.dram_inputs(bits, start, breakpoints)
@@ -668,7 +759,10 @@ class Lane:
                                          breakpoints=breakpoints)
         for bit in range(4):
             stimulus[f"txd{bit}"] = level_source(f"txd{bit}", f"txd{bit}", 0)
-        deck = self.slice_deck(controls, stimulus, stop, breakpoints)
+        deck = self.slice_deck(controls, stimulus, stop, breakpoints, "read", idle)
+        if idle:
+            deck.append(f".tran {IDLE_STEPS['read']} {stop:.6g} uic")
+            return "\n".join(deck)
 
         # The pump takes a hundred nanoseconds to charge its reservoir, so the run starts it at its settled level.
         # The ladder's taps and the tree would take nanoseconds to charge through the ladder's resistors and hold
@@ -743,8 +837,11 @@ class Lane:
 
     # decks
 
-    def write(self, codes, plan):
-        """One write deck. The DQ held high after the PRBS of the last deck gives the known energy answers."""
+    def write(self, codes, plan, idle=False):
+        """One write deck, or the idle deck on its sources.
+
+        The DQ held high after the PRBS of the last deck gives the known energy answers.
+        """
         bits = np.concatenate((plan["bits"], np.ones(HELD_HIGH if plan["held"] else 0, dtype=int)))
         launch = plan["launch"]
         breakpoints = BREAKPOINTS["write"]
@@ -757,23 +854,30 @@ class Lane:
                                                self.vdd, EDGE, breakpoints=breakpoints)
         stimulus.update(self.dram_inputs(None))
         controls = self.code_controls(codes, wr_en=1, dram_odt=1)
-        deck = self.slice_deck(controls, stimulus, plan["stop"], breakpoints)
-
-        # With rx_en low the pump is off and its precharge holds the ladder top and the reservoir at vddq. From
-        # zero they take tens of nanoseconds to charge, and that current would count as write energy.
-        deck.append(".ic v(xslice.vref_top)={vddq} v(xslice.xboost.pump)={vddq}")
+        deck = self.slice_deck(controls, stimulus, plan["stop"], breakpoints, "write", idle)
+        if idle:
+            # With rx_en low the pump is off and its precharge holds the ladder top and the reservoir at vddq.
+            # From zero they take tens of nanoseconds to charge, and that current would count as write energy.
+            deck.append(".ic v(xslice.vref_top)={vddq} v(xslice.xboost.pump)={vddq}")
+            deck.append(f".tran {IDLE_STEPS['write']} {plan['stop']:.6g} uic")
+            return "write_idle", "\n".join(deck), [f"i(v{name})" for name in self.idle_supplies("write")]
         deck.append(f".tran {STEPS['write']} {plan['stop']:.6g} uic")
         save = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(dq_far)", "v(dqs_t_far)", "v(dqs_c_far)", "v(txclk)"]
         save += [f"i(v{name})" for name in SUPPLIES]
         return plan["name"], "\n".join(deck), save
 
-    def read(self, codes, plan):
+    def read(self, codes, plan, idle=False):
+        if idle:
+            deck = self.read_deck(codes, self.levels, plan["bits"], plan["start"], plan["stop"], BREAKPOINTS["read"],
+                                  idle=True)
+            return "read_idle", deck, [f"i(v{name})" for name in self.idle_supplies("read")]
         save = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.rx_p)", "v(xslice.rx_n)", "v(xslice.dqs_in)",
                 "v(xslice.strobe)", "v(xslice.strobe_b)", "v(xslice.q_even)", "v(xslice.q_even_b)",
                 "v(xslice.q_odd)", "v(xslice.q_odd_b)", "v(xslice.vref)", "v(rclk)"]
         save += [f"v(rxd_{half}{bit})" for half in ("even", "odd") for bit in range(4)]
         save += [f"i(v{name})" for name in SUPPLIES]
-        deck = self.read_deck(codes, self.levels, plan["bits"], plan["start"], plan["stop"], BREAKPOINTS["read"])
+        deck = self.read_deck(codes, self.levels, plan["bits"], plan["start"], plan["stop"], BREAKPOINTS["read"],
+                              idle=False)
         return plan["name"], deck, save
 
     def replay(self, vvp, codes, plan):
@@ -856,10 +960,11 @@ class Lane:
         self.spice_job(*self.txclk_deck())
         names = ["build_bench", "build_replay", "txclk"]
         if parameters is None:
+            slots = min(CHARACTERISATION_SLOTS, self.processes.slots)
             environment = dict(os.environ, SIGNOFF_DIR=str(self.folder), SIGNOFF_HEADER=str(self.environment.header),
-                               SIGNOFF_NETLIST=str(self.environment.netlist))
+                               SIGNOFF_NETLIST=str(self.environment.netlist), **{JOBS: str(slots)})
             self.processes.add("characterisation", [sys.executable, "-m", "lodq.characterise"], ROOT,
-                               self.folder / "characterisation.log", CHARACTERISATION_SLOTS, environment)
+                               self.folder / "characterisation.log", slots, environment)
             names.append("characterisation")
             parameters = self.folder / "lodq_model.params"
         self.processes.wait(names)
@@ -939,6 +1044,7 @@ class Lane:
         self.writes = self.write_plan()
         for plan in sorted(self.writes, key=lambda plan: -plan["stop"]):
             self.spice_job(*self.write(codes, plan))
+        self.spice_job(*self.write(codes, max(self.writes, key=lambda plan: plan["stop"]), idle=True))
 
     def run(self, given, levels, parameters):
         started = time.monotonic()
@@ -953,11 +1059,12 @@ class Lane:
             self.reads = self.read_plan(lead, tail)
             for plan in sorted(self.reads, key=lambda plan: -plan["stop"]):
                 self.spice_job(*self.read(self.codes, plan))
+            self.spice_job(*self.read(self.codes, max(self.reads, key=lambda plan: plan["stop"]), idle=True))
             for plan in self.reads:
                 name = f"{plan['name']}_model"
                 self.processes.add(name, self.replay(self.replay_bench, self.codes, plan), self.folder,
                                    self.folder / f"{name}.log")
-            names = [plan["name"] for plan in self.writes + self.reads]
+            names = [plan["name"] for plan in self.writes + self.reads] + ["write_idle", "read_idle"]
             models = [f"{plan['name']}_model" for plan in self.reads]
             self.sparse = []
             self.processes.wait(names + models, watch=lambda: self.rerun_stopped(names))
@@ -967,6 +1074,7 @@ class Lane:
         self.figures["wall_seconds"] = time.monotonic() - started
 
         results = {name: self.spice_result(name) for name in names}
+        self.idle = {direction: results[f"{direction}_idle"] for direction in ("write", "read")}
         self.compare_writes([(plan, results[plan["name"]]) for plan in self.writes])
         self.compare_reads([(plan, results[plan["name"]]) for plan in self.reads])
         for plan in self.reads:
@@ -986,7 +1094,8 @@ class Lane:
     def cpu_figures(self):
         usage = self.processes.usage
         for direction, group in (("write", self.writes), ("read", self.reads)):
-            runs = [usage[plan["name"]] for plan in group]
+            runs = [usage[plan["name"]] for plan in group] + [usage[f"{direction}_idle"]]
+            self.figures[f"{direction}_idle_cpu_seconds"] = usage[f"{direction}_idle"]["cpu"]
             self.figures[f"{direction}_cpu_seconds"] = sum(item["cpu"] for item in runs)
             self.figures[f"{direction}_wall_seconds"] = (max(item["began"] + item["wall"] for item in runs)
                                                          - min(item["began"] for item in runs))
@@ -1002,8 +1111,16 @@ class Lane:
         return measure.charge(time, value, start, stop, "average") / (stop - start)
 
     def charges(self, data, start, stop, supplies):
-        """Charge drawn from each supply between start and stop, in coulombs."""
-        return {name: -measure.charge(data["time"], data[f"i(v{name})"], start, stop, name) for name in supplies}
+        """Charge drawn from each supply between start and stop, in coulombs, none from a supply data lacks."""
+        return {name: -measure.charge(data["time"], data[f"i(v{name})"], start, stop, name)
+                if f"i(v{name})" in data else 0.0 for name in supplies}
+
+    def with_idle(self, direction, data, start, stop, supplies):
+        """Charges of a deck between start and stop with those of its direction's idle deck over the same window,
+        and the idle deck's alone."""
+        idle = self.charges(self.idle[direction], start, stop, supplies)
+        drawn = self.charges(data, start, stop, supplies)
+        return {name: drawn[name] + idle[name] for name in supplies}, idle
 
     def merged_energy(self, parts, supplies, prefix=None):
         """Energy per bit in pJ over parts of (charges, bits, seconds), with one eighth of the strobe supplies."""
@@ -1060,8 +1177,10 @@ class Lane:
         part["pad"] = (near_edges[(near_edges > start) & (near_edges < stop)],
                        near_transitions[near_transitions > launch])
 
-        # energy over the compared bits as they leave the controller pad
-        part["energy"] = (self.charges(data, start, stop, WRITE_SUPPLIES), count, stop - start)
+        # energy over the compared bits as they leave the controller pad, with the idle blocks over the same time
+        drawn, idle = self.with_idle("write", data, start, stop, WRITE_SUPPLIES)
+        part["energy"] = (drawn, count, stop - start)
+        part["idle"] = (idle, count, stop - start)
 
         # DQ held high: no termination current flows on DQ, and the DRAM's strobe termination draws what its
         # pad voltages and 60 ohm give, so the energy holds two known answers
@@ -1070,7 +1189,9 @@ class Lane:
             end = held + HELD_WINDOW * UI
             drop = 2 * self.vddq - data["v(dqs_t_far)"] - data["v(dqs_c_far)"]
             expected = self.vddq * measure.charge(time, drop / 60, held, end) / (end - held) * UI / 8 * 1e12
-            part["held"] = {"dq_high_energy_pj": self.energy(data, held, end, WRITE_SUPPLIES),
+            drawn = self.with_idle("write", data, held, end, WRITE_SUPPLIES)[0]
+            part["held"] = {"dq_high_energy_pj": self.merged_energy([(drawn, HELD_WINDOW, end - held)],
+                                                                    WRITE_SUPPLIES),
                             "dq_high_dram_dq_pj": self.energy(data, held, end, ["vddq_dram"]),
                             "dq_high_termination_ratio": self.energy(data, held, end, ["vddqs_dram"]) / expected}
         return part
@@ -1101,6 +1222,9 @@ class Lane:
         self.figures["write_skew_pad_ps"] = merged_centring([part["pad"] for part in parts]) * 1e12
         self.figures["write_energy_pj"] = self.merged_energy([part["energy"] for part in parts], WRITE_SUPPLIES,
                                                              "write")
+        if all("idle" in part for part in parts):
+            self.figures["write_idle_energy_pj"] = self.merged_energy([part["idle"] for part in parts],
+                                                                      WRITE_SUPPLIES, "write_idle")
         held = [part["held"] for part in parts if "held" in part]
         if len(held) != 1:
             raise measure.MeasureError(f"exactly one write deck must hold DQ high, not {len(held)}")
@@ -1183,7 +1307,7 @@ class Lane:
         self.figures["read_margin_ps"] = min(margins) * 1e12
 
         # strobe against data at the slicers, the matched receive paths and the energy, over the compared bits
-        slicer, energy = [], []
+        slicer, energy, idle_energy = [], [], []
         data_paths, strobe_paths = ([], []), ([], [])
         for (plan, data), part in zip(runs, parts):
             time = data["time"]
@@ -1198,14 +1322,16 @@ class Lane:
                                                   data["v(xslice.dqs_in)"], self.vdd / 2)):
                 for edge, delays in zip(("rise", "fall"), paths):
                     delays += self.path_delays(time, source, target, level, window, edge)
-            energy.append((self.charges(data, window[0], window[1], READ_SUPPLIES), plan["count"],
-                           window[1] - window[0]))
+            drawn, idle = self.with_idle("read", data, window[0], window[1], READ_SUPPLIES)
+            energy.append((drawn, plan["count"], window[1] - window[0]))
+            idle_energy.append((idle, plan["count"], window[1] - window[0]))
         self.figures["read_skew_slicer_ps"] = merged_centring(slicer) * 1e12
         data_path, strobe_path = balanced_median(*data_paths), balanced_median(*strobe_paths)
         self.figures["read_data_path_ps"] = data_path * 1e12
         self.figures["read_strobe_path_ps"] = strobe_path * 1e12
         self.figures["read_path_mismatch_ps"] = (strobe_path - data_path) * 1e12
         self.figures["read_energy_pj"] = self.merged_energy(energy, READ_SUPPLIES, "read")
+        self.figures["read_idle_energy_pj"] = self.merged_energy(idle_energy, READ_SUPPLIES, "read_idle")
 
     @staticmethod
     def path_delays(time, source, target, level, window, edge="both"):

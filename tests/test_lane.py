@@ -11,7 +11,7 @@ from lodq import lane, measure, spice
 from lodq.lane import Lane, UI, balanced_median, eye_levels, merged_centring, merged_eye, merged_latency
 from lodq.lane import parse_pairs
 from lodq.lane import compare_stream, error_pct, interleave, read_margins, replay_files, sent_bits, split
-from lodq.lane import cell_nodes, cycle_edges, hold_sources, operating_deck, placed_halves, shared_latency
+from lodq.lane import cell_nodes, hold_sources, operating_deck, placed_halves, shared_latency
 from lodq.lane import word_bits, word_latency
 from lodq.measure import MeasureError, prbs7
 from lodq.spice import SpiceError
@@ -277,6 +277,67 @@ def test_merge_writes_needs_exactly_one_held_deck():
     assert corner.figures["write_skew_dram_ps"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_with_idle_adds_the_idle_deck_over_the_same_window():
+    corner = Lane(Corner())
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+
+    # a deck draws 1 mA from vdd, its idle deck 0.1 mA from vdd and 0.2 mA from vdds, which the deck lacks
+    data = {"time": time, "i(vvdd)": np.full(4, -1e-3)}
+    corner.idle = {"write": {"time": time, "i(vvdd)": np.full(4, -1e-4), "i(vvdds)": np.full(4, -2e-4)}}
+    drawn, idle = corner.with_idle("write", data, 1e-9, 2e-9, ["vdd", "vdds"])
+    assert drawn == pytest.approx({"vdd": 1.1e-12, "vdds": 0.2e-12})
+    assert idle == pytest.approx({"vdd": 0.1e-12, "vdds": 0.2e-12})
+    with pytest.raises(MeasureError):
+        corner.with_idle("write", data, 1e-9, 4e-9, ["vdd"])
+
+
+def slice_text(extra=""):
+    return (lane.ROOT / lane.SLICE).read_text().replace(".ends lodq_slice", extra + ".ends lodq_slice")
+
+
+def levels_text():
+    return "\n".join((lane.ROOT / path).read_text() for path in lane.LEVELS)
+
+
+def part_cells(lines):
+    return sorted(line.split()[-1] for line in lines[1:-1])
+
+
+def test_direction_parts_split_the_slice_between_deck_and_idle_deck():
+    for direction in ("write", "read"):
+        deck, used = lane.slice_part(slice_text(), levels_text(), direction)
+        idle, idle_used = lane.slice_part(slice_text(), levels_text(), direction, idle=True)
+        everything = sorted(item[2] for item in lane.instance_lines(slice_text(), "lodq_slice")[1])
+        assert not set(part_cells(deck)) & set(lane.DIRECTIONS[direction]["leave"])
+        assert set(part_cells(idle)) - {"pod_predrv"} == set(lane.DIRECTIONS[direction]["leave"])
+        assert sorted(part_cells(deck) + [cell for cell in part_cells(idle) if cell != "pod_predrv"]) == everything
+        assert {"dq", "dqs_t", "dqs_c"} <= used and not {"dq", "dqs_t", "dqs_c"} & idle_used
+
+    # the write decks keep the receivers' inputs on the pads, the read decks every driver and termination
+    write = lane.slice_part(slice_text(), levels_text(), "write")[0]
+    assert "xrx dq vss rx_en rx_p rx_n vdd vss rx_amp" in write
+    assert "xdqs_rx dqs_t dqs_c rx_en dqs_in vdds vss dqs_rx" in write
+    read = lane.slice_part(slice_text(), levels_text(), "read")[0]
+    assert part_cells(read).count("pod_drv") == 3 and part_cells(read).count("pod_odt") == 3
+    assert any(line.startswith("xdrv_dqst vss wr_en drv48 ") for line in read)
+
+    # the read idle deck loads each serialiser with its own predriver, on that driver's supply
+    idle = lane.slice_part(slice_text(), levels_text(), "read", idle=True)[0]
+    assert "xpre_drv_dqst ser_dqst wr_en drv48 xdrv_dqst_pu_a xdrv_dqst_pu_b xdrv_dqst_pd_a xdrv_dqst_pd_b " \
+           "vddqs vss pod_predrv" in idle
+
+
+def test_direction_parts_refuse_a_slice_with_an_unlisted_net():
+    spare = "xspare ser_dq vref strobe spare_p spare_n vdd vss slicer\n"
+    lane.slice_part(slice_text(), levels_text(), "read")
+    with pytest.raises(SpiceError, match="ser_dq"):
+        lane.slice_part(slice_text(spare), levels_text(), "write")
+    with pytest.raises(SpiceError, match="holds no"):
+        lane.slice_part(slice_text().replace("ser4", "ser8"), levels_text(), "read")
+    with pytest.raises(SpiceError, match="vbad"):
+        lane.slice_part(slice_text("vbad vref 0 dc 0\n"), levels_text(), "write")
+
+
 # running decks side by side
 
 FAKE = """\
@@ -461,17 +522,21 @@ def test_des4_words_found_on_their_slicer_edges():
 
 
 def framed(sent, parity, even_latency, odd_latency):
-    """Slicer edges, decisions and des4 words of a read at a parity, each half framed at its own latency."""
-    even, odd = decided(sent, parity)
-    cycles = np.asarray(even[0])
-    halves = []
-    for (edges, bits), latency in ((even, even_latency), (cycle_edges(cycles, odd), odd_latency)):
+    """Slicer edges, decisions and des4 words of a read at a parity, each half framed at its own latency.
+
+    Both halves are sampled on the same edges, half a unit interval after every fourth even edge.
+    """
+    halves = decided(sent, parity)
+    samples = np.asarray(halves[0][0])[3::4] + UI / 2
+    found = []
+    for (edges, bits), latency in zip(halves, (even_latency, odd_latency)):
+        edges, bits = np.asarray(edges), np.asarray(bits)
         words = []
-        for cycle in range(3, len(cycles), 4):
-            first = cycle + 1 - latency
-            words.append((cycles[cycle] + UI / 2, [int(bits[max(first + entry, 0)]) for entry in range(4)]))
-        halves.append((np.asarray(edges), np.asarray(bits), words))
-    return halves
+        for sampled in samples:
+            first = int(np.searchsorted(edges, sampled, side="right")) - latency
+            words.append((sampled, [int(bits[max(first + entry, 0)]) for entry in range(4)]))
+        found.append((edges, bits, words))
+    return found
 
 
 @pytest.mark.parametrize("parity", [0, 1])
@@ -490,7 +555,7 @@ def test_des4_half_framed_one_word_late_fails(late):
     even, odd = framed(sent, 0, 13 if late == "even" else 9, 13 if late == "odd" else 9)
 
     # each half alone still repeats its own slicer's decisions without a mismatch
-    fits = [word_latency(words, edges, bits, counted=even[0])[:2] for edges, bits, words in (even, odd)]
+    fits = [word_latency(words, edges, bits)[:2] for edges, bits, words in (even, odd)]
     assert fits == ([(13, 0), (9, 0)] if late == "even" else [(9, 0), (13, 0)])
 
     with pytest.raises(MeasureError, match="disagree"):
@@ -505,16 +570,6 @@ def test_shared_latency_needs_every_deck_to_agree():
             shared_latency(fits)
     with pytest.raises(MeasureError):
         shared_latency({})
-
-
-def test_cycle_edges_pair_each_odd_edge_with_the_even_edge_before_it():
-    even = np.array([1.0, 2.0, 3.0])
-    edges, bits = cycle_edges(even, (np.array([0.5, 1.5, 2.5, 3.5]), np.array([1, 0, 1, 1])))
-    assert list(edges) == [1.5, 2.5, 3.5] and list(bits) == [0, 1, 1]
-    with pytest.raises(MeasureError):
-        cycle_edges(even, (np.array([1.5, 1.7, 2.5]), np.array([1, 0, 1])))
-    with pytest.raises(MeasureError):
-        cycle_edges(even, (np.array([1.5, 2.5]), np.array([1])))
 
 
 def test_read_margins_follow_the_insertion_delay():
