@@ -177,6 +177,13 @@ bring-up on the model.
    by 0.001 ps. The figures and CPU of the lane with it are those of the
    CI run named in the README.
 
+6. Every write deck held the idle receive path (vref_boost, vref_dac,
+   dqs_dly, dqs_gate, both slicers and both des4, about 1950 devices with
+   the legs folded) and every read deck the three idle serialisers, and
+   both held zq_cal. Each deck now holds only what carries or loads its
+   direction, and the blocks that leave it run in one idle deck of that
+   direction on the same sources (see Decks by direction below).
+
 With the strobe gate in the slice and the legs folded, the three read decks
 at fast (dly_code 60) stopped at 0.51 ns under KLU with the time step too
 small, and a copy ran on with ngspice's own sparse solver. The lane now runs
@@ -184,3 +191,64 @@ again without KLU any deck that KLU stops this way. It prints how many it ran
 again (sparse_reruns) and the CPU of the stopped runs
 (klu_stopped_cpu_seconds), which the deck CPU figures leave out and the
 bench's cpu_seconds keeps.
+
+Decks by direction
+------------------
+
+A write deck holds the three serialisers, the three drivers and
+terminations, rx_amp and dqs_rx. A read deck holds the drivers with their
+predrivers, the terminations and the whole receive path. Each pad therefore
+keeps every leg of its driver and termination and the receivers' input
+devices. The lane cuts both parts out of lodq_slice by block, and a net
+between a block that stays and one that leaves must be named with the level
+that it holds in that direction, so a changed slice stops the lane.
+
+========= ======================================== ==========================
+Direction Blocks that leave                        Nets held in the deck
+========= ======================================== ==========================
+write     vref_boost, vref_dac, dqs_dly, dqs_gate, VrefDQ at vss (rx_amp is
+          both slicers, both des4, zq_cal          off with rx_en low)
+read      the three ser4, zq_cal                   the predriver inputs at
+                                                   vss (the legs stay off
+                                                   with wr_en low)
+========= ======================================== ==========================
+
+The blocks that leave run in an idle deck of their own direction, on the
+same sources, up to the end of the longest deck. The idle write deck holds
+the rx_amp outputs at vdd and the dqs_rx output at vss, as they are with
+rx_en low, and the idle read deck loads each serialiser with a copy of its
+own predriver, which switches with the strobe pattern while wr_en is low.
+The idle deck's charge over each deck's energy window joins that deck's
+charge, supply by supply, so the energy rows count what the product draws.
+The lane prints the idle decks' share as ``write_idle_energy_pj`` and
+``read_idle_energy_pj``. The predrivers stand in both the read decks and
+the idle read deck, so their leakage is counted twice, which overstates
+the read energy.
+
+The idle write deck runs at a 10 ps step, because its only clock is
+zq_clk. At slow it drew the same currents at 10 ps as at 5 ps within
+0.3 % in 47 CPU s against 106 s. At 20 ps it stopped at 39 ps, during the
+supply ramp, with the time step too small on ``zq_en``. The idle read deck
+runs at the write decks' 5 ps, because its serialisers are clocked.
+
+Word latency
+------------
+
+The read comparison fitted des4's word latency for each half of each deck
+on its own. An odd des4 framed one word away from the even one then fitted
+four edges apart and still gave no error, while the logic, which takes both
+words on one edge, would pair bits eight unit intervals apart. Both halves
+of every read deck must now fit the same latency, counted on each slicer's
+own edges before the rclk edge that samples the word, or the comparison
+stops, and the lane prints it as ``des4_word_latency``.
+
+Counted instead in strobe cycles from the even edges, the transistor des4
+holds in odd entry i the odd decision one unit interval before even entry
+i (read deck 1 at slow, codes 24, 21, 58, 45, 0: even entries at 7042 to
+7791 ps, odd entries at 6913 to 7663 ps). The model's ring-pointer des4
+writes odd entry i one unit interval after even entry i, and the logic's
+ring places even entry i before odd entry i. The transistor des4 is still a
+shift register with word registers, so its pairing at the rclk edge differs
+from the ring's, and the lane's comparison, which places every entry on its
+own edge, does not see it. It belongs with the ring-pointer des4
+(review_des4_ring in ``signoff/pending``).
