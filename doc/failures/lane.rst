@@ -225,6 +225,32 @@ The lane prints the idle decks' share as ``write_idle_energy_pj`` and
 the idle read deck, so their leakage is counted twice, which overstates
 the read energy.
 
+The lane of commit 63f0445 and the lane with decks by direction ran side by
+side at slow (``signoff sim signoff/lodq.toml lane --corner slow`` in two
+checkouts, started together and both held to the same three processors of
+a machine of 8 cores that other simulations loaded to 11 to 21 processes,
+schematics). Every figure agreed to its fourth digit or closer: the read
+eye 220.486 and 220.485 mV, the sampling margin 40.202 and 40.198 ps, the
+write energy 0.355936 and 0.355938 pJ, the read energy 0.468666 and 0.468749
+pJ. The idle decks' draw, 0.0053 pJ a bit on writes and 0.0131 pJ on
+reads, is counted in both.
+
+==================================== ============ ===============
+CPU seconds at slow, side by side    Commit       Decks by
+                                     63f0445      direction
+==================================== ============ ===============
+whole bench                          2378         1632
+characterisation                     230          230
+bring-up on the model                122          119
+write decks (with the idle deck)     903          490 (50)
+read decks (with the idle deck)      1112         779 (64)
+wall seconds                         2758         2303
+==================================== ============ ===============
+
+A write deck took 452 CPU s with the whole slice and 218 s with its
+direction alone, and a read deck 372 s against 236 to 248 s, with the same
+time points and 6 % fewer Newton iterations.
+
 The idle write deck runs at a 10 ps step, because its only clock is
 zq_clk. At slow it drew the same currents at 10 ps as at 5 ps within
 0.3 % in 47 CPU s against 106 s. At 20 ps it stopped at 39 ps, during the
