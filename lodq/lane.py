@@ -876,8 +876,7 @@ class Lane:
                 "v(xslice.q_odd)", "v(xslice.q_odd_b)", "v(xslice.vref)", "v(rclk)"]
         save += [f"v(rxd_{half}{bit})" for half in ("even", "odd") for bit in range(4)]
         save += [f"i(v{name})" for name in SUPPLIES]
-        deck = self.read_deck(codes, self.levels, plan["bits"], plan["start"], plan["stop"], BREAKPOINTS["read"],
-                              idle=False)
+        deck = self.read_deck(codes, self.levels, plan["bits"], plan["start"], plan["stop"], BREAKPOINTS["read"])
         return plan["name"], deck, save
 
     def replay(self, vvp, codes, plan):
