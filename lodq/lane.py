@@ -31,9 +31,10 @@ RAMP = 50e-12
 # carry no breakpoints, which saves a fifth of the Newton iterations and moves the strobe by 0.8 ps more.
 STEPS = {"write": "5p", "read": "2.5p"}
 
-# The idle decks carry no strobe. The serialisers of the read idle deck run at the write decks' step, and the
-# write idle deck, whose only clock is zq_clk, drew the same currents at 10 ps as at 5 ps within 0.3 % (slow).
-IDLE_STEPS = {"write": "10p", "read": "5p"}
+# The idle decks carry no strobe, so they run at the write decks' step. The write idle deck drew the same
+# currents at 10 ps as at 5 ps within 0.3 % at slow, but at typical it stopped under KLU at 39 ps, in the
+# supply ramp, with the time step too small, as it did at 20 ps at slow.
+IDLE_STEPS = {"write": "5p", "read": "5p"}
 BREAKPOINTS = {"write": True, "read": False}
 
 # Each read deck holds every inner node of vref_dac and VrefDQ at the DAC's own operating point at the

@@ -251,11 +251,12 @@ A write deck took 452 CPU s with the whole slice and 218 s with its
 direction alone, and a read deck 372 s against 236 to 248 s, with the same
 time points and 6 % fewer Newton iterations.
 
-The idle write deck runs at a 10 ps step, because its only clock is
-zq_clk. At slow it drew the same currents at 10 ps as at 5 ps within
-0.3 % in 47 CPU s against 106 s. At 20 ps it stopped at 39 ps, during the
-supply ramp, with the time step too small on ``zq_en``. The idle read deck
-runs at the write decks' 5 ps, because its serialisers are clocked.
+Both idle decks run at the write decks' 5 ps. At slow the idle write deck
+drew the same currents at 10 ps as at 5 ps within 0.3 % in 47 CPU s
+against 106 s, and the side-by-side run above used 10 ps. At typical it
+then stopped under KLU at 39 ps, during the supply ramp, with the time step
+too small on ``zq_pu_try2``, as it had at 20 ps at slow on ``zq_en``, so it
+went back to 5 ps.
 
 Word latency
 ------------
