@@ -32,8 +32,8 @@ RAMP = 50e-12
 STEPS = {"write": "5p", "read": "2.5p"}
 
 # The idle decks carry no strobe, so they run at the write decks' step. The write idle deck drew the same
-# currents at 10 ps as at 5 ps within 0.3 % at slow, but at typical it stopped under KLU at 39 ps, in the
-# supply ramp, with the time step too small, as it did at 20 ps at slow.
+# currents at 10 ps as at 5 ps within 0.3 % at slow, but at typical it stopped at 39 ps, in the supply ramp,
+# with the time step too small on both solvers, as it did at 20 ps at slow.
 IDLE_STEPS = {"write": "5p", "read": "5p"}
 BREAKPOINTS = {"write": True, "read": False}
 

@@ -254,9 +254,11 @@ time points and 6 % fewer Newton iterations.
 Both idle decks run at the write decks' 5 ps. At slow the idle write deck
 drew the same currents at 10 ps as at 5 ps within 0.3 % in 47 CPU s
 against 106 s, and the side-by-side run above used 10 ps. At typical it
-then stopped under KLU at 39 ps, during the supply ramp, with the time step
-too small on ``zq_pu_try2``, as it had at 20 ps at slow on ``zq_en``, so it
-went back to 5 ps.
+then stopped at 39 ps, during the supply ramp, with the time step too small
+on ``zq_pu_try2``, under KLU and again on the sparse solver, so the lane at
+typical ended without figures. It had stopped the same way at 20 ps at slow
+on ``zq_en``. The idle write deck went back to 5 ps, where it ran at every
+corner (80 CPU s at typical and fast).
 
 Word latency
 ------------
