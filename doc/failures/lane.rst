@@ -260,6 +260,23 @@ typical ended without figures. It had stopped the same way at 20 ps at slow
 on ``zq_en``. The idle write deck went back to 5 ps, where it ran at every
 corner (80 CPU s at typical and fast).
 
+With the idle write deck at 5 ps, the lane of this branch (commit 885a541)
+ran at typical and fast, each beside the other on the same three
+processors (schematics). Every row's figure equalled that of the CI run of
+commit 695db56 at the digits the README gives, and the des4 word latency
+was 7 edges in every deck at all three corners.
+
+========================== ========= =========
+CPU seconds                Typical   Fast
+========================== ========= =========
+whole bench                1588      1877
+characterisation           174       188
+bring-up on the model      97        91
+write decks (idle deck)    528 (84)  554 (81)
+read decks (idle deck)     780 (64)  870 (65)
+stopped under KLU          0         165
+========================== ========= =========
+
 Word latency
 ------------
 
