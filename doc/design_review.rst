@@ -24,8 +24,9 @@ Findings on the plan
        the slow corner, so the top DAC output misses 0.67 V by at least
        5 mV.
      - serious
-     - vref_boost, a charge pump on zq_clk, holds the ladder's top
-       between 0.70 and 0.80 V.
+     - vref_boost, a charge pump on zq_clk, lifts the ladder's top about
+       3.5 % over VDDQ (0.682 V at slow), and the ladder's highest tap
+       sits at 0.995 of it (finding 57).
      - Bench ``vref_dac`` at every corner, pump in the deck: top_v,
        boost_top_v and ripple_mv at the selected tap.
    * - 2
@@ -480,3 +481,228 @@ parameter sets and the dqs_delay figures, and nothing was simulated.
        for each planted offset, and its write lasts one burst.
      - The dqs_gate bench prints its CPU time (part of
        review_strobe_gate).
+
+Findings on the training, wire-load and strobe-gate landings
+------------------------------------------------------------
+
+The landed design was read as netlists, benches, logic and model, with short
+runs at one corner, and the plan's IBIS and flow sections were checked
+against IBIS rules and the stock ASAP7 flow's scripts. Findings 53 to 56 and
+58 to 61 belong to the IBIS bench and the logic's flow, which are not built
+yet, and stand in ``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 42
+     - The gate bench bounded its CPU seconds at 900. The same deck took
+       426 s on a quiet machine and 888 s in CI, so the row followed the
+       machine's load.
+     - serious
+     - The row bounds the deck's Newton iterations at 41000, 2.11 times
+       the 19442 of the quiet run at fast, the headroom the seconds row
+       had. CPU seconds are printed without a row.
+     - Bench ``dqs_gate`` at every corner, row gate_iterations. Tests of
+       the count's parsing on a known log and on a missing, garbled or
+       repeated line.
+   * - 43
+     - The gate bench ran at delay codes 50, 48 and 64, where it passed.
+       At the codes the logic trains (46, 45 and 60) the released strobe
+       sat between the rails at typical and the bench stopped.
+     - serious
+     - The designed chain runs at the trained code, the two shifted
+       chains at both ends of the codes that centring can choose with its
+       drift room. A strobe off its rail is a failing row with its
+       figure, never a stop. The mend belongs to dqs_rx, not the gate.
+     - Bench ``dqs_gate``, rows gate_idle_off_rail at every corner. Missed
+       at typical (26.0 % against 20 %) and pending as
+       gate_idle_off_rail_designed.
+   * - 44
+     - The lane fitted des4's word latency apart for the even and the odd
+       half of every deck, so an odd des4 framed one word off from the
+       even one still gave no error, while the logic pairs both words on
+       one rclk edge.
+     - serious
+     - One word latency, counted on each slicer's own edges, for both
+       halves and every read deck, printed as des4_word_latency. The lane
+       stops with a measurement error where they disagree.
+     - Bench ``lane`` at every corner (7 edges). Tests in
+       tests/test_lane.py with either half framed one word late, which
+       must fail, and with decks that disagree, in both orders.
+   * - 45
+     - VrefDQ ran from the tap tree to rx_amp's input gates undecoupled
+       and moved by 11 to 24 mV with PRBS at the pad at slow, about 20 mV
+       off each half-eye, while every bench drove the reference from a
+       low impedance.
+     - serious
+     - 40 fF of decoupling on VrefDQ, with the tree's switches widened so
+       that a full-range code step still settles well inside the logic's
+       new 64 ns dwell (vref_dwell, reset 32 word clocks) after every
+       VrefDQ code change. The model leaves the residual out, a third of
+       a step or less.
+     - Bench ``vref_data`` at every corner: VrefDQ's largest deviation at
+       rx_amp's input under PRBS7 from the DRAM through the channel, held
+       below the smallest DAC step (vref_data_deviation), and the settling
+       time after code steps 127 to 0 to 127 (vref_settle).
+   * - 46
+     - vref_boost's flying and refill nodes reached 1.20 V at fast, so
+       several pump devices saw 1.2 V between two terminals and junctions
+       forward-biased by 0.4 to 0.5 V.
+     - serious
+     - An unregulated pump whose flying capacitor lifts the reservoir
+       through a capacitive divider by about 3.5 % of VDDQ, so no node
+       reaches more than about 0.77 V.
+     - Bench ``vref_dac`` at every corner: the worst terminal-pair voltage
+       and the worst forward bias over all pump and DAC devices
+       (vref_rating_pair, vref_rating_forward).
+   * - 47
+     - lodq_gear's four-entry write FIFO dropped a push when full, and
+       host_ready ignored full. Five or more writes one word clock apart
+       lost one word in 7 of 20 txclk phases, with the DRAM command still
+       sent.
+     - serious
+     - The FIFO holds eight words with 4-bit gray pointers, and host_ready
+       falls while it is full.
+     - Logic bench case write_runs: runs of 1, 5, 9 and 16 writes at 20
+       txclk phases, compared word by word at the DRAM. The old logic lost
+       words at 10 of the 20 phases in that case.
+   * - 48
+     - read_latency and arrival_max were rebuilt every word clock through
+       106 logic levels (4.5 ns against 2 ns at SS before layout), and
+       txclk's slot counter drove about 260 loads.
+     - serious
+     - Values that change only during training registered before they
+       fan out, the slot enable duplicated or registered, plain flops
+       where no reset value is needed. Not done yet.
+     - The flow's slack rows. Pending as review_logic_timing.
+   * - 49
+     - A pull-up search that ended at code 0 or 31 in both phases read as
+       an open ZQ resistor, so a leg out of trim range read as a board
+       fault.
+     - serious
+     - An open resistor is told apart by a trial at code 0, plain and
+       swapped. Each end of each leg has its own cause code (zq_pu_weak,
+       zq_pu_strong, zq_pd_weak, zq_pd_strong), in a 5-bit cause field. A
+       ZQ search stops when it fails, so a later bring-up never takes its
+       stale result.
+     - Logic bench cases open_zq, zq_pu_weak, zq_pu_strong, zq_pd_weak,
+       zq_pd_strong and zq_restart.
+   * - 50
+     - vref_dac counted a reversal only with both levels inside 0.42 to
+       0.67 V, and the measurements behind the locked DAC and delay rows
+       had no known-answer test. ngspice keeps a failed meas's old value.
+     - serious
+     - The vref_dac bench counts every reversal whose levels reach into
+       the range. The delay sweep's measurement is one script that the
+       bench and its tests source, every edge starts at -1, and no figure
+       is printed unless every code has its delays.
+     - tests/test_dqs_delay.py and the vref_dac measurement tests on small
+       ngspice decks: staircases with known range and step, reversals at
+       each end of the range, steps in both orders, missing inputs.
+   * - 51
+     - The pending row crossed_passives_decks said that the sign-off
+       command could not run the deck benches at the passives crossings.
+       A configuration with extra corners runs them.
+     - minor
+     - crossed/lodq_crossed.toml adds six crossings as corners outside
+       signoff/, and ``make crossed`` runs every deck bench, zq and
+       vref_dac there. The 'tool:' row is gone.
+     - ``make crossed`` (doc/crossed_corners.rst).
+   * - 52
+     - CI took 4301 to 6487 s on 8 cores before IBIS and the flow exist.
+       Write decks simulated the idle receive path, read decks the idle
+       serialisers, the logic fault reran the whole logic bench, and
+       several block benches capped their step far below what their
+       figures need.
+     - serious
+     - Lane decks hold the blocks of their direction, and the blocks that
+       leave run in one idle deck a direction whose draw joins the
+       energy. The logic fault is judged by the lodq_zq unit bench alone.
+       The zq, des4, des4_reset, ser4, pod_predrv and slicer benches take
+       a longer step or a shorter schedule, each measured side by side
+       with its figures unchanged. The target of two thirds is not
+       reached yet.
+     - Each bench prints its CPU, and CI prints its wall time. The README
+       gives the figures before and after. Pending as lane_cpu and
+       ci_cpu.
+   * - 53
+     - C_comp's typ, min and max columns held typical, slow and fast, so
+       min held the largest value, against IBIS's order by value.
+     - serious
+     - C_comp by value under [Model] and each corner's own value under
+       [C Comp Corner]. Not built yet.
+     - IBIS bench and parser test. Pending as review_ibis_ccomp_order.
+   * - 54
+     - As I/O models, odt60 and odt120 would keep their termination clamps
+       on while they drive, and a parser rejects an I/O model without
+       pull-up and pull-down tables.
+     - serious
+     - odt60 and odt120 are Input models with the termination in the POWER
+       clamp. Not built yet.
+     - Parser test and the IBIS bench at the controller pad. Pending as
+       review_ibis_odt_input.
+   * - 55
+     - PyIBIS-AMI's parser skips the waveform tables and returns an error
+       string, so a test that only calls it passes on broken waveforms.
+     - serious
+     - The test requires the success string, and the project's reader
+       checks time order, fixture pairing and waveform ends. Not built
+       yet.
+     - Reader tests on every garbled case. Pending as review_ibis_parser.
+   * - 56
+     - The stock flow reports the worst slack over both corners, while the
+       locked rows want slow and fast apart.
+     - minor
+     - Each slack row from timing at its own corner. Not built yet.
+     - Flow bench. Pending as review_flow_corner_slack.
+   * - 57
+     - The pump held the ladder's top at 1.072 VDDQ and the highest tap
+       sat at 0.959 of it, so dac_top needed 0.772 V at fast, above the
+       rating, whatever the pump's lift.
+     - serious
+     - The ladder spans 0.361 to 0.995 of its top, so a top of 0.682 V at
+       slow and 0.754 V at fast reaches 0.67 V and 0.28 V in steps under
+       4 mV. The project row on the pump's top follows (at least 0.674 V,
+       at most 0.77 V).
+     - Bench ``vref_dac`` at every corner: the DAC's rows and the two
+       rating rows.
+   * - 58
+     - The logic has no rclk: clk_capture samples the ring entries on both
+       edges, and values cross between it and the word clock on shared
+       edges. Declared asynchronous, those paths would go unchecked.
+     - serious
+     - The word clock and clk_capture are related clocks from one source,
+       the ring inputs get input delays from des4's write window, txd and
+       gate_en output delays, and only the FIFO's gray pointers cross as
+       asynchronous. Not built yet.
+     - Flow bench. Pending as review_flow_constraints.
+   * - 59
+     - The plan's CPU table dated from the first lane and undercounted
+       CI by about a factor of four.
+     - serious
+     - The plan's table holds the measured CPU of every bench in the CI
+       run of commit 63f0445 and the budget each must keep.
+     - CI prints its wall time, and the README gives each bench's CPU.
+   * - 60
+     - The 200 fF of pad and ESD capacitance sits in the channel model,
+       so C_comp from the pad's sweep alone makes the pin four times
+       lighter, and adding it while the channel keeps it counts it twice.
+     - serious
+     - C_comp holds the die's whole capacitance, and the IBIS driver runs
+       on the channel without its near-end capacitance. Not built yet.
+     - IBIS bench. Pending as review_ibis_ccomp_pad.
+   * - 61
+     - POD thresholds in [Model Spec] would time drv34 and drv48 into a
+       load tied to about 0.47 V, and Vinl and Vinh would be missing.
+     - serious
+     - Vinl and Vinh under [Model], the thresholds that follow VrefDQ
+       under [Receiver Thresholds], [Model Spec] for the test load only.
+       Not built yet.
+     - Parser test and the reader's checks. Pending as
+       review_ibis_thresholds.
