@@ -32,7 +32,7 @@ signoff: $(SETUP)
 # report against the last sign-off run of the same state; logic is left out, as no transistor bears on it
 BASE ?= build/signoff/lodq/spec
 WIRE_BENCHES = ser4 pod_predrv legs zq_cmp zq rx_amp dqs_rx vref_dac slicer offset des4 des4_reset \
-  dqs_delay dqs_drift dqs_gate channel dram lane model
+  dqs_delay dqs_drift dqs_gate channel dram vref_data lane model
 .PHONY: wires wires-report
 wires: $(SETUP)
 	signoff sim $(CONFIG) $(WIRE_BENCHES) -D estimates=circuits/estimates_wires.spice --out build/wires

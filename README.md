@@ -32,11 +32,15 @@ left the pending list (see Strobe gate below).
 |---|---|---|---|---|---|
 | Leg error from 240 ohm at VDDQ/2 after ZQ calibration | 10 % | 0.92 % | 0.50 % | 7.24 % | zq |
 | The same with 36 mV on either comparator input device | 10 % | 2.01 % | 2.83 % | 2.67 % | zq |
-| VrefDQ DAC lowest output | 0.42 V | 0.261 V | 0.248 V | 0.275 V | vref_dac |
-| VrefDQ DAC highest output | 0.67 V | 0.720 V | 0.684 V | 0.756 V | vref_dac |
-| VrefDQ DAC largest step, 0.42 to 0.67 V | 5 mV | 3.82 mV | 3.75 mV | 3.90 mV | vref_dac |
+| VrefDQ DAC lowest output | 0.42 V | 0.260 V | 0.246 V | 0.272 V | vref_dac |
+| VrefDQ DAC highest output | 0.67 V | 0.717 V | 0.678 V | 0.750 V | vref_dac |
+| VrefDQ DAC largest step, 0.42 to 0.67 V | 5 mV | 3.73 mV | 3.63 mV | 3.78 mV | vref_dac |
 | VrefDQ DAC reversals | 0 | 0 | 0 | 0 | vref_dac |
-| Ripple at the selected tap | 1 mV | 0.43 mV | 0.35 mV | 0.43 mV | vref_dac |
+| Ripple at the selected tap | 1 mV | 0.14 mV | 0.05 mV | 0.16 mV | vref_dac |
+| Worst voltage between two terminals of a pump or DAC device | 0.77 V | 0.728 V | 0.690 V | 0.763 V | vref_dac |
+| Worst forward bias of a pump or DAC junction | 0.1 V | 0.012 V | 0.009 V | 0.017 V | vref_dac |
+| VrefDQ's largest deviation at rx_amp's input under PRBS7 at the pad | 3.3 mV | 0.96 mV | 0.96 mV | 1.24 mV | vref_data |
+| VrefDQ settling after a step between codes 127 and 0 | 64 ns | 10.8 ns | 16.0 ns | 7.4 ns | vref_data |
 | DQS delay range | 125 ps (250 ps at fast) | 449.6 ps | 720.0 ps | 285.5 ps | dqs_delay |
 | DQS delay largest step | 8 ps | 4.38 ps | 6.99 ps | 2.94 ps | dqs_delay |
 | DQS delay reversals | 0 | 0 | 0 | 0 | dqs_delay |
@@ -45,6 +49,13 @@ left the pending list (see Strobe gate below).
 | rx_amp bandwidth at Vref 0.28 V and 0.75 V | 4 GHz | 6.6, 6.9 GHz | 6.0, 7.0 GHz | 8.5, 7.7 GHz | rx_amp |
 | Even/odd pairing changes over ten reset releases | 0 | 0 | 0 | 0 | des4_reset |
 | rx_amp plus slicer offset before trim, mean magnitude plus 3 sigma over 100 seeds | 45 mV | 36.03 mV | 36.30 mV | 35.77 mV | offset |
+
+The VrefDQ rows come from `signoff sim signoff/lodq.toml vref_dac` and `vref_data` at each corner on the divider pump
+and the 0.361 to 0.995 ladder (commit 04c66ff, schematics), not from CI. The pump lifts the ladder's top about 3.5 %
+over VDDQ through a capacitive divider, so no device sees more than 0.77 V (doc/failures/vref.rst), and VrefDQ carries
+40 fF of decoupling, which the logic's VrefDQ search waits out with a 64 ns dwell after each code change. The
+vref_data bench drives PRBS7 from the DRAM model through the channel, with a DRAM termination leg standing in for
+pod_odt at the controller pad and rx_amp's outputs unloaded by the slicers.
 
 The offset row comes from a mismatch bench (doc/offset.rst): rx_amp and the even slicer as in the slice, with the odd
 slicer as load, 8.5 mV sigma of threshold shift on every device of each matched pair (12 mV a pair) over the fixed
@@ -56,7 +67,9 @@ leaves no room for the strobe's drift at every phase.
 
 Each block's shortest bench was also run once, outside CI, at the crossings that the specification's ranges allow
 and no corner covers (slow and cold, fast and hot at low supply, passives against transistors, VDD against VDDQ).
-doc/crossed_corners.rst gives the results. Six rows miss or benches stop there, and each stands in `signoff/pending`.
+`make crossed` runs every deck bench, zq and vref_dac there through `signoff sim`, from crossed/lodq_crossed.toml,
+which adds the crossings as corners outside signoff/, and doc/crossed_corners.rst gives the results of its run on
+commit 63f0445. Six rows miss or benches stop there, and each stands in `signoff/pending`.
 
 ### Wire loads doubled
 
@@ -173,12 +186,14 @@ rounds toward the weaker leg; finer trim near 240 ohm belongs with the wider tri
 
 
 The logic bench (`logic`, `python3 -m lodq.logic`) closes the logic's loops around the model with parameter sets of its
-own in tests/cases/. It ran 27 cases with no failure and one listed miss (reads with a chattering idle strobe between
+own in tests/cases/. It ran 33 cases with no failure and one listed miss (reads with a chattering idle strobe between
 them, which a gate enable that moves in 500 ps steps cannot reject; tb/logic/misses.txt), flagged the open ZQ resistor,
-and its reset test showed no unknown output (`signoff sim signoff/lodq.toml logic`, 1062 CPU s with two cases at a
-time). The planted slip in
-tests/faults/logic_zq_rounding.patch makes it fail. doc/logic.rst is the logic's reference and doc/model.rst the
-model's.
+and its reset test showed no unknown output (`LODQ_JOBS=2 python3 -m lodq.logic` on commit a5dfbed, 805 CPU s with
+two cases at a time, against 722 CPU s for the 27 cases before). The new cases run host writes in bursts of up to 16
+at 20 txclk phases, compared word by word at the DRAM (write_runs), and end ZQ at each end of each leg's trim range
+and after a ZQ time-out, each with its own cause code. The planted slip in tests/faults/logic_zq_rounding.patch is
+caught by the lodq_zq unit bench alone (`make unit UNIT=lodq_zq`), whose plain and swapped searches now include odd
+sums. doc/logic.rst is the logic's reference and doc/model.rst the model's.
 
 ### Strobe gate
 
@@ -186,8 +201,12 @@ dqs_gate sits between dqs_dly and the slicer and des4 clocks and passes the dela
 eight periods after the logic's `gate_en` (doc/dqs_gate.rst). Its bench runs one deck a corner: a read of a lead-in
 and a judged burst, the strobe released under termination for more than 32 UI, one write burst of the controller's
 own strobe, and the read again, with three receive chains on the same pads whose dqs_rx carries no shift, 36 mV or
--36 mV, so that the released strobe idles high in one chain and low in the others. The figures are from the CI run of
-commit 695db56 (schematics), the same in each chain.
+-36 mV, so that the released strobe idles high in one chain and low in the others. The designed chain runs at the
+delay code that the logic trained in the lane (46, 45 and 60 at typical, slow and fast), and the two shifted chains
+at the two ends of the codes that centring can choose with its drift room (42 and 85 at typical, 94 and 33 at slow,
+46 and 81 at fast, the ends swapped at slow so that each idle polarity meets each end). The figures are from
+`signoff sim signoff/lodq.toml dqs_gate` at each corner on commit 4b3e1d2 (schematics), the same in each chain where
+one figure is given.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -195,13 +214,19 @@ commit 695db56 (schematics), the same in each chain.
 | des4 divider steps while closed | 0 | 0 | 0 | 0 |
 | Slicer clock edges a read burst gets | 16 | 16 | 16 | 16 |
 | Idle levels judged | 2 | 2 | 2 | 2 |
-| CPU seconds of the bench | 900 | 680 | 593 | 888 |
+| Released strobe off its rail where the gate can open, designed chain | 20 % of vdd | 26.0 % | 0.004 % | 0.003 % |
+| The same, chains with 36 mV and -36 mV | 20 % of vdd | 0.002 %, 0.61 % | 0.002 %, 0.56 % | 0.003 %, 0.63 % |
+| Newton iterations of the deck | 41000 | 17759 | 16632 | 19481 |
 
-The CPU row was missed in runs of the same deck outside CI (954, 877 and 1007 s with 8 to 16 processes on the 8
-cores), and met at every corner in the CI runs of commits 695db56 and f5cb887. On a quiet machine the deck took 426 s
-at fast (run gate_base_fast). The deck's work is fixed by its 20.75 ns at a 5 ps step, which neither a longer step nor
-Gear integration could shorten (doc/failures/dqs_gate.rst), and its CPU figure follows the machine's load, so a heavily
-loaded machine can miss the row at fast. The lane's read decks hold `gate_en` high
+At typical the designed chain idles low after the first read and its released strobe trips high 1.68 ns after the
+read's last falling edge, so the bench reads it at 0.182 V. No false clock follows, but the strobe path must sit at a
+rail whenever the gate can open, and the row stands in `signoff/pending` as gate_idle_off_rail_designed. The mend
+belongs to dqs_rx, whose idle bias must be removed at the receiver itself when the DRAM's strobe driver turns on
+(doc/failures/dqs_gate.rst). The deck's work is bounded by its Newton iterations, at 2.11 times the 19442 of a quiet
+run at fast, the headroom that the earlier row of 900 CPU s had over that run's 426 s, because CPU seconds follow the
+machine's load with the work unchanged. CPU seconds are still printed (391, 368 and 448 s on a machine loaded to 13
+to 15 processes). At fast the deck runs on ngspice's own sparse solver, because KLU stops it at 8.02 ns with the time
+step too small. The lane's read decks hold `gate_en` high
 over their continuous read train, so the fall of `gate_en` inside a last burst is judged by this bench and by the
 logic bench on the model.
 
@@ -218,59 +243,61 @@ fail at some corner. Each patch's first lines say that it is a deliberate test b
 
 | Fault | Slip | Row that must fail | Seen outside CI |
 |---|---|---|---|
-| logic_zq_rounding | the plain and swapped ZQ searches averaged by truncation in lodq_zq | logic_failures | |
+| logic_zq_rounding | the plain and swapped ZQ searches averaged by truncation in lodq_zq | its own command, `make unit UNIT=lodq_zq` | the four odd-sum searches of the unit bench fail |
 | ser4_select_swap | the two clock phases of ser4's final 2:1 select swapped | ser4_errors | 34 and 30 of 64 bits wrong at slow and fast |
-| vref_dac_end_resistors_swapped | the end resistors of the vref_dac ladder with each other's values | model_bringup | bring-up on the model fails with cause 7 (vref_range) at slow and fast |
+| vref_dac_end_resistors_swapped | the end resistors of the vref_dac ladder with each other's values | model_bringup | bring-up on the model fails with cause 5 (gate) at slow |
 
 The vref_dac slip moves a row of the model, not a block row. Characterisation reads the ladder's taps, whose highest
-falls to 0.647 of the ladder's top, into the model, and every lane's VrefDQ window then runs into code 127. When
+falls to about 0.63 of the ladder's top, into the model. At the reset code VrefDQ then sits near the low level of the
+read eye, so the gate's training reads zeros as ones and bring-up ends before the VrefDQ search. When
 bring-up fails, the model bench prints its figures and the cause, skips the ramps and ends normally. The last column
 comes from `signoff sim` with each patch applied by hand (schematics), and CI's faults check runs every fault at
 every corner.
 
 ### CPU and wall time
 
-Every bench prints its own CPU seconds. The lane was measured side by side with the first lane (its last landed
-state before the decks were split) on one machine of 8 cores at the slow corner, with other simulations loading it
-to 9 to 14 processes throughout, by `signoff sim signoff/lodq.toml lane --corner slow` in two checkouts:
+Every bench prints its own CPU seconds, and CI prints its wall time at the end of its output. CI's budget is the
+CPU of one whole `.ci/run`. In the CI run of commit 63f0445 each bench printed these CPU seconds over the three corners
+(the user CPU of the whole `.ci/run` was 19,700 s in 2814 s of wall time on 8 cores):
 
-| Lane at slow, side by side | First lane | Lane of commit dc92210 | Target |
+| Bench, CI run of commit 63f0445 | CPU seconds |
+|---|---|
+| lane | 7245 |
+| model | 2722 |
+| logic | 695 |
+| dqs_gate | 1129 |
+| offset | 692 |
+| the other block benches, three faults and make test | about 7200 |
+
+CPU seconds of one deck follow the machine's load by up to 2.4 times with the work unchanged, so each change below
+was measured with the old bench and the new one started together on one machine, at one corner, and every printed
+figure compared. The machine carried 11 to 21 processes on its 8 cores during these runs, which inflates every figure
+alike.
+
+| Bench, slow corner, side by side | Before (commit 63f0445) | After | Change |
 |---|---|---|---|
-| CPU seconds, whole bench | 6237 | 6811 | 50 % of the first lane |
-| Wall seconds | 4385 | 2357 | 50 % of the first lane |
-| Characterisation, CPU seconds | not printed | 536 (7.9 % of the lane) | 10 % of the lane |
-| Bring-up on the model, CPU seconds | none | 335 | |
+| lane | 2378 | 1632 | decks hold the blocks of their direction, one idle deck a direction adds the rest's draw |
+| zq | 252.0 | 115.6 | decisions capped at a 5 ps step in place of 2 ps |
+| des4_reset | 377.5 | 196.0 | 5 ps step ceiling, one strobe period before each release, runs end at 3.7 ns |
+| des4 | 131.7 | 60.9 | 3 ps step ceiling in place of 1 ps |
+| ser4 | 81.5 | 47.8 | 2 ps step ceiling in place of 1 ps |
+| pod_predrv | 42.9 | 24.6 | 2 ps step ceiling in place of 1 ps |
+| slicer | 85.4 | 58.6 | 0.75 ps step ceiling in place of 0.5 ps |
 
-The wall time fell to 54 % and the characterisation to 7.9 % of the lane, but the lane's CPU did not fall,
-because the read decks need a 2.5 ps step for the strobe through dqs_dly and every deck simulates its own preamble.
-Since then the read lead went from 24 bits back to 10. Run alone on a quiet machine at slow, the lane took 4969 CPU
-seconds and 1253 s of wall time, not side by side with the first lane. The attempts and the analysis are in doc/failures/lane.rst, and the target
-stands in `signoff/pending` as lane_cpu.
+Every figure of these benches stayed within its noise, and every row holds at the three corners (the failure note of
+each block gives its figures before and after). The lane's figures agreed to four digits, with the write and read
+energy each up by less than 0.02 %, and the lane at slow ran the write idle deck at a 10 ps step that the lane later
+took back to 5 ps, which adds about 56 CPU s. The logic fault is now judged by the lodq_zq unit bench alone, in
+seconds, where it reran the whole logic bench (695 CPU s). The vref_dac bench starts its pump near its settled level
+and took 636 to 714 CPU s on the new pump and ladder, against about 850 s before on a machine as loaded, and the new
+vref_data bench takes about 100 s a corner. The dqs_gate bench's work is unchanged (53,872 against 53,599 Newton
+iterations over its three corners).
 
-The drivers and terminations hold groups of identical legs on one pad, and the lane's and the characterisation's
-decks now fold each group into one leg whose elements carry the group's size as their multiplier. In the strobe gate
-bench this moved the pads by under 2 uV, and the lane gave the same figures to the fourth digit. In the CI run of
-commit 695db56 (8 cores, every bench beside the others), each bench printed these CPU seconds:
-
-| CPU seconds in CI | Typical | Slow | Fast |
-|---|---|---|---|
-| lane, whole bench | 4332 | 4281 | 5287 |
-| of which characterisation | 497 | 551 | 471 |
-| of which bring-up on the model | 234 | 240 | 239 |
-| of which write decks | 1657 | 1509 | 1753 |
-| of which read decks | 1922 | 1959 | 2471 |
-| model | 1957 | 2128 | 1860 |
-| dqs_gate | 680 | 593 | 888 |
-| logic (no corner) | 1429 | | |
-
-At fast the three read decks stopped at 0.51 ns under KLU with the time step too small, and the lane ran them again
-at once on ngspice's own sparse solver (doc/failures/lane.rst). Their read figure holds the second runs, and the
-stopped runs took 332 CPU s more. The lanes took 6979 to 7267 CPU s a corner in the CI run of commit 7d0e910, so the
-folding saved about 40 % at typical and slow.
-
-CI prints its wall time at the end of its output. The sign-off's spec check took 4968 s in the run of commit 695db56,
-against 6647 s in the run of commit 7d0e910, which had other simulations on the same machine for about its first 40
-and its last 15 minutes.
+The lane's target of 60 % of its CPU in commit 63f0445 is not reached (68.6 % side by side at slow), and stands in
+`signoff/pending` as lane_cpu with the attempts in doc/failures/lane.rst. The drivers and terminations hold groups of
+identical legs on one pad, and the lane's and the characterisation's decks fold each group into one leg whose
+elements carry the group's size as their multiplier. At fast, any read deck that KLU stops with the time step too small
+is run again at once on ngspice's own sparse solver, and its stopped run's CPU is printed apart.
 
 Plots drawn by `python3 -m lodq.plots` from the lane runs are in `doc/plots`: the channel's insertion loss, the read
 eye at the DQ pad and the training trace of lane 0 (the VrefDQ search and read centring as the logic judged them on
@@ -329,6 +356,7 @@ last sign-off run (`BASE`, by default build/signoff/lodq/spec).
 | model/ | the real-number model of every block, the channel and the DRAM end |
 | tb/ | the logic's unit benches and self-checking bench, the model's benches and the bench of the model run |
 | signoff/ | the sign-off configuration, one fragment a block, the locked limits and the open items |
+| crossed/ | the configuration that adds the crossed corners, run by `make crossed` and never by CI |
 | tests/ | pytest tests of the measurement code, with cases and fixtures |
 | doc/ | block conventions and ports, the logic and the model, the design review, the crossed corners, and the design failures met on the way |
 
