@@ -90,7 +90,7 @@ logic: $(SETUP)
 # CI never reads that configuration, since it runs only those in signoff/
 CROSSED_CONFIG = crossed/lodq_crossed.toml
 CROSSED_CORNERS = slow_cold fast_hot_low slow_fast_passives fast_slow_passives vdd_low_vddq_high vdd_high_vddq_low
-CROSSED_BENCHES = dqs_delay des4_reset vref_dac zq ser4 des4 slicer pod_predrv legs dqs_rx dram rx_amp zq_cmp channel
+CROSSED_BENCHES = dqs_delay des4_reset vref_dac vref_data zq ser4 des4 slicer pod_predrv legs dqs_rx dram rx_amp zq_cmp channel
 CROSSED_RUNS = $(foreach corner,$(CROSSED_CORNERS),$(addprefix $(corner):,$(CROSSED_BENCHES)))
 CROSSED_JOBS = 2
 .PHONY: crossed

@@ -122,9 +122,9 @@ Each leg conducts less in saturation, so a pull-up is weakest with the pad low a
 The `lane` bench characterises the corner's blocks on transistors, writes the model's parameters, brings the byte up
 with the logic (rtl/) on the real-number model (model/) in Icarus, and then runs the transistor lane on the codes
 that the logic found: both leg codes, VrefDQ, the strobe delay and the word parity. The read comparison uses that
-parity alone. The figures below are from the lane bench of the CI run of commit 695db56, with the strobe gate in
-the slice, at the three corners. The codes and windows come from the model, the rest from the schematics, and the
-model's replay of the same read decks gives the model rows.
+parity alone. The figures below are from `signoff sim signoff/lodq.toml lane` at the three corners on commit aca6dab,
+with the strobe gate, the divider pump and the decoupled VrefDQ in the slice, not from CI. The codes and windows come
+from the model, the rest from the schematics, and the model's replay of the same read decks gives the model rows.
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
@@ -132,22 +132,28 @@ model's replay of the same read decks gives the model rows.
 | PRBS7 read errors in 127 bits, at the logic's parity | 0 | 0 | 0 | 0 | schematics |
 | Codes taken from the logic's bring-up | 4 | 5 | 5 | 5 | model |
 | Pull-up, pull-down leg codes | | 10, 9 | 24, 21 | 2, 1 | model |
-| VrefDQ code (passing window) | | 57 (27 to 86) | 58 (32 to 83) | 56 (24 to 88) | model |
+| VrefDQ code (passing window) | | 57 (27 to 87) | 58 (33 to 83) | 57 (24 to 89) | model |
 | Strobe delay code (passing window) | | 46 (31 to 62) | 45 (36 to 54) | 60 (36 to 84) | model |
 | Word parity | | 0 | 0 | 1 | model |
 | Drift room D + k s | | 42 codes | 33 codes | 46 codes | model |
 | Read eye height at the DQ pad | 150 mV at slow | 263.8 mV | 220.5 mV | 287.3 mV | schematics |
-| Read eye width at the DQ pad | 0.6 UI at slow | 0.752 UI | 0.728 UI | 0.760 UI | schematics |
-| Sampling margin at the slicer input | | 45.4 ps | 40.2 ps | 43.9 ps | schematics |
-| Sampling margin on the model, same bits | | 43.5 ps | 42.1 ps | 46.3 ps | model |
+| Read eye width at the DQ pad | 0.6 UI at slow | 0.816 UI | 0.752 UI | 0.832 UI | schematics |
+| Sampling margin at the slicer input | | 47.3 ps | 39.5 ps | 49.5 ps | schematics |
+| Sampling margin on the model, same bits | | 44.0 ps | 42.1 ps | 46.3 ps | model |
 | Model against transistors, eye height | 20 % | 2.3 % | 5.4 % | 1.7 % | model, schematics |
-| Model against transistors, sampling margin | 20 % | 4.2 % | 4.8 % | 5.4 % | model, schematics |
+| Model against transistors, sampling margin | 20 % | 7.0 % | 6.4 % | 6.4 % | model, schematics |
+| des4 word latency, both halves and every read deck | | 7 edges | 7 edges | 7 edges | schematics |
 | Write eye height at the DRAM pad | | 240.5 mV | 183.2 mV | 250.5 mV | schematics |
 | Write eye width at the DRAM pad | | 0.616 UI | 0.400 UI | 0.648 UI | schematics |
 | Write energy per bit | 1.2 pJ (0.9 pJ stretch) | 0.435 pJ | 0.356 pJ | 0.483 pJ | schematics |
-| Read energy per bit | 1.2 pJ (0.9 pJ stretch) | 0.537 pJ | 0.469 pJ | 0.613 pJ | schematics |
+| Read energy per bit | 1.2 pJ (0.9 pJ stretch) | 0.554 pJ | 0.484 pJ | 0.629 pJ | schematics |
+| Of which idle blocks of the other direction, write and read | | 0.007, 0.016 pJ | 0.005, 0.013 pJ | 0.010, 0.020 pJ | schematics |
+| CPU seconds of the whole bench | | 1572 | 1588 | 1890 | |
 
-Each read deck holds vref_dac at
+Each deck holds only the blocks of its direction, and every pad keeps its driver, its termination and the receivers'
+inputs. The blocks that leave a direction's decks run in one idle deck of that direction on the same sources, and
+their draw over the same windows joins that direction's energy. The read energy rose from 0.537 to 0.554 pJ at typical
+with the divider pump, whose switches draw from vddq. Each read deck holds vref_dac at
 its own operating point until 300 ps, so VrefDQ is settled when the DRAM starts and a 10-bit read lead suffices
 (doc/failures/lane.rst).
 
