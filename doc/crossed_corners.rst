@@ -1565,6 +1565,36 @@ No row is missed at either end. The rows closest to their limits are these:
 The delay line spans 485.4 ps at VDD 0.665 V and 420.3 ps at 0.735 V, with
 its largest step 4.87 and 4.41 ps.
 
+VrefDQ on the divider pump
+--------------------------
+
+The tables above hold vref_dac on the regulated pump and the 0.348 to 0.959
+ladder of commit 63f0445. The divider pump and the 0.361 to 0.995 ladder with
+its decoupled output replaced them, so vref_dac and vref_data were run again
+at every crossing on commit 942cb21 by ``make crossed`` with
+``CROSSED_RUNS`` naming the twelve runs (schematics).
+
+==================== ======== ======== ========= ========= ========= ========= ========== ========= ========
+Crossing             bottom_v top_v    step_mv   step_full reversals rating_v  forward_v  deviation settle
+==================== ======== ======== ========= ========= ========= ========= ========== ========= ========
+limit                0.42 V   0.67 V   5 mV      4 mV      0         0.77 V    0.1 V      3.3 mV    64 ns
+slow_cold            0.247    0.680    3.59      **4.13**  0         0.692     0.010      0.71      15.6
+fast_hot_low         0.246    0.678    3.43      3.45      0         0.688     0.011      1.27      8.6
+slow_fast_passives   0.246    0.677    3.47      3.64      0         0.689     0.009      1.00      11.8
+fast_slow_passives   0.274    0.754    3.86      3.86      0         0.766     0.015      1.00      10.7
+vdd_low_vddq_high    0.273    0.752    3.86      3.86      0         0.763     0.013      0.73      10.2
+vdd_high_vddq_low    0.247    0.681    3.46      3.64      0         0.744     0.010      1.30      11.5
+==================== ======== ======== ========= ========= ========= ========= ========== ========= ========
+
+The ladder's largest step over all 128 codes misses the project's 4 mV at
+slow_cold (4.13 mV), where the resistors sit 20 % high and the cold devices
+make the tree's switches stronger than at the slow corner. The
+specification's 5 mV step over 0.42 to 0.67 V holds everywhere, and the step
+that missed at fast_slow_passives on the old ladder now holds (3.86 mV). No
+pump or DAC device comes within 4 mV of the 0.77 V rating, the nearest being
+fast_slow_passives at 0.766 V. Each vref_dac run took 564 to 715 CPU s and
+each vref_data run 93 to 135 CPU s, four at a time.
+
 Misses
 ------
 
