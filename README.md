@@ -299,6 +299,28 @@ and took 636 to 714 CPU s on the new pump and ladder, against about 850 s before
 vref_data bench takes about 100 s a corner. The dqs_gate bench's work is unchanged (53,872 against 53,599 Newton
 iterations over its three corners).
 
+A whole `.ci/run` of commit 404fbec on this project's machine (8 cores, a fresh clone with an empty HOME) took 2437 s
+of wall time, against 4301 s for the last landed run on a machine of the same kind. It ended in SIGNOFF FAIL for one
+reason only, a pending row whose key ran into its reason, so nothing stood under the key; the row was mended. Its
+benches printed these CPU seconds over the three corners, beside commit 63f0445's from the table above, which ran on
+another machine, so the ratios are indications, not measurements on one machine:
+
+| Bench | Commit 63f0445 | Commit 404fbec | Ratio |
+|---|---|---|---|
+| lane | 7245 | 5368 | 74 % |
+| model | 2722 | 2289 | 84 % |
+| logic | 695 | 804 | 116 % |
+| dqs_gate | 1129 | 1244 | 110 % |
+| offset | 692 | 699 | 101 % |
+| vref_dac | not listed apart | 2041 | |
+| vref_data (new) | | 351 | |
+| zq | not listed apart | 347 | |
+| the three faults | in the block benches | 368 s of wall time | |
+
+The deck benches print no CPU figure of their own, so their share is known only from the side-by-side runs above. The
+run's total user CPU was not printed, and `.ci/run` now prints it with `times` at the end. The whole run is not yet at
+two thirds of commit 63f0445's CPU on one machine, which stands in `signoff/pending` as ci_cpu.
+
 The lane's target of 60 % of its CPU in commit 63f0445 is not reached (68.6 % side by side at slow), and stands in
 `signoff/pending` as lane_cpu with the attempts in doc/failures/lane.rst. The drivers and terminations hold groups of
 identical legs on one pad, and the lane's and the characterisation's decks fold each group into one leg whose
