@@ -317,9 +317,12 @@ another machine, so the ratios are indications, not measurements on one machine:
 | zq | not listed apart | 347 | |
 | the three faults | in the block benches | 368 s of wall time | |
 
-The deck benches print no CPU figure of their own, so their share is known only from the side-by-side runs above. The
-run's total user CPU was not printed, and `.ci/run` now prints it with `times` at the end. The whole run is not yet at
-two thirds of commit 63f0445's CPU on one machine, which stands in `signoff/pending` as ci_cpu.
+The deck benches print no CPU figure of their own, so their share is known only from the side-by-side runs above.
+`.ci/run` now prints its user and system CPU with `times` at the end. The next run, of commit 401787f on the same
+machine, ended in SIGNOFF OPEN with every failing item on the pending list, in 2620 s of wall time and 18,371 s of
+user CPU (70 s of system CPU), against 19,700 s of user CPU for commit 63f0445 on another machine. The whole run is
+therefore not shown at two thirds of commit 63f0445's CPU on one machine, which stands in `signoff/pending` as
+ci_cpu.
 
 The lane's target of 60 % of its CPU in commit 63f0445 is not reached (68.6 % side by side at slow), and stands in
 `signoff/pending` as lane_cpu with the attempts in doc/failures/lane.rst. The drivers and terminations hold groups of
