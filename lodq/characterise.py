@@ -10,7 +10,8 @@ import numpy as np
 
 from lodq import measure, strobe
 from lodq.measure import MeasureError
-from lodq.spice import PAD_CELLS, ROOT, SpiceError, Environment, cpu_seconds, level_source, pad_cells, pwl, run
+from lodq.spice import (PAD_CELLS, ROOT, SpiceError, Environment, cpu_seconds, instance_nodes, level_source, pad_cells,
+                        pwl, run, subcircuit_lines)
 from lodq.vref_dac import START as PUMP_START
 
 UI = 125e-12
@@ -221,27 +222,15 @@ def write_parameters(path, values):
 
 def subcircuits(text):
     """Resistors and instances of every subcircuit of a netlist, by name, with its ports."""
-    text = re.sub(r"\n\+", " ", text)
-    found, current = {}, None
-    for raw in text.split("\n"):
-        line = raw.split("$")[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0] == ".subckt":
-            ports = []
-            for word in words[2:]:
-                if word == "params:" or "=" in word:
-                    break
-                ports.append(word)
-            current = found[words[1]] = {"ports": ports, "resistors": [], "instances": []}
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0][0] == "r":
-            current["resistors"].append((words[1], words[2]))
-        elif current is not None and words[0][0] == "x":
-            nodes = [word for word in words[1:] if "=" not in word and word != "params:"]
-            current["instances"].append((words[0], nodes[:-1], nodes[-1]))
+    found = {}
+    for name, cell in subcircuit_lines(text).items():
+        found[name] = entry = {"ports": cell["ports"], "resistors": [], "instances": []}
+        for words in cell["lines"]:
+            if words[0][0] == "r":
+                entry["resistors"].append((words[1], words[2]))
+            elif words[0][0] == "x":
+                nodes = instance_nodes(words)
+                entry["instances"].append((words[0], nodes[:-1], nodes[-1]))
     return found
 
 

@@ -12,7 +12,8 @@ import numpy as np
 
 from lodq import characterise, icarus, measure, model
 from lodq.spice import (JOBS, KLU_LINE, PAD_CELLS, ROOT, SpiceError, Environment, bit_source, clock_source,
-                        finished_run, job_limit, level_source, pad_cells, run, write_deck)
+                        finished_run, instance_nodes, job_limit, level_source, pad_cells, run, subcircuit_lines,
+                        write_deck)
 
 UI = 125e-12
 CLOCK = 2 * UI
@@ -249,27 +250,16 @@ def cell_nodes(text, cell, instance):
 
     A cell's ports are left out, and so are the ports of the cells it calls, which are nodes of the caller.
     """
-    text = re.sub(r"\n\+", " ", text)
-    cells, current = {}, None
-    for raw in text.split("\n"):
-        words = raw.split("$")[0].strip().lower().split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            current = cells[words[1]] = {"ports": [], "devices": []}
-            for word in words[2:]:
-                if word == "params:" or "=" in word:
-                    break
-                current["ports"].append(word)
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "mn":
-            current["devices"].append((None, words[1:5]))
-        elif current is not None and words[0][0] in "rc":
-            current["devices"].append((None, words[1:3]))
-        elif current is not None and words[0][0] == "x":
-            nodes = [word for word in words[1:] if "=" not in word and word != "params:"]
-            current["devices"].append((words[0], nodes))
+    cells = {}
+    for name, found in subcircuit_lines(text).items():
+        cells[name] = entry = {"ports": found["ports"], "devices": []}
+        for words in found["lines"]:
+            if words[0][0] in "mn":
+                entry["devices"].append((None, words[1:5]))
+            elif words[0][0] in "rc":
+                entry["devices"].append((None, words[1:3]))
+            elif words[0][0] == "x":
+                entry["devices"].append((words[0], instance_nodes(words)))
     if cell not in cells:
         raise SpiceError(f"the netlist holds no {cell}")
     found = []

@@ -27,6 +27,32 @@ class SpiceError(RuntimeError):
 # The drivers and terminations hold groups of identical legs on the same nodes. A bench may fold each group into
 # one leg whose elements carry the group's size as their multiplier, which leaves the pads within microvolts and
 # saves the evaluation of every copy. A multiplier on the instance line is not passed on to the transistors.
+def subcircuit_lines(text):
+    """Ports and element lines of every subcircuit of a netlist, by name, each line as lower-case words."""
+    found, current = {}, None
+    for raw in re.sub(r"\n\+", " ", text).split("\n"):
+        words = raw.split("$")[0].strip().lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            ports = []
+            for word in words[2:]:
+                if word == "params:" or "=" in word:
+                    break
+                ports.append(word)
+            current = found[words[1]] = {"ports": ports, "lines": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+    return found
+
+
+def instance_nodes(words):
+    """Node words of an instance line, its subcircuit last."""
+    return [word for word in words[1:] if "=" not in word and word != "params:"]
+
+
 PARALLEL_CELLS = ("pod_leg_pu", "pod_leg_pd")
 PAD_CELLS = ("circuits/pod_drv.sp", "circuits/pod_odt.sp")
 

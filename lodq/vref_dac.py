@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from lodq.spice import instance_nodes, subcircuit_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "vref_dac.sp"
 
@@ -166,23 +168,7 @@ def devices(text, instances):
 
     instances maps an instance name to its subcircuit and its port nodes in the deck.
     """
-    text = re.sub(r"\n\+", " ", text)
-    cells, current = {}, None
-    for raw in text.split("\n"):
-        words = raw.split("$")[0].strip().lower().split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            ports = []
-            for word in words[2:]:
-                if word == "params:" or "=" in word:
-                    break
-                ports.append(word)
-            current = cells[words[1]] = {"ports": ports, "lines": []}
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            current["lines"].append(words)
+    cells = subcircuit_lines(text)
     found = []
 
     def walk(kind, path, mapping):
@@ -198,7 +184,7 @@ def devices(text, instances):
                     raise BenchError(f"{path}.{words[0]} is no transistor this bench can read")
                 found.append((f"{path}.{words[0]}", words[5][0], dict(zip("dgsb", map(where, words[1:5])))))
             elif words[0][0] == "x":
-                nodes = [word for word in words[1:] if "=" not in word and word != "params:"]
+                nodes = instance_nodes(words)
                 child = nodes[-1]
                 if child not in cells or len(nodes) - 1 != len(cells[child]["ports"]):
                     raise BenchError(f"{path}.{words[0]} calls {child}, which the netlist does not hold with "
@@ -220,7 +206,7 @@ def instances(template, names=RATED):
     for raw in re.sub(r"\n\+", " ", template).split("\n"):
         words = raw.split("$")[0].strip().lower().split()
         if words and words[0] in names:
-            nodes = [word for word in words[1:] if "=" not in word and word != "params:"]
+            nodes = instance_nodes(words)
             found[words[0]] = (nodes[-1], nodes[:-1])
     missing = [name for name in names if name not in found]
     if missing:
