@@ -145,22 +145,17 @@ def slice_ports():
 
 
 def instance_lines(text, cell):
-    """Ports and instance lines (name, nets, cell, line) of a subcircuit in text, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
-    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends\b", text)
-    if not found:
+    """Ports and instance lines (name, nets, cell, words) of a subcircuit in text."""
+    cells = subcircuit_lines(text)
+    if cell not in cells:
         raise SpiceError(f"the netlist holds no {cell}")
-    ports = [word for word in found[1].split() if "=" not in word and word.lower() != "params:"]
     instances = []
-    for line in found[2].split("\n"):
-        words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0][0].lower() != "x":
+    for words in cells[cell]["lines"]:
+        if words[0][0] != "x":
             raise SpiceError(f"{cell} holds {words[0]}, and a part of it takes instances only")
-        nets = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+        nets = instance_nodes(words)
         instances.append((words[0], nets[:-1], nets[-1], words))
-    return ports, instances
+    return cells[cell]["ports"], instances
 
 
 def renamed(words, nets):
